@@ -1,0 +1,145 @@
+"""Runs a block testbench over corners, supplies and parameters, one ngspice run a folder."""
+
+import argparse
+import itertools
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+RESCAP = {"high": "high", "low": "low", None: "typical"}
+KIT_SWITCHES = {"MC_MM_SWITCH": 0, "MC_PR_SWITCH": 0, "corner_factor": 1,
+                "process_mc_factor": 1, "mismatch_factor": 1}
+SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set ngbehavior=hsa", "set numdgt=10"]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def corners():
+    limits = tomllib.loads((ROOT / "signoff/qlo.limits.toml").read_text())
+    return {c["name"]: c for c in limits["corner"]}
+
+
+def header(corner, vdd, params):
+    process = corner["process"]
+    res = RESCAP[corner.get("res")]
+    cap = RESCAP[corner.get("cap")]
+    res_file = "nom" if res == "typical" else res
+    cap_file = "nom" if cap == "typical" else cap
+    lines = [f"* {corner['name']}, {vdd} V, {corner['temp']} C"]
+    for name in (
+        "parameters_fet_" + process, "parameters_res_" + res_file, "parameters_cap_" + cap_file,
+        "models_global", "models_fet", "models_bjt", "models_diodes", "models_resistors",
+        "models_capacitors",
+    ):
+        lines.append(f".include {KIT}/continuous/{name}.spice")
+    lines += [
+        f".include {KIT}/corners/{process}.spice",
+        f".include {KIT}/corners/{process}/specialized_cells.spice",
+        f".include {KIT}/rescap/res_{res}__cap_{cap}.spice",
+        f".temp {corner['temp']}",
+        f".param vdd={vdd}",
+    ]
+    lines += [f".param {key}={value}" for key, value in params.items()]
+    for path in sorted((ROOT / "spice").glob("*.spice")):
+        lines.append(f".include {path}")
+    lines.append(f".include {ROOT / 'bench/mixer_load.spice'}")
+    return lines
+
+
+def run_one(deck, corner, vdd, params, folder):
+    body = deck.read_text().splitlines()
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = [body[0]]
+    lines += [f".param {name}={value}" for name, value in KIT_SWITCHES.items()]
+    lines += header(corner, vdd, params) + body[1:]
+    (folder / "run.sp").write_text("\n".join(lines) + "\n")
+    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+    proc = subprocess.run(
+        ["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, check=False
+    )
+    (folder / "run.log").write_text(proc.stdout + proc.stderr)
+    errors = [line for line in proc.stdout.splitlines() + proc.stderr.splitlines()
+              if line.lower().startswith("error") or "failed" in line.lower()]
+    if proc.returncode != 0 or errors:
+        raise BenchError(f"{folder}: ngspice failed: {errors[:3]}")
+    figures = {}
+    for line in proc.stdout.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    if not figures:
+        raise BenchError(f"{folder}: no figure printed")
+    return figures
+
+
+def sweep(name, corner_names, supplies, params, jobs):
+    deck = ROOT / "bench/blocks" / f"{name}.sp"
+    if not deck.exists():
+        raise BenchError(f"no testbench {deck}")
+    table = corners()
+    keys = sorted(params)
+    cases = []
+    for corner_name in corner_names:
+        corner = table[corner_name]
+        for vdd in supplies or [corner["vdd"]]:
+            for values in itertools.product(*(params[key] for key in keys)):
+                point = dict(zip(keys, values))
+                point["vdig"] = corner["params"]["vdig"]
+                label = "_".join([corner_name, f"{vdd}V"] + [f"{k}{v}" for k, v in zip(keys, values)])
+                cases.append((corner, vdd, point, ROOT / "build/blocks" / name / label))
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = list(pool.map(lambda case: run_one(deck, *case), cases))
+    return [(case[0]["name"], case[1], case[2], figures) for case, figures in zip(cases, results)]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench")
+    parser.add_argument("--corners", default="tt,ss_hot,ss_cold,ff_cold")
+    parser.add_argument("--vdd", default="", help="supplies, default each corner's own")
+    parser.add_argument("--at", action="append", default=[], help="param=v1,v2")
+    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--rst", help="write the results as an RST table here")
+    args = parser.parse_args(argv)
+
+    supplies = [float(v) for v in args.vdd.split(",") if v]
+    params = {}
+    for item in args.at:
+        key, values = item.split("=")
+        params[key] = [float(v) if "." in v else int(v) for v in values.split(",")]
+    rows = sweep(args.bench, args.corners.split(","), supplies, params, args.jobs)
+
+    names = sorted({key for *_, figures in rows for key in figures})
+    heading = ["corner", "vdd"] + sorted(params) + names
+    lines = []
+    for corner, vdd, point, figures in rows:
+        cells = [corner, f"{vdd:g}"] + [str(point[k]) for k in sorted(params)]
+        cells += [f"{figures[n]:.4g}" if n in figures else "-" for n in names]
+        lines.append(cells)
+    widths = [max(len(h), *(len(r[i]) for r in lines)) for i, h in enumerate(heading)]
+    rule = "  ".join("=" * w for w in widths)
+    out = [rule, "  ".join(h.ljust(w) for h, w in zip(heading, widths)), rule]
+    out += ["  ".join(c.ljust(w) for c, w in zip(r, widths)) for r in lines]
+    out.append(rule)
+    print("\n".join(out))
+    if args.rst:
+        command = " ".join(["python3 -m appiqo.blockbench"] + (argv if argv is not None else sys.argv[1:]))
+        note = [f".. Generated by ``{command}`` on the schematic netlists; do not edit.", ""]
+        Path(args.rst).write_text("\n".join(note + out) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except BenchError as error:
+        sys.exit(f"blockbench: {error}")

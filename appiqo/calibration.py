@@ -1,0 +1,135 @@
+from typing import NamedTuple
+
+from .measure import COUNT_TARGET, F_LO_HZ, lo_count
+
+
+CODE_BITS = 7
+CODE_MAX = (1 << CODE_BITS) - 1
+DEAD_BAND = 1           # no move within 480 +/- 1
+HOLD_BAND = 3           # an undo needs a count outside 480 +/- 3
+
+
+class TrimResult(NamedTuple):
+    code: int
+    frequency_hz: float
+    residual_lsb: float     # (f - 900 MHz) / local DAC step, positive above
+    tried: list
+
+
+class TrackResult(NamedTuple):
+    codes: list                     # code after the SAR, then after every gap
+    changes_after_convergence: int
+    converged_gap: int | None       # first gap without a move
+
+
+def sar_search(count_of_code):
+    """Compare-only SAR over the 7-bit code, MSB first.
+
+    A trial bit is kept when the count is 480 or less (ring at or below
+    900 MHz within one count), so the result is the largest such code of a
+    monotonic DAC. Code 0 itself is never counted.
+    """
+    code = 0
+    for bit in reversed(range(CODE_BITS)):
+        trial = code | (1 << bit)
+        if count_of_code(trial) <= COUNT_TARGET:
+            code = trial
+    return code
+
+
+def _nearer(code_a, f_a, code_b, f_b, target_hz):
+    """Code whose frequency is nearer the target; a tie keeps code_a."""
+    if abs(f_b - target_hz) < abs(f_a - target_hz):
+        return code_b
+    return code_a
+
+
+def trim_nearest(freq_of_code, target_hz=F_LO_HZ):
+    """Trim the DAC code to the free-running frequency nearest the target.
+
+    The SAR runs on counts of the measured frequency. The partner code is
+    then the neighbour on the other side of the target: code + 1 when the
+    SAR code is at or below the target, code - 1 when the count quantisation
+    left it just above. The nearer of the two by measured frequency is kept.
+    At code 0 and 127, where the partner does not exist, the SAR code is
+    kept and the inward neighbour sets the local step. Every code is
+    simulated once.
+    """
+    measured = {}
+    tried = []
+
+    def frequency_at(code):
+        if code not in measured:
+            measured[code] = float(freq_of_code(code))
+            tried.append(code)
+        return measured[code]
+
+    code = sar_search(lambda trial: lo_count(frequency_at(trial)))
+    f_code = frequency_at(code)
+
+    partner = code - 1 if f_code > target_hz else code + 1
+    if 0 <= partner <= CODE_MAX:
+        chosen = _nearer(code, f_code, partner, frequency_at(partner), target_hz)
+        neighbour = partner
+    else:
+        chosen = code
+        neighbour = code + 1 if code == 0 else code - 1
+
+    step = abs(frequency_at(neighbour) - f_code)
+    if step == 0.0:
+        raise ValueError(f"codes {code} and {neighbour} give the same frequency, DAC step is zero")
+    residual = (measured[chosen] - target_hz) / step
+    return TrimResult(chosen, measured[chosen], residual, tried)
+
+
+def track(count, gaps, dead_band=DEAD_BAND, hold_band=HOLD_BAND):
+    """SAR, then one tracking decision per idle gap.
+
+    count(code, step_index) returns the calibration count, where step_index
+    numbers every count taken (0 to 6 for the SAR, 7 onwards for the gaps).
+    At each gap the code moves one LSB toward 480 when the count is outside
+    480 +/- dead_band. A move that would undo the previous move needs the
+    count outside 480 +/- hold_band. A move past code 0 or 127 is dropped and
+    does not count as a move. The SAR result is not a move.
+    """
+    step_index = 0
+
+    def take_count(code):
+        nonlocal step_index
+        value = int(count(code, step_index))
+        step_index += 1
+        return value
+
+    code = sar_search(take_count)
+    codes = [code]
+    last_move = 0
+    changes = 0
+    converged_gap = None
+
+    for gap in range(gaps):
+        error = take_count(code) - COUNT_TARGET
+
+        # DECISION
+        move = 0
+        if error > dead_band:
+            move = -1
+        elif error < -dead_band:
+            move = 1
+
+        # HOLD RULE
+        if move != 0 and move == -last_move and abs(error) <= hold_band:
+            move = 0
+
+        if not 0 <= code + move <= CODE_MAX:
+            move = 0
+
+        if move != 0:
+            code += move
+            last_move = move
+            if converged_gap is not None:
+                changes += 1
+        elif converged_gap is None:
+            converged_gap = gap
+        codes.append(code)
+
+    return TrackResult(codes, changes, converged_gap)

@@ -1,0 +1,147 @@
+"""One ngspice transient driven step by step through its pipe interface, for trims and searches."""
+
+import os
+import re
+import subprocess
+import tempfile
+import time
+from pathlib import Path
+
+import numpy as np
+
+from appiqo import measure
+from appiqo.post import RING_TAP, differential
+
+ROOT = Path(__file__).resolve().parent.parent
+FIXTURE = ROOT / "bench/session_fixture.spice"
+INCLUDES = ["spice/ring_core.spice", "spice/qlo_top.spice", "bench/mixer_load.spice"]
+MARK = "@@appiqo@@"
+PROMPT = re.compile(r"^ngspice \d+ -> ")
+REFERENCE_SLOTS = 4
+SAVED = ["v(lo_ip)", "v(lo_in)", "v(lo_qp)", "v(lo_qn)", "v(refsrc)", "v(vdd)", "i(vdd)",
+         f"v({RING_TAP}p)", f"v({RING_TAP}n)"]
+
+
+class SessionError(RuntimeError):
+    pass
+
+
+def signoff_deck(folder, title):
+    """The testbench deck from signoff's header and netlist, the upper levels and the fixture."""
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    lines = [title, header, netlist]
+    lines += [f".include {ROOT / name}" for name in INCLUDES]
+    lines += [FIXTURE.read_text(), ".end"]
+    deck = Path(folder) / "session.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck
+
+
+class Session:
+    """A transient that stops at each requested time, so sources can be changed between steps."""
+
+    def __init__(self, deck, folder, tstep="50p", tstop_ns=20000):
+        self.folder = Path(folder)
+        self.vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+        self.vdig = float(os.environ.get("SIGNOFF_VDIG", "1.8"))
+        self.log = open(self.folder / "session.log", "w")
+        self.opened = time.monotonic()
+        self.process = subprocess.Popen(
+            ["stdbuf", "-oL", "ngspice", "-p", str(deck)], cwd=self.folder, text=True,
+            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.now_ns = 0.0
+        self.command("set num_threads=1")
+        self.tstep = tstep
+        self.tstop_ns = tstop_ns
+        self.started = False
+        self.reference_hz = measure.F_REF_HZ
+        self.moves = 0
+
+    def command(self, text):
+        self.log.write(f"@@ {time.monotonic() - self.opened:.2f} s: {text}\n")
+        self.log.flush()
+        self.process.stdin.write(f"{text}\necho {MARK}\n")
+        self.process.stdin.flush()
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                raise SessionError(f"ngspice ended during '{text}'")
+            self.log.write(line)
+            if line.strip() == MARK:
+                break
+            if not PROMPT.match(line):
+                lines.append(line)
+        for line in lines:
+            lowered = line.lower()
+            if lowered.startswith("error") or "fatal" in lowered or "failed" in lowered:
+                raise SessionError(f"'{text}': {line.strip()}")
+        return lines
+
+    def advance(self, duration_ns):
+        """Runs the transient on by duration_ns."""
+        target = self.now_ns + duration_ns
+        if target >= self.tstop_ns:
+            raise SessionError(f"run would pass its stop time of {self.tstop_ns} ns")
+        self.command(f"stop when time = {target}n")
+        if self.started:
+            self.command("resume")
+        else:
+            self.command(f"tran {self.tstep} {self.tstop_ns}n")
+            self.started = True
+        self.now_ns = target
+
+    def set_code(self, code):
+        for bit in range(7):
+            self.command(f"alter vcode{bit} dc = {self.vdig if (code >> bit) & 1 else 0}")
+
+    def set_injection(self, enabled):
+        self.command(f"alter vinj dc = {self.vdig if enabled else 0}")
+
+    def set_reference(self, frequency_hz):
+        """Moves the reference to frequency_hz from now on, phase-continuously."""
+        if frequency_hz == self.reference_hz:
+            return
+        self.moves += 1
+        if self.moves > REFERENCE_SLOTS:
+            raise SessionError(f"the fixture has {REFERENCE_SLOTS} reference moves")
+        self.command(f"alter vdf{self.moves} dc = {frequency_hz - self.reference_hz}")
+        self.command(f"alter vts{self.moves} dc = {self.now_ns * 1e-9}")
+        self.reference_hz = frequency_hz
+
+    def data(self, name="session.raw"):
+        self.command(f"write {name} " + " ".join(SAVED))
+        return measure.read_raw(self.folder / name)
+
+    def free_running(self, code, settle_ns=5.0, window_ns=10.0):
+        """LO frequency in Hz at this code, with the injection off."""
+        self.set_code(code)
+        self.advance(settle_ns + window_ns)
+        data = self.data()
+        t_to = self.now_ns * 1e-9
+        return measure.frequency(data["time"], differential(data, RING_TAP), t_to - window_ns * 1e-9, t_to)
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+            self.process.wait()
+        self.log.close()
+
+
+def lo_edges(data):
+    time = data["time"]
+    ref = measure.crossings(time, data["v(refsrc)"] - float(np.median(data["v(vdd)"])) / 2)
+    return ref, measure.crossings(time, differential(data, "lo_i")), measure.crossings(time, differential(data, "lo_q"))
+
+
+def judge_lock(data, t_judge):
+    ref, lo_i, _ = lo_edges(data)
+    return measure.lock_check(ref, lo_i, t_judge)
+
+
+def new_folder():
+    folder = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="appiqo_"))
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder

@@ -1,0 +1,52 @@
+* Whole-circuit fixture whose reference frequency, code and enable can be altered during a run
+vdd vdd 0 {vdd}
+iibias vdd ibias 20u
+x ref ibias inj_en code0 code1 code2 code3 code4 code5 code6 lo_ip lo_in lo_qp lo_qn div_out vdd 0 qlo_top
+xload_ip lo_ip 0 mixer_load
+xload_in lo_in 0 mixer_load
+xload_qp lo_qp 0 mixer_load
+xload_qn lo_qn 0 mixer_load
+cdiv div_out 0 10f
+
+* REFERENCE
+* Each move of the reference frequency fills one slot (df, ts) at the time of the move, so the phase
+* stays continuous. An integrator for the phase tripled the time points, so the phase is explicit.
+vdf1 df1 0 dc 0
+vts1 ts1 0 dc 1
+vdf2 df2 0 dc 0
+vts2 ts2 0 dc 1
+vdf3 df3 0 dc 0
+vts3 ts3 0 dc 1
+vdf4 df4 0 dc 0
+vts4 ts4 0 dc 1
+.func moved(df, ts) {df*max(time - ts, 0)}
+bref refsrc 0 v = {vdd}*(0.5 + 0.5*tanh(8*sin(2*pi*(300e6*time + moved(v(df1), v(ts1))
++ + moved(v(df2), v(ts2)) + moved(v(df3), v(ts3)) + moved(v(df4), v(ts4))))))
+rref refsrc ref 50
+
+* LOGIC PINS
+* 50 ps RC on each pin gives edges of about 110 ps when a source is altered
+vinj inj_src 0 dc 0
+rinj inj_src inj_en 1k
+cinj inj_en 0 50f
+vcode0 code0_src 0 dc 0
+rcode0 code0_src code0 1k
+ccode0 code0 0 50f
+vcode1 code1_src 0 dc 0
+rcode1 code1_src code1 1k
+ccode1 code1 0 50f
+vcode2 code2_src 0 dc 0
+rcode2 code2_src code2 1k
+ccode2 code2 0 50f
+vcode3 code3_src 0 dc 0
+rcode3 code3_src code3 1k
+ccode3 code3 0 50f
+vcode4 code4_src 0 dc 0
+rcode4 code4_src code4 1k
+ccode4 code4 0 50f
+vcode5 code5_src 0 dc 0
+rcode5 code5_src code5 1k
+ccode5 code5 0 50f
+vcode6 code6_src 0 dc {vdig}
+rcode6 code6_src code6 1k
+ccode6 code6 0 50f

@@ -1,0 +1,35 @@
+.subckt qlo_top ref ibias inj_en code0 code1 code2 code3 code4 code5 code6 lo_ip lo_in lo_qp lo_qn div_out vdd vss
+
+* REFERENCES AND TUNING
+xbias ibias vtail vunit vdd vss bias
+xdac code0 code1 code2 code3 code4 code5 code6 vtail vunit vdd vss dac7
+
+* RING AND INJECTION
+xpulse ref inj_en vtail pulse_n vdd vss pulse_gen
+xring pulse_n vtail n1p n1n n2p n2n n3p n3n n4p n4n vdd vss ring_core
+
+* estimated wire load, stage to stage and to its tap
+cw1p n1p vss 3f
+cw1n n1n vss 3f
+cw2p n2p vss 3f
+cw2n n2n vss 3f
+cw3p n3p vss 3f
+cw3n n3n vss 3f
+cw4p n4p vss 3f
+cw4n n4n vss 3f
+
+* TAPS
+* stage 1 tap is a dummy, so the ring sees four equal loads
+xtap1 n1p n1n spare_p spare_n vdd vss tap_buffer
+xtap2 n2p n2n i_p i_n vdd vss tap_buffer
+xtap3 n3p n3n div_p div_n vdd vss tap_buffer
+xtap4 n4p n4n q_p q_n vdd vss tap_buffer
+
+* OUTPUTS
+xdrv_ip i_p lo_ip vdd vss lo_driver
+xdrv_in i_n lo_in vdd vss lo_driver
+xdrv_qp q_p lo_qp vdd vss lo_driver
+xdrv_qn q_n lo_qn vdd vss lo_driver
+xdiv div_p div_out vdd vss tspc_div8
+
+.ends qlo_top

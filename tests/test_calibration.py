@@ -1,0 +1,168 @@
+import numpy as np
+import pytest
+
+from appiqo.calibration import CODE_MAX, _nearer, sar_search, track, trim_nearest
+from appiqo.measure import COUNT_LSB_HZ, lo_count
+
+MHZ = 1e6
+
+
+def linear_dac(code_64_mhz, step_mhz):
+    """Free-running frequency in Hz of a linear DAC, given code 64 and the step."""
+    return lambda code: (code_64_mhz + step_mhz * (code - 64)) * MHZ
+
+
+class Runs:
+    """Frequency callable that records every simulated code."""
+
+    def __init__(self, frequency_of_code):
+        self.frequency_of_code = frequency_of_code
+        self.codes = []
+
+    def __call__(self, code):
+        assert 0 <= code <= CODE_MAX
+        self.codes.append(code)
+        return self.frequency_of_code(code)
+
+
+# SAR
+
+@pytest.mark.parametrize("step_mhz", [1.5, 4.4, 6.0])
+@pytest.mark.parametrize("code_64_mhz", [880.3, 897.75, 900.0, 901.874, 901.875, 915.2])
+def test_sar_matches_brute_force(step_mhz, code_64_mhz):
+    frequency_of_code = linear_dac(code_64_mhz, step_mhz)
+    counts = [lo_count(frequency_of_code(code)) for code in range(CODE_MAX + 1)]
+    below = [code for code, count in enumerate(counts) if count <= 480]
+    expected = max(below) if below else 0
+    assert sar_search(lambda code: counts[code]) == expected
+
+
+def test_sar_edges_and_order():
+    trials = []
+
+    def count_of_code(code):
+        trials.append(code)
+        return 400
+    assert sar_search(count_of_code) == CODE_MAX
+    assert trials == [64, 96, 112, 120, 124, 126, 127]
+
+    trials.clear()
+    assert sar_search(lambda code: trials.append(code) or 600) == 0
+    assert trials == [64, 32, 16, 8, 4, 2, 1]
+
+
+# TRIM
+
+@pytest.mark.parametrize("code_64_mhz, step_mhz, code, partner", [
+    (897.5, 4.4, 65, 64),       # SAR code below, code above nearer
+    (899.0, 4.4, 64, 65),       # SAR code below and nearer
+    (900.5, 4.4, 64, 63),       # SAR code just above by quantisation, and nearer
+    (901.7, 3.0, 63, 64),       # SAR code just above, code below nearer
+    (898.0, 4.0, 64, 65),       # tie keeps the SAR code
+])
+def test_trim_nearest(code_64_mhz, step_mhz, code, partner):
+    runs = Runs(linear_dac(code_64_mhz, step_mhz))
+    result = trim_nearest(runs)
+    f_code = runs.frequency_of_code(code)
+    f_partner = runs.frequency_of_code(partner)
+    assert result.code == code
+    assert result.frequency_hz == f_code
+    assert abs(f_code - 900 * MHZ) <= abs(f_partner - 900 * MHZ)
+    assert result.residual_lsb == pytest.approx((f_code - 900 * MHZ) / (step_mhz * MHZ), rel=1e-9)
+    assert result.tried == runs.codes
+    assert len(set(runs.codes)) == len(runs.codes)
+    assert runs.codes[0] == 64 and {code, partner} <= set(runs.codes)
+
+
+@pytest.mark.parametrize("code_64_mhz, step_mhz, code, residual_mhz", [
+    (905.0 + 64 * 4.4, 4.4, 0, 5.0),                # every code fast
+    (901.0 + 64 * 4.4, 4.4, 0, 1.0),                # code 0 just above, no code below
+    (899.0 + 64 * 4.4, 4.4, 0, -1.0),               # code 0 just below and nearer than 1
+    (890.0 - 63 * 4.4, 4.4, 127, -10.0),            # every code slow
+    (900.8 - 63 * 4.4, 4.4, 127, 0.8),              # code 127 just above, 126 farther
+])
+def test_trim_edges(code_64_mhz, step_mhz, code, residual_mhz):
+    runs = Runs(linear_dac(code_64_mhz, step_mhz))
+    result = trim_nearest(runs)
+    assert result.code == code
+    assert result.frequency_hz == pytest.approx((900 + residual_mhz) * MHZ, rel=1e-12)
+    assert result.residual_lsb == pytest.approx(residual_mhz / step_mhz, rel=1e-9)
+    assert len(set(runs.codes)) == len(runs.codes) <= 9
+
+
+def test_nearer_either_order():
+    target = 900 * MHZ
+    for low, high, expected in ((897.5, 901.9, 65), (899.0, 903.4, 64)):
+        low_hz, high_hz = low * MHZ, high * MHZ
+        assert _nearer(64, low_hz, 65, high_hz, target) == expected
+        assert _nearer(65, high_hz, 64, low_hz, target) == expected
+    assert _nearer(64, 898 * MHZ, 65, 902 * MHZ, target) == 64
+    assert _nearer(65, 902 * MHZ, 64, 898 * MHZ, target) == 65
+
+
+def test_trim_zero_step():
+    with pytest.raises(ValueError):
+        trim_nearest(lambda code: 950 * MHZ)
+
+
+# TRACKING
+
+def scripted(sar_count, gap_counts):
+    return lambda code, step_index: sar_count(code) if step_index < 7 else gap_counts[step_index - 7]
+
+
+def test_track_scripted():
+    counts = [482, 478, 476, 484, 480, 482, 483, 477, 476, 479, 478]
+    result = track(scripted(lambda code: 480 + 3 * (code - 50), counts), len(counts))
+    assert result.codes == [50, 49, 49, 50, 49, 49, 48, 47, 47, 48, 48, 49]
+    assert result.converged_gap == 1
+    assert result.changes_after_convergence == 6
+
+
+def test_track_clamped_move_is_not_a_move():
+    result = track(scripted(lambda code: 300, [470, 482]), 2)
+    assert result.codes == [127, 127, 126]
+    result = track(scripted(lambda code: 600, [490, 478]), 2)
+    assert result.codes == [0, 0, 1]
+
+
+def counted_dac(code_64_counts, step_mhz, seed=1, drift_mhz_per_count=0.0):
+    """count(code, step_index) of a linear DAC with a random counting phase."""
+    rng = np.random.default_rng(seed)
+    frequency_of_code = linear_dac(code_64_counts * COUNT_LSB_HZ / MHZ, step_mhz)
+
+    def count(code, step_index):
+        return lo_count(frequency_of_code(code) + drift_mhz_per_count * step_index * MHZ,
+                        phase=rng.random())
+    return count
+
+
+@pytest.mark.parametrize("step_mhz", [4.4, 4.83, 6.0])
+def test_track_hold_rule_rests(step_mhz):
+    for code_64_counts in np.arange(476.0, 481.01, 0.25):
+        result = track(counted_dac(code_64_counts, step_mhz), 1000)
+        assert result.converged_gap is not None
+        assert result.changes_after_convergence <= 1, (code_64_counts, result.codes[:20])
+        assert abs(lo_count(linear_dac(code_64_counts * COUNT_LSB_HZ / MHZ, step_mhz)(result.codes[-1]))
+                   - 480) <= 3
+
+
+@pytest.mark.parametrize("step_mhz", [4.4, 4.83, 6.0])
+def test_track_plain_dead_band_toggles(step_mhz):
+    # Code 64 reads 478 or 479 and code 65 reads 481 or more, so a plain
+    # +/-1 dead band moves between them, and the hold rule stops it.
+    plain = track(counted_dac(478.8, step_mhz), 1000, hold_band=1)
+    held = track(counted_dac(478.8, step_mhz), 1000)
+    assert plain.changes_after_convergence >= 50
+    assert set(plain.codes[-200:]) == {64, 65}
+    assert held.changes_after_convergence <= 1
+    assert len(set(held.codes[-900:])) == 1
+
+
+@pytest.mark.parametrize("drift, direction", [(0.02, -1), (-0.02, 1)])
+def test_track_follows_drift(drift, direction):
+    result = track(counted_dac(479.5, 4.4, drift_mhz_per_count=drift), 1000)
+    codes = np.array(result.codes)
+    moves = np.diff(codes)
+    assert np.all(moves * direction >= 0)
+    assert (codes[-1] - codes[0]) * direction >= 3

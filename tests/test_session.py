@@ -1,0 +1,59 @@
+import shutil
+
+import pytest
+
+from appiqo.session import Session, SessionError
+
+DECK = "tests/cases/session_rc.cir"
+
+
+@pytest.fixture
+def session(tmp_path, monkeypatch):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    monkeypatch.setenv("SIGNOFF_VDIG", "1.8")
+    deck = tmp_path / "session_rc.cir"
+    shutil.copy(DECK, deck)
+    run = Session(deck, tmp_path, tstep="10p", tstop_ns=200)
+    yield run
+    run.close()
+
+
+def last(session, vector):
+    line = session.command(f"print {vector}[length({vector})-1]")[-1]
+    return float(line.split("=")[1])
+
+
+def test_code_and_time_follow_each_step(session):
+    session.advance(5)
+    session.set_code(37)
+    session.advance(20)
+    assert last(session, "v(filtered)") == pytest.approx(37, rel=1e-3)
+    assert last(session, "time") == pytest.approx(25e-9, rel=1e-6)
+    session.set_code(90)
+    session.advance(20)
+    assert last(session, "v(filtered)") == pytest.approx(90, rel=1e-3)
+
+
+def test_reference_moves_fill_their_slots(session):
+    session.advance(5)
+    session.set_reference(301e6)
+    session.advance(5)
+    assert last(session, "v(df1)") == pytest.approx(1e6)
+    assert last(session, "v(ts1)") == pytest.approx(5e-9)
+    session.set_reference(300.5e6)
+    session.advance(5)
+    assert last(session, "v(df2)") == pytest.approx(-0.5e6)
+    assert last(session, "v(ts2)") == pytest.approx(10e-9)
+    for frequency in (301e6, 302e6):
+        session.set_reference(frequency)
+    with pytest.raises(SessionError):
+        session.set_reference(303e6)
+
+
+def test_bad_command_and_overrun_fail(session):
+    session.advance(5)
+    with pytest.raises(SessionError):
+        session.command("alter nosuchsource dc = 1")
+    with pytest.raises(SessionError):
+        session.advance(500)
