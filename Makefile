@@ -6,12 +6,12 @@ SAMPLES ?= 30
 JOBS ?= $(shell nproc)
 DEPS := build/.deps
 
-.PHONY: deps typ corners mismatch lockrange dac tune startup test blocks headroom injection pulse taps prescaler
+.PHONY: deps typ corners mismatch lockrange dac tune startup test blocks headroom injection pulse taps tapmismatch prescaler
 
 deps: $(DEPS)
 
 $(DEPS): requirements.txt
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 	@mkdir -p $(dir $@) && touch $@
 
 # WHOLE CIRCUIT
@@ -39,7 +39,7 @@ test: $(DEPS)
 BLOCKBENCH = $(PYTHON) -m appiqo.blockbench --jobs $(JOBS)
 ALL_CORNERS = tt,ss_hot,ss_cold,ff_cold
 
-blocks: headroom injection pulse taps prescaler
+blocks: headroom injection pulse taps tapmismatch prescaler
 
 headroom: $(DEPS)
 	$(BLOCKBENCH) headroom --corners ss_cold,ff_cold --vdd 1.62,1.98 --at code=0,64,127 --rst doc/results/headroom.rst
@@ -55,3 +55,6 @@ taps: $(DEPS)
 
 prescaler: $(DEPS)
 	$(BLOCKBENCH) prescaler --corners $(ALL_CORNERS) --vdd 1.62,1.98 --at fin=0.55e9,0.9e9,1.35e9 --rst doc/results/prescaler.rst
+
+tapmismatch: $(DEPS)
+	$(BLOCKBENCH) tap_mismatch --corners tt --at fin=0.9e9 --seeds 20 --rst doc/results/tap_mismatch.rst

@@ -10,6 +10,8 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
@@ -58,8 +60,13 @@ def header(corner, vdd, params):
 def run_one(deck, corner, vdd, params, folder):
     body = deck.read_text().splitlines()
     folder.mkdir(parents=True, exist_ok=True)
+    params = dict(params)
+    seed = params.pop("seed", None)
+    switches = dict(KIT_SWITCHES, MC_MM_SWITCH=0 if seed is None else 1)
     lines = [body[0]]
-    lines += [f".param {name}={value}" for name, value in KIT_SWITCHES.items()]
+    lines += [f".param {name}={value}" for name, value in switches.items()]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
     lines += header(corner, vdd, params) + body[1:]
     (folder / "run.sp").write_text("\n".join(lines) + "\n")
     (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
@@ -107,6 +114,7 @@ def main(argv=None):
     parser.add_argument("--corners", default="tt,ss_hot,ss_cold,ff_cold")
     parser.add_argument("--vdd", default="", help="supplies, default each corner's own")
     parser.add_argument("--at", action="append", default=[], help="param=v1,v2")
+    parser.add_argument("--seeds", type=int, default=0, help="mismatch runs with seeds 1..N")
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--rst", help="write the results as an RST table here")
     args = parser.parse_args(argv)
@@ -116,6 +124,8 @@ def main(argv=None):
     for item in args.at:
         key, values = item.split("=")
         params[key] = [float(v) if "." in v else int(v) for v in values.split(",")]
+    if args.seeds:
+        params["seed"] = list(range(1, args.seeds + 1))
     rows = sweep(args.bench, args.corners.split(","), supplies, params, args.jobs)
 
     names = sorted({key for *_, figures in rows for key in figures})
@@ -129,6 +139,11 @@ def main(argv=None):
     rule = "  ".join("=" * w for w in widths)
     out = [rule, "  ".join(h.ljust(w) for h, w in zip(heading, widths)), rule]
     out += ["  ".join(c.ljust(w) for c, w in zip(r, widths)) for r in lines]
+    if args.seeds:
+        for label, statistic in (("mean", np.mean), ("sigma", np.std)):
+            cells = [label, ""] + [""] * len(params)
+            cells += [f"{statistic([f[n] for *_, f in rows]):.4g}" for n in names]
+            out.append("  ".join(c.ljust(w) for c, w in zip(cells, widths)))
     out.append(rule)
     print("\n".join(out))
     if args.rst:

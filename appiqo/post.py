@@ -81,9 +81,11 @@ def locked_figures(data, t_judge):
     t_from, t_to = window[0], window[-1]
     cycles = 3 * (len(window) - 2)
     first = int(np.searchsorted(lo_i, t_from))
-    if first + cycles >= len(lo_i):
-        raise measure.MeasureError("too few LO edges in the judged window")
-    f_out = cycles / (lo_i[first + cycles] - lo_i[first])
+    if first + cycles < len(lo_i):
+        f_out = cycles / (lo_i[first + cycles] - lo_i[first])
+    else:
+        # fewer LO edges than three per reference period: not locked, so any window serves
+        f_out = measure.frequency(time, differential(data, "lo_i"), t_from, t_to)
     return {
         "locked": int(verdict["locked"]),
         "drift_deg": verdict["drift_deg"],

@@ -12,7 +12,7 @@ from appiqo.session import Session, judge_lock, lo_edges, new_folder, signoff_de
 
 START_NS = 90.0          # bias settling and ring start-up at code 64
 ACQUIRE_NS = 150.0       # injection on, reference at 300 MHz
-STEP_HZ = 0.5e6          # reference step that a free-running ring cannot follow
+STEP_HZ = 0.5e6          # reference step, 1.5 MHz at the LO, that a free-running ring cannot follow
 SETTLE_NS = 100.0        # after the step, before judging
 JUDGE_NS = 110.0         # 30 reference periods and a margin
 BAND_HZ = 7.5e6 + 0.5e6  # resting band of the loop at the LO, plus drift between gaps
@@ -41,7 +41,7 @@ def lock_at(session, code, reference_hz=measure.F_REF_HZ):
     session.set_reference(reference_hz)
     session.set_injection(True)
     session.advance(ACQUIRE_NS)
-    session.set_reference(reference_hz + STEP_HZ / measure.HARMONIC)
+    session.set_reference(reference_hz + STEP_HZ)
     session.advance(SETTLE_NS + JUDGE_NS)
     data = session.data()
     return data, judge_lock(data, (session.now_ns - JUDGE_NS) * 1e-9)
@@ -111,15 +111,16 @@ def mismatch():
     })
 
 
-def lockrange_trial(folder, code, offset_hz):
-    """Lock at the centre, then hold the reference at 900 MHz + offset (at the LO)."""
+def lockrange_trial(folder, code, centre_hz, offset_hz):
+    """Lock at the ring's own frequency, then hold the reference at centre + offset (at the LO)."""
     folder.mkdir(parents=True, exist_ok=True)
     session = open_session(folder, "qlo lock-range trial")
     try:
         session.set_code(code)
+        session.set_reference(centre_hz / measure.HARMONIC)
         session.set_injection(True)
         session.advance(ACQUIRE_NS)
-        verdict = hold_at(session, (measure.F_LO_HZ + offset_hz) / measure.HARMONIC, HOLD_NS)
+        verdict = hold_at(session, (centre_hz + offset_hz) / measure.HARMONIC, HOLD_NS)
     finally:
         session.close()
     return bool(verdict["locked"])
@@ -160,7 +161,11 @@ def search_edges(locks, per_side, search_hz=SEARCH_HZ, resolution_hz=RESOLUTION_
 
 
 def lockrange(workers):
-    """Trims the ring, then narrows each edge of the locking range by parallel trials."""
+    """Trims the ring, then narrows each edge of the locking range by parallel trials.
+
+    The edges are found about the trimmed ring's own frequency, so a corner whose tuning range
+    stops short of 900 MHz still gives its true locking range.
+    """
     folder = new_folder()
     session = open_session(folder, "qlo lock-range trim")
     try:
@@ -174,7 +179,7 @@ def lockrange(workers):
         folders = [folder / f"trial{len(trials) + index}" for index in range(len(offsets))]
         trials.extend(offsets)
         with ThreadPoolExecutor(max_workers=workers) as pool:
-            return list(pool.map(lambda item: lockrange_trial(item[0], trim.code, item[1]),
+            return list(pool.map(lambda item: lockrange_trial(item[0], trim.code, trim.frequency_hz, item[1]),
                                  zip(folders, offsets)))
 
     edges = search_edges(locks, per_side=max(2, workers // 2))
@@ -183,6 +188,7 @@ def lockrange(workers):
         "edge_high_mhz": edges[+1] / 1e6,
         "edge_low_mhz": -edges[-1] / 1e6,
         "code": trim.code,
+        "f_trim_mhz": trim.frequency_hz / 1e6,
         "detune_lsb": trim.residual_lsb,
         "trials": len(trials),
     })

@@ -41,7 +41,7 @@ def signoff_deck(folder, title):
 class Session:
     """A transient that stops at each requested time, so sources can be changed between steps."""
 
-    def __init__(self, deck, folder, tstep="50p", tstop_ns=20000):
+    def __init__(self, deck, folder, tstep="20p", tstop_ns=20000):
         self.folder = Path(folder)
         self.vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
         self.vdig = float(os.environ.get("SIGNOFF_VDIG", "1.8"))
@@ -74,8 +74,11 @@ class Session:
             if not PROMPT.match(line):
                 lines.append(line)
         for line in lines:
-            lowered = line.lower()
-            if lowered.startswith("error") or "fatal" in lowered or "failed" in lowered:
+            lowered = line.lower().strip()
+            # ngspice warns when one operating-point method gives way to the next
+            if lowered.startswith("warning"):
+                continue
+            if lowered.startswith("error") or "fatal" in lowered or "failed" in lowered or "aborted" in lowered:
                 raise SessionError(f"'{text}': {line.strip()}")
         return lines
 

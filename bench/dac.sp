@@ -20,7 +20,7 @@ vcode6 code6 0 pulse(0 {vdig} {tstart+64*tcode} {tedge} {tedge} {64*tcode-tedge}
 
 .control
 set num_threads=1
-tran 50p 1626n
+tran 20p 1626n
 write dac.raw v(x.n2p) v(x.n2n) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 .endc
 .end

@@ -29,7 +29,7 @@ vcode6 code6 0 pwl(0 0 {tramp} {vdig*(floor(code/64) - 2*floor(code/128))})
 
 .control
 set num_threads=1
-tran 50p 320n
+tran 20p 320n
 write startup.raw v(x.n2p) v(x.n2n) v(div_out) v(vdd)
 .endc
 .end

@@ -15,7 +15,7 @@ rref refsrc ref 50
 
 .control
 set num_threads=1
-tran 50p 460n
+tran 20p 460n
 write typ.raw v(refsrc) v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(vdd) i(vdd)
 rusage totiter traniter tranpoints trantime
 .endc

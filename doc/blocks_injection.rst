@@ -14,7 +14,7 @@ stage 1 once every third ring period. Two blocks do this:
 * ``pulse_gen`` turns each rising reference edge into one active-low pulse on
   the switch gates while ``inj_en`` is asserted.
 
-Schematic figure (drawn by hand, not from a run)::
+Block diagram::
 
     ref --inv--inv-- early --+--inv(min)--inv-- lead ----+
                              |                           |
@@ -56,14 +56,18 @@ Sizes
   matters at ss_cold, 1.62 V, where an earlier ``inj_ron`` run of a
   ``pfet_01v8`` W=30 L=0.15 pair measured
   1.4 kohm at vdd-0.45 and 14 kohm at vdd-0.6. The width gives a few hundred ohms
-  against the stage's 2 kohm differential output. The lead will retune it in
-  the ring for the 30 MHz lock range at ss_hot.
-* Starved stage: an ``nfet_01v8`` W=10 L=0.5 with its gate on vtail, a copy of
-  the tail reference, so its current is (64 + code) uA. It is placed next to the
+  against the stage's 2 kohm differential output. The lock range at ss_hot sets
+  its final width.
+* Starved stage: an ``nfet_01v8`` W=20 L=0.5 whose gate follows vtail, so its
+  current is 1.09 times the tail reference, (72 + code) uA. It is placed next to the
   ramp node and the W=4 switch sits below it. With the switch on top, charge
   sharing with the discharged middle node gave a corner-dependent step on the
   ramp. There is no explicit capacitor, because the parasitics alone set about
   150 ps at code 64.
+* The starving gate is fed from vtail through a 30 kohm channel (``nfet_01v8``
+  W=0.42 L=2, gate on vdd) and held by a 340 fF PMOS capacitor. Without it the
+  ramp kicked vtail through Cgd on every reference edge, by 17 mV, and pulled the
+  free-running ring 7 MHz low even with the injection off.
 * The first squaring inverter is ratioed (P=4, N=0.42) so it trips high on the
   falling ramp and adds little delay.
 * The early path to the NAND has a minimum first inverter and a 2/1 second one.

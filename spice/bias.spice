@@ -8,10 +8,10 @@ xn_mirror vunit ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd
 * unit reference, 100 dac7 units
 xp_unit vunit vunit vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=100
 
-* fixed tail share, 64 units
-xp_fixed vtail vunit vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=64
+* fixed tail share, 72 units, keeps the step at code 0 under 6 MHz
+xp_fixed vtail vunit vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=72
 
-* tail reference diode, a quarter of a ring tail
-xn_tail vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* tail reference diode, a ring tail over 4.38, which centres code 64 on 900 MHz at tt
+xn_tail vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=18.3 l=0.5 ad=5.307 as=5.307 pd=37.18 ps=37.18
 
 .ends bias

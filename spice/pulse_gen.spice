@@ -16,7 +16,7 @@ xdecap vdd vstarve vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10
 * Only the falling edge of ramp is starved, and that edge ends the pulse.
 xst_p ramp early vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Starving device next to ramp so the switch cannot share charge onto it.
-xst_tail ramp vstarve foot vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; copy of the tail reference
+xst_tail ramp vstarve foot vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 1.09 times the tail reference current
 xst_n foot early vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 xsq1_p ramp1 ramp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; trips high on the falling ramp

@@ -137,3 +137,12 @@ def test_startup_catches_a_wrong_divide_ratio(ratio):
     data["v(vdd)"] = np.full_like(time, 1.8)
     data["v(div_out)"] = 0.9 + 0.9 * np.sign(np.sin(2 * np.pi * 900e6 / ratio * time) + 1e-9)
     assert post.startup_figures(data)["div_ratio"] == pytest.approx(ratio, abs=0.02)
+
+
+def test_locked_figures_report_a_slow_ring_as_unlocked():
+    data = locked_run()
+    slow = 2 * np.pi * 804e6 * data["time"]
+    data["v(lo_ip)"], data["v(lo_in)"] = np.sin(slow), -np.sin(slow)
+    figures = post.locked_figures(data, 350e-9)
+    assert figures["locked"] == 0
+    assert figures["f_out_mhz"] == pytest.approx(804.0, abs=0.05)

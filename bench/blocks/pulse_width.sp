@@ -11,8 +11,8 @@ ven en_src 0 pulse(0 {vdig} 4n 100p 100p 100n 200n)
 ren en_src inj_en 50
 
 * tail reference fixture
-itail sup vtail {(64+code)*1u}
-xtail vtail vtail 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+itail sup vtail {(72+code)*1u}
+xtail vtail vtail 0 0 sky130_fd_pr__nfet_01v8 w=18.3 l=0.5 ad=5.307 as=5.307 pd=37.18 ps=37.18
 
 xdut ref inj_en vtail pulse_n dut_vdd 0 pulse_gen
 
