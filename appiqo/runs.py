@@ -11,7 +11,7 @@ from appiqo.post import emit
 from appiqo.session import Session, judge_lock, lo_edges, new_folder, signoff_deck
 
 START_NS = 90.0          # bias settling and ring start-up at code 64
-ACQUIRE_NS = 150.0       # injection on, reference at 300 MHz
+ACQUIRE_NS = 120.0       # injection on, reference at 300 MHz
 STEP_HZ = 0.5e6          # reference step, 1.5 MHz at the LO, that a free-running ring cannot follow
 SETTLE_NS = 100.0        # after the step, before judging
 JUDGE_NS = 110.0         # 30 reference periods and a margin

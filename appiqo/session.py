@@ -17,7 +17,6 @@ FIXTURE = ROOT / "bench/session_fixture.spice"
 INCLUDES = ["spice/ring_core.spice", "spice/qlo_top.spice", "bench/mixer_load.spice"]
 MARK = "@@appiqo@@"
 PROMPT = re.compile(r"^ngspice \d+ -> ")
-REFERENCE_SLOTS = 4
 SAVED = ["v(lo_ip)", "v(lo_in)", "v(lo_qp)", "v(lo_qn)", "v(refsrc)", "v(vdd)", "i(vdd)",
          f"v({RING_TAP}p)", f"v({RING_TAP}n)"]
 
@@ -56,7 +55,7 @@ class Session:
         self.tstop_ns = tstop_ns
         self.started = False
         self.reference_hz = measure.F_REF_HZ
-        self.moves = 0
+        self.phase_offset = 0.0
 
     def command(self, text):
         self.log.write(f"@@ {time.monotonic() - self.opened:.2f} s: {text}\n")
@@ -87,6 +86,8 @@ class Session:
         target = self.now_ns + duration_ns
         if target >= self.tstop_ns:
             raise SessionError(f"run would pass its stop time of {self.tstop_ns} ns")
+        # old stop conditions stay armed and are all checked at every time point
+        self.command("delete all")
         self.command(f"stop when time = {target}n")
         if self.started:
             self.command("resume")
@@ -106,18 +107,16 @@ class Session:
         """Moves the reference to frequency_hz from now on, phase-continuously."""
         if frequency_hz == self.reference_hz:
             return
-        self.moves += 1
-        if self.moves > REFERENCE_SLOTS:
-            raise SessionError(f"the fixture has {REFERENCE_SLOTS} reference moves")
-        self.command(f"alter vdf{self.moves} dc = {frequency_hz - self.reference_hz}")
-        self.command(f"alter vts{self.moves} dc = {self.now_ns * 1e-9}")
+        self.phase_offset += (self.reference_hz - frequency_hz) * self.now_ns * 1e-9
+        self.command(f"alter vfreq dc = {frequency_hz!r}")
+        self.command(f"alter vphi dc = {self.phase_offset!r}")
         self.reference_hz = frequency_hz
 
     def data(self, name="session.raw"):
         self.command(f"write {name} " + " ".join(SAVED))
         return measure.read_raw(self.folder / name)
 
-    def free_running(self, code, settle_ns=5.0, window_ns=10.0):
+    def free_running(self, code, settle_ns=4.0, window_ns=8.0):
         """LO frequency in Hz at this code, with the injection off."""
         self.set_code(code)
         self.advance(settle_ns + window_ns)

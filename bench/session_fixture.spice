@@ -9,19 +9,11 @@ xload_qn lo_qn 0 mixer_load
 cdiv div_out 0 10f
 
 * REFERENCE
-* Each move of the reference frequency fills one slot (df, ts) at the time of the move, so the phase
-* stays continuous. An integrator for the phase tripled the time points, so the phase is explicit.
-vdf1 df1 0 dc 0
-vts1 ts1 0 dc 1
-vdf2 df2 0 dc 0
-vts2 ts2 0 dc 1
-vdf3 df3 0 dc 0
-vts3 ts3 0 dc 1
-vdf4 df4 0 dc 0
-vts4 ts4 0 dc 1
-.func moved(df, ts) {df*max(time - ts, 0)}
-bref refsrc 0 v = {vdd}*(0.5 + 0.5*tanh(8*sin(2*pi*(300e6*time + moved(v(df1), v(ts1))
-+ + moved(v(df2), v(ts2)) + moved(v(df3), v(ts3)) + moved(v(df4), v(ts4))))))
+* The phase in cycles is freq*time + phi. Each move of the reference sets a new freq and the phi
+* that keeps the phase continuous at that instant.
+vfreq freq 0 dc 300e6
+vphi phi 0 dc 0
+bref refsrc 0 v = {vdd}*(0.5 + 0.5*tanh(8*sin(2*pi*(v(freq)*time + v(phi)))))
 rref refsrc ref 50
 
 * LOGIC PINS

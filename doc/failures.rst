@@ -57,9 +57,57 @@ The second is kept. The stack of the load's Vsg (0.73 V), the pair's Vgs (about 
 Vdsat (0.15 V) leaves no 100 mV margin at 1.62 V and -40 C with diode loads. The fix that remains is
 the replica-biased triode load, with its amplifier's stability row.
 
-Scattered DAC steps from the LO edges
--------------------------------------
+Reference feedthrough into the tail bias
+-----------------------------------------
 
-The first ``dac`` sweep gave steps from -3.5 to 12.2 MHz, and shorter windows made the scatter worse.
-The frequency was read from the LO outputs, whose 40 ps edges fall between time points, so each crossing
-carried about 19 ps of interpolation error. The free-running benches now read a ring node.
+The first ``dac`` sweeps gave steps from -6.7 to 14 MHz at tt, and shorter windows made the scatter
+worse. Two causes were found. The pulse generator's ramp swings rail to rail on every reference edge,
+injection on or off, and kicked the starving device's gate, which was ``vtail`` itself, through Cgd.
+``vtail`` rippled by 17 mV at 300 MHz and the free-running ring ran 7 MHz low and wandered by 2 MHz
+from one window to the next. The starving gate now takes ``vtail`` through a 30 kohm channel with a
+340 fF local capacitor, the ripple is 1.0 mV and the ring's frequency with the reference toggling equals
+that with the reference held. The second cause was the measurement: the frequency was read at the LO
+outputs, whose 40 ps edges fall between time points, and it is now read at a ring node. The largest step
+at tt went from 14 to 4.35 MHz, and every step is positive.
+
+Numerical phase noise at a 50 ps time step
+------------------------------------------
+
+With a 50 ps print step, ngspice also limited its time step to 50 ps, and a locked ring's phase wandered
+by 0.9 degrees from one reference period to the next. The fitted drift read 1.5 to 1.8 degrees against
+the 2 degree lock test, and the two halves of one window gave I/Q errors of -0.17 and +0.28 degrees.
+At 20 ps the same run reads a drift of 0.000 degrees and -0.82 and -0.78 degrees for the halves, for 1.6
+times the time points and 14% more CPU time. A 100 ps probe on the LO lines made no difference, so the
+noise was in the solution and not in the interpolation. Every testbench now runs at 20 ps.
+
+Tap buffer delay mismatch
+-------------------------
+
+The first tap buffer, a current-mirror converter, had a delay sigma of 8 to 11 ps per path (tt, 900 MHz,
+10 seeds), which alone would give an I/Q sigma near 4.7 degrees. Each side is now AC coupled into an
+inverter held at its own trip point, which brings the path sigma to 1.7 to 2.2 ps and the skew between
+two buffers to 2.6 to 3.4 ps (20 seeds), still above the 1.6 and 2.3 ps that the I/Q budget allows.
+The ``lo_driver``'s first inverter was doubled for the same reason. The new buffer loads each ring node
+with about 26 fF where the first had 5 fF.
+
+Ring centre moved by the tap load
+---------------------------------
+
+With the new tap buffers, f(64) at tt fell from 906 to 820 MHz. The tail mirror ratio went from 3.72 to
+4.38, which puts f(64) at 894.9 MHz at tt.
+
+Tuning range short at the slow corners
+--------------------------------------
+
+At 1.62 V, f(127) is 933 MHz at ss_hot and 946 MHz at ss_cold, against the 960 MHz of ``tune_high``.
+The frequency follows the tail current with an exponent of about 0.5, so a smaller fixed share, which
+lifts f(127), raises the step at code 0 past 6 MHz at ff_cold. At code 64 the ring spans 0.87 to 1.17
+times its typical frequency over the corners, wider than the plus or minus 15% the tuning plan allows,
+and the plan's remedy is a regulated load swing.
+
+Lock-range search centred on 900 MHz
+------------------------------------
+
+At ss_hot the trim ended at code 127 with the ring near 880 MHz, so a search centred on 900 MHz found lock
+30 MHz below the centre and stopped. Each trial now starts locked at the trimmed ring's own frequency
+and moves the reference from there.

@@ -35,20 +35,17 @@ def test_code_and_time_follow_each_step(session):
     assert last(session, "v(filtered)") == pytest.approx(90, rel=1e-3)
 
 
-def test_reference_moves_fill_their_slots(session):
+def test_reference_moves_keep_the_phase_continuous(session):
     session.advance(5)
-    session.set_reference(301e6)
-    session.advance(5)
-    assert last(session, "v(df1)") == pytest.approx(1e6)
-    assert last(session, "v(ts1)") == pytest.approx(5e-9)
-    session.set_reference(300.5e6)
-    session.advance(5)
-    assert last(session, "v(df2)") == pytest.approx(-0.5e6)
-    assert last(session, "v(ts2)") == pytest.approx(10e-9)
-    for frequency in (301e6, 302e6):
+    before = last(session, "v(phase)")
+    assert before == pytest.approx(300e6 * 5e-9, rel=1e-6)
+    for frequency in (301e6, 299.5e6, 300.5e6, 302e6, 298e6):
         session.set_reference(frequency)
-    with pytest.raises(SessionError):
-        session.set_reference(303e6)
+        session.advance(4)
+    # cycles since the start: 5 ns at 300 MHz, then 4 ns at each frequency in turn
+    expected = 300e6 * 5e-9 + sum(f * 4e-9 for f in (301e6, 299.5e6, 300.5e6, 302e6, 298e6))
+    assert last(session, "v(phase)") == pytest.approx(expected, rel=1e-6)
+    assert last(session, "v(freq)") == pytest.approx(298e6)
 
 
 def test_bad_command_and_overrun_fail(session):

@@ -7,14 +7,9 @@ vcode4 c4 0 dc 0
 vcode5 c5 0 dc 0
 vcode6 c6 0 dc 0
 vinj inj 0 dc 0
-vdf1 df1 0 dc 0
-vts1 ts1 0 dc 1
-vdf2 df2 0 dc 0
-vts2 ts2 0 dc 1
-vdf3 df3 0 dc 0
-vts3 ts3 0 dc 1
-vdf4 df4 0 dc 0
-vts4 ts4 0 dc 1
+vfreq freq 0 dc 300e6
+vphi phi 0 dc 0
+bphase phase 0 v = v(freq)*time + v(phi)
 bcode code 0 v = v(c0)/1.8 + 2*v(c1)/1.8 + 4*v(c2)/1.8 + 8*v(c3)/1.8 + 16*v(c4)/1.8 + 32*v(c5)/1.8 + 64*v(c6)/1.8
 rcode code filtered 1k
 ccode filtered 0 1p
