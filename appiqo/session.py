@@ -98,13 +98,14 @@ class Session:
 
     def set_code(self, code):
         for bit in range(7):
-            self.command(f"alter vcode{bit} dc = {self.vdig if (code >> bit) & 1 else 0}")
+            self.command(f"alter vcode{bit} dc = {self.vdig if (int(code) >> bit) & 1 else 0}")
 
     def set_injection(self, enabled):
         self.command(f"alter vinj dc = {self.vdig if enabled else 0}")
 
     def set_reference(self, frequency_hz):
         """Moves the reference to frequency_hz from now on, phase-continuously."""
+        frequency_hz = float(frequency_hz)
         if frequency_hz == self.reference_hz:
             return
         self.phase_offset += (self.reference_hz - frequency_hz) * self.now_ns * 1e-9

@@ -22,7 +22,8 @@ this tree today. Where nothing does yet, it says so.
        triode loads.
      - ``make headroom`` (``bench/blocks/headroom.sp``) prints the tail's Vds minus Vdsat at ss_cold and
        ff_cold, both supplies, codes 0, 64 and 127, in ``doc/results/headroom.rst``. It fails: at ss_cold,
-       1.62 V the margin is below zero at codes 64 and 127 after three sizings (see the failure notes).
+       1.62 V the margin is +0.004 V at code 64 and -0.044 V at code 127 against 0.1 V, after three
+       sizings (see the failure notes).
        ``tune``, ``dac`` and ``startup`` run at ss_cold in the signoff configuration.
    * - R2
      - A detector that compares single crossings reads a locked ring near its edge as unlocked.
@@ -55,8 +56,9 @@ this tree today. Where nothing does yet, it says so.
      - A pulse width set by an inverter chain spreads 2.5 to 1 over corners.
      - moderate
      - The width is set by a delay current-starved from ``vtail``.
-     - ``make pulse`` (``bench/blocks/pulse_width.sp``), every corner and supply, codes 0, 64 and 127.
-       The width holds 150 to 250 ps at code 64 only.
+     - ``make pulse`` (``bench/blocks/pulse_width.sp``), every corner and supply, codes 0, 64 and 127,
+       in ``doc/results/pulse_width.rst``. At code 64 the width is 169 to 286 ps, over 250 ps at ss_cold
+       on both supplies, and edges are 18 to 38 ps. ``corners`` locks at each corner's calibrated code.
    * - R7
      - The tracking loop toggles between two codes at a large DAC step.
      - moderate

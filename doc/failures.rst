@@ -45,17 +45,19 @@ dummies' gate and body to ``vdd``.
 Tail out of saturation at ss_cold, 1.62 V
 -----------------------------------------
 
-At the balanced point of the ring the tail's Vds minus Vdsat reads -0.03 V at code 64 and -0.08 V at
-code 127 (``make headroom``), so the tail current stops following the DAC there. Three sizings were
-tried at code 127, each with the tail mirror ratio kept at 4:
+At the balanced point of the ring the tail's Vds minus Vdsat fell below zero at ss_cold, 1.62 V, so the
+tail current stops following the DAC there. Three sizings were tried at code 127, each with the tail
+mirror ratio held:
 
 - pair 8 um, tail 40 um: -0.079 V;
 - pair 16 um, tail 80 um: -0.028 V;
 - pair 16 um, loads 40 and 28 um, tail 80 um: -0.010 V, with f(64) at tt falling to 787 MHz.
 
-The second is kept. The stack of the load's Vsg (0.73 V), the pair's Vgs (about 0.70 V) and the tail's
-Vdsat (0.15 V) leaves no 100 mV margin at 1.62 V and -40 C with diode loads. The fix that remains is
-the replica-biased triode load, with its amplifier's stability row.
+The second is kept. With the final bias (72 fixed units, mirror ratio 4.38) ``make headroom`` reads
++0.004 V at code 64 and -0.044 V at code 127, against the 100 mV that the plan asks for. The stack of the
+load's Vsg (0.73 V), the pair's Vgs (about 0.70 V) and the tail's Vdsat (0.13 V) leaves no 100 mV at
+1.62 V and -40 C with diode loads. The fix that remains is the replica-biased triode load, with its
+amplifier's stability row.
 
 Reference feedthrough into the tail bias
 -----------------------------------------

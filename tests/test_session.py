@@ -1,5 +1,6 @@
 import shutil
 
+import numpy as np
 import pytest
 
 from appiqo.session import Session, SessionError
@@ -39,7 +40,7 @@ def test_reference_moves_keep_the_phase_continuous(session):
     session.advance(5)
     before = last(session, "v(phase)")
     assert before == pytest.approx(300e6 * 5e-9, rel=1e-6)
-    for frequency in (301e6, 299.5e6, 300.5e6, 302e6, 298e6):
+    for frequency in (301e6, 299.5e6, 300.5e6, 302e6, np.float64(298e6)):
         session.set_reference(frequency)
         session.advance(4)
     # cycles since the start: 5 ns at 300 MHz, then 4 ns at each frequency in turn

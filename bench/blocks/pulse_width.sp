@@ -26,7 +26,8 @@ xload a b pulse_n sup inj_pair
 .ic v(a)={vdd-0.45} v(b)={vdd-0.45}
 .control
 set num_threads=1
-tran 2p 24n 0 2p
+* the starving bias settles through its 30 kohm isolation, so the run lasts 80 ns
+tran 2p 80n 0 2p
 let supply = v(sup)[0]
 let half = supply / 2
 let low20 = supply * 0.2
@@ -49,7 +50,7 @@ let fall_ps = (t_f20 - t_f80) * 1e12
 let rise_ps = (t_r80 - t_r20) * 1e12
 
 * supply current over five reference periods
-meas tran i_mean avg i(vdut) from=7.3333n to=24n > meas.log
+meas tran i_mean avg i(vdut) from=63.3333n to=80n > meas.log
 let i_mean_ua = -i_mean * 1e6
 let count = 0
 echo "width_ps = $&width_ps"

@@ -54,7 +54,20 @@ to `doc/results/`.
 
 ## Simulation speed
 
-SIM_SPEED
+The time points per second of `typ` at tt were measured before any other run was sized (design review
+R3). On this machine (8 cores, ngspice 45, one thread a run) the whole circuit runs at:
+
+| Run | Time step | Time points | Analysis time | Points per second |
+|---|---|---|---|---|
+| first `typ`, other runs on the machine | 50 ps | 14,756 | 140 s | 105 |
+| `typ`, other runs on the machine | 20 ps | 25,482 | 137 s | 185 |
+| `typ` deck for 200 ns, alone | 20 ps | 11,078 | 62 s | 180 |
+| session deck for 200 ns, alone | 20 ps | 11,420 | 96 s | 119 |
+
+The plan assumed 1,650 points per second, so every run was sized again from these figures. A 50 ps step
+left 0.9 degrees of numerical phase noise from one reference period to the next, so every testbench runs
+at 20 ps. The session deck (`appiqo/session.py`) drives one transient step by step for trims and searches,
+and is slower per point than a plain deck, but it saves a ring start-up for every code. TOTAL_TIME
 
 ## Tree
 
