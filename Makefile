@@ -32,7 +32,7 @@ dac tune startup: $(DEPS)
 
 test: $(DEPS)
 	$(PYTHON) -m pytest tests -q
-	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run -j $(JOBS) $(CONFIG)
 
 # BLOCK TESTBENCHES
 # Results go to doc/results, failures too.

@@ -62,7 +62,7 @@ R3). On this machine (8 cores, ngspice 45, one thread a run) the whole circuit r
 | first `typ`, other runs on the machine | 50 ps | 14,756 | 140 s | 105 |
 | `typ`, other runs on the machine | 20 ps | 25,482 | 137 s | 185 |
 | `typ` deck for 200 ns, alone | 20 ps | 11,078 | 62 s | 180 |
-| session deck for 200 ns, alone | 20 ps | 11,420 | 96 s | 119 |
+| session deck for 200 ns with its first reference source, alone | 20 ps | 11,420 | 96 s | 119 |
 
 The plan assumed 1,650 points per second, so every run was sized again from these figures. A 50 ps step
 left 0.9 degrees of numerical phase noise from one reference period to the next, so every testbench runs
