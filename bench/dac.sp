@@ -18,6 +18,10 @@ vcode4 code4 0 pulse(0 {vdig} {tstart+16*tcode} {tedge} {tedge} {16*tcode-tedge}
 vcode5 code5 0 pulse(0 {vdig} {tstart+32*tcode} {tedge} {tedge} {32*tcode-tedge} {64*tcode})
 vcode6 code6 0 pulse(0 {vdig} {tstart+64*tcode} {tedge} {tedge} {64*tcode-tedge} {128*tcode})
 
+* Gear's method: the trapezoidal rule stopped with a time step too small at ss_hot, 295 ns, and Gear
+* agrees with the trapezoidal tune run within 0.1% at code 0.
+.option method=gear
+
 .control
 set num_threads=1
 tran 20p 1626n

@@ -113,3 +113,11 @@ Lock-range search centred on 900 MHz
 At ss_hot the trim ended at code 127 with the ring near 880 MHz, so a search centred on 900 MHz found lock
 30 MHz below the centre and stopped. Each trial now starts locked at the trimmed ring's own frequency
 and moves the reference from there.
+
+Time step too small in the DAC sweep
+------------------------------------
+
+The ``dac`` sweep at ss_hot stopped at 295 ns with ngspice's "time step too small", at a squaring
+inverter of the pulse generator. A 1e12 ohm shunt on every node and a larger gmin stopped at the same
+instant. Gear's method runs through and reads 552.9 MHz at code 0 where the trapezoidal ``tune`` run reads
+553.5 MHz, so the ``dac`` testbench integrates with Gear.

@@ -28,7 +28,39 @@ from 60 GHz to 900 MHz.
 
 ## Results
 
-RESULTS_TABLE
+The table below is signoff's `spec/table.md` from `signoff run signoff/qlo.toml` on the schematic
+netlists (no layout yet). That run ends SIGNOFF OPEN: every row that is missed, or whose testbench is not
+built yet, stands in `signoff/pending` with its reason. Only SIGNOFF PASS is signed off.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Locks at 900 MHz with code 64, whole circuit at typical | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Locks at three times the reference with the model's calibrated code, every corner and supply | at least 1 | 0 |  | ss_cold vdd=1.62 | 0 | 1 | missed on the schematic |
+| I/Q phase error, mean plus and minus three sigma over mismatch, ring within half a DAC step | at least -4, at most 4 | 2.2169 | deg | tt, 3sigma of 30 samples | -1.9964 | 2.2169 | met on the schematic |
+| Total locking range at the slow corner and 85 C | at least 20 | 29.531 | MHz | ss_hot | 29.531 | 29.531 | met on the schematic |
+| Largest DAC step over all 127 code transitions | at most 6 |  | MHz |  |  |  | not measured |
+| Every DAC code raises the free-running frequency (1 = monotonic) | at least 1 |  |  |  |  |  | not measured |
+| Free-running frequency at code 0, every corner and supply | at most 840 | 749.06 | MHz | ff_cold vdd=1.98 | 533.09 | 749.06 | met on the schematic |
+| Free-running frequency at code 127, every corner and supply | at least 960 | 933.1 | MHz | ss_hot vdd=1.62 | 933.1 | 1276.5 | missed on the schematic |
+| Power of the analog blocks, locked at typical and 1.8 V | at most 9 | 6.9945 | mW | tt | 6.9945 | 6.9945 | met on the schematic |
+| Ring at full swing after the supply ramp, at codes 0 and 127 | at most 200 | 78.836 | ns | ff_cold code=0 | 72.34 | 78.836 | met on the schematic |
+| Prescaler divides by exactly 8 from power-up, at codes 0 and 127 | at least 7.99, at most 8.01 | 8 |  | tt code=0 | 8 | 8 | met on the schematic |
+| Model locking range against the transistors at typical | at most 15 |  | % |  |  |  | not measured |
+| Self-checking Icarus bench of the calibration logic around the model | at most 0 |  |  |  |  |  | not measured |
+| Outputs that are unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Detailed-routing and antenna violations of the calibration logic | at most 0 |  |  |  |  |  | not measured |
+| I/Q phase error at typical, no mismatch | at least -1.5, at most 1.5 | 0.47246 | deg | tt | 0.47246 | 0.47246 | met on the schematic (stretch) |
+| Total locking range at the slow corner and 85 C | at least 30 | 29.531 | MHz | ss_hot | 29.531 | 29.531 | missed on the schematic (stretch) |
+| Locks with the reference at both ends of the loop's resting band, 8 MHz each way at the LO | at least 1 | 0 |  | tt vdd=1.62 | 0 | 0 | missed on the schematic |
+| Largest DAC step at codes 31-32, 63-64 and 95-96, mean plus three sigma over mismatch | at most 6 | 6.651 | MHz | tt, 3sigma of 30 samples | 3.7433 | 6.651 | missed on the schematic |
+| Smallest DAC step at codes 31-32, 63-64 and 95-96, mean minus three sigma over mismatch | at least 0 | 0.10458 | MHz | tt, 3sigma of 30 samples | 0.10458 | 3.1658 | met on the schematic |
+
+The DAC rows were not measured in this run because ngspice stopped at ss_hot with a time step too small.
+The `dac` testbench now integrates with Gear's method, which agrees with the trapezoidal `tune` run within
+0.1% at code 0. At tt, ss_cold and ff_cold the run above gave largest steps of 4.88, 4.48 and 5.63 MHz,
+with every step positive, and f(64) at tt was 894.6 MHz.
 
 ## Use
 
@@ -67,7 +99,8 @@ R3). On this machine (8 cores, ngspice 45, one thread a run) the whole circuit r
 The plan assumed 1,650 points per second, so every run was sized again from these figures. A 50 ps step
 left 0.9 degrees of numerical phase noise from one reference period to the next, so every testbench runs
 at 20 ps. The session deck (`appiqo/session.py`) drives one transient step by step for trims and searches,
-and is slower per point than a plain deck, but it saves a ring start-up for every code. TOTAL_TIME
+and is slower per point than a plain deck, but it saves a ring start-up for every code. The whole `signoff run signoff/qlo.toml -j 8` took 44 minutes of spec checks on 8 cores, over the
+30-minute aim; `mismatch` (30 samples) and `lockrange` (24 trials of 840 ns) take most of it.
 
 ## Tree
 
