@@ -68,13 +68,17 @@ def tune_figures(freq):
     return {"f_min_mhz": freq[0] / 1e6, "f_max_mhz": freq[127] / 1e6}
 
 
+def lo_edges(data):
+    """Rising crossings of the reference (at half the supply) and of the I and Q outputs."""
+    time = data["time"]
+    ref = measure.crossings(time, data["v(refsrc)"] - float(np.median(data["v(vdd)"])) / 2)
+    return ref, measure.crossings(time, differential(data, "lo_i")), measure.crossings(time, differential(data, "lo_q"))
+
+
 def locked_figures(data, t_judge):
     """Lock, LO frequency, I/Q error and power over the reference periods after t_judge."""
     time = data["time"]
-    vdd = float(np.median(data["v(vdd)"]))
-    ref = measure.crossings(time, data["v(refsrc)"] - vdd / 2)
-    lo_i = measure.crossings(time, differential(data, "lo_i"))
-    lo_q = measure.crossings(time, differential(data, "lo_q"))
+    ref, lo_i, lo_q = lo_edges(data)
     verdict = measure.lock_check(ref, lo_i, t_judge)
 
     window = ref[ref >= t_judge]

@@ -7,8 +7,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from appiqo import calibration, measure
-from appiqo.post import emit
-from appiqo.session import Session, judge_lock, lo_edges, new_folder, signoff_deck
+from appiqo.post import emit, lo_edges
+from appiqo.session import Session, judge_lock, new_folder, signoff_deck
 
 START_NS = 90.0          # bias settling and ring start-up at code 64
 ACQUIRE_NS = 120.0       # injection on, reference at 300 MHz

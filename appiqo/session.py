@@ -7,10 +7,8 @@ import tempfile
 import time
 from pathlib import Path
 
-import numpy as np
-
 from appiqo import measure
-from appiqo.post import RING_TAP, differential
+from appiqo.post import RING_TAP, differential, lo_edges
 
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "bench/session_fixture.spice"
@@ -42,7 +40,6 @@ class Session:
 
     def __init__(self, deck, folder, tstep="20p", tstop_ns=20000):
         self.folder = Path(folder)
-        self.vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
         self.vdig = float(os.environ.get("SIGNOFF_VDIG", "1.8"))
         self.log = open(self.folder / "session.log", "w")
         self.opened = time.monotonic()
@@ -118,7 +115,7 @@ class Session:
         return measure.read_raw(self.folder / name)
 
     def free_running(self, code, settle_ns=4.0, window_ns=8.0):
-        """LO frequency in Hz at this code, with the injection off."""
+        """Free-running frequency in Hz at this code; the injection must be off."""
         self.set_code(code)
         self.advance(settle_ns + window_ns)
         data = self.data()
@@ -131,12 +128,6 @@ class Session:
             self.process.stdin.flush()
             self.process.wait()
         self.log.close()
-
-
-def lo_edges(data):
-    time = data["time"]
-    ref = measure.crossings(time, data["v(refsrc)"] - float(np.median(data["v(vdd)"])) / 2)
-    return ref, measure.crossings(time, differential(data, "lo_i")), measure.crossings(time, differential(data, "lo_q"))
 
 
 def judge_lock(data, t_judge):
