@@ -37,8 +37,10 @@ this tree today. Where nothing does yet, it says so.
      - serious
      - Measure time points per second on ``typ`` first and size every run from it. Trims step the code
        within one transient.
-     - ``typ`` at tt measured 105 time points per second (README). Trims and searches run in one
-       transient each through ``appiqo/session.py``. The CI log gives each bench's time.
+     - ``typ`` at tt measured 105 time points per second at a 50 ps step and 180 to 185 at the 20 ps
+       step that every testbench now uses (README). Trims and searches run in one transient each
+       through ``appiqo/session.py``. The whole signoff run takes about 45 minutes on 8 cores, over the
+       30-minute aim, and the CI log gives each bench's time.
    * - R4
      - Extraction moves code 64 off centre by about 25 MHz.
      - serious
@@ -81,7 +83,8 @@ this tree today. Where nothing does yet, it says so.
      - Mean plus three sigma from 30 samples misses a 0.5 degree margin about one time in eight.
      - moderate
      - Sigma budget of 0.9 degrees.
-     - ``mismatch`` in CI, 30 samples. The recorded run of 200 samples is not made yet.
+     - ``mismatch`` in CI, 30 samples: the I/Q error has a sigma of 0.70 degrees and mean plus and
+       minus three sigma of -2.0 to +2.2 degrees. The recorded run of 200 samples is not made yet.
    * - R11
      - A free-running ring within 55 kHz of 900 MHz passes a drift test.
      - moderate
