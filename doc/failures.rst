@@ -121,3 +121,11 @@ The ``dac`` sweep at ss_hot stopped at 295 ns with ngspice's "time step too smal
 inverter of the pulse generator. A 1e12 ohm shunt on every node and a larger gmin stopped at the same
 instant. Gear's method runs through and reads 552.9 MHz at code 0 where the trapezoidal ``tune`` run reads
 553.5 MHz, so the ``dac`` testbench integrates with Gear.
+
+Code 64 off centre at tt
+------------------------
+
+After the tap buffer changed, the tail mirror ratio was set to 4.38 from a short run that read f(64) at
+894.9 MHz. The whole ``dac`` sweep then read 894.6 MHz with the trapezoidal rule and 892.7 MHz with
+Gear's method, 5.4 and 7.3 MHz below 900 MHz, against 5 MHz. ``make typ CODE=64`` still locks. A ratio of
+about 4.44 (a reference diode of 18.0 um) should centre it, and it is to be set from the ``dac`` sweep.

@@ -28,9 +28,11 @@ from 60 GHz to 900 MHz.
 
 ## Results
 
-The table below is signoff's `spec/table.md` from `signoff run signoff/qlo.toml` on the schematic
-netlists (no layout yet). That run ends SIGNOFF OPEN: every row that is missed, or whose testbench is not
-built yet, stands in `signoff/pending` with its reason. Only SIGNOFF PASS is signed off.
+The table below is signoff's `spec/table.md` from a whole `signoff run signoff/qlo.toml` on the
+schematic netlists (no layout yet), except the two DAC rows, which come from
+`signoff sim signoff/qlo.toml dac` after the DAC sweep moved to Gear's method (see below). Every row that
+is missed, or whose testbench is not built yet, stands in `signoff/pending` with its reason. Only
+SIGNOFF PASS is signed off.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -38,8 +40,8 @@ built yet, stands in `signoff/pending` with its reason. Only SIGNOFF PASS is sig
 | Locks at three times the reference with the model's calibrated code, every corner and supply | at least 1 | 0 |  | ss_cold vdd=1.62 | 0 | 1 | missed on the schematic |
 | I/Q phase error, mean plus and minus three sigma over mismatch, ring within half a DAC step | at least -4, at most 4 | 2.2169 | deg | tt, 3sigma of 30 samples | -1.9964 | 2.2169 | met on the schematic |
 | Total locking range at the slow corner and 85 C | at least 20 | 29.531 | MHz | ss_hot | 29.531 | 29.531 | met on the schematic |
-| Largest DAC step over all 127 code transitions | at most 6 |  | MHz |  |  |  | not measured |
-| Every DAC code raises the free-running frequency (1 = monotonic) | at least 1 |  |  |  |  |  | not measured |
+| Largest DAC step over all 127 code transitions | at most 6 | 5.5291 | MHz | ff_cold | 4.3354 | 5.5291 | met on the schematic |
+| Every DAC code raises the free-running frequency (1 = monotonic) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Free-running frequency at code 0, every corner and supply | at most 840 | 749.06 | MHz | ff_cold vdd=1.98 | 533.09 | 749.06 | met on the schematic |
 | Free-running frequency at code 127, every corner and supply | at least 960 | 933.1 | MHz | ss_hot vdd=1.62 | 933.1 | 1276.5 | missed on the schematic |
 | Power of the analog blocks, locked at typical and 1.8 V | at most 9 | 6.9945 | mW | tt | 6.9945 | 6.9945 | met on the schematic |
@@ -57,10 +59,11 @@ built yet, stands in `signoff/pending` with its reason. Only SIGNOFF PASS is sig
 | Largest DAC step at codes 31-32, 63-64 and 95-96, mean plus three sigma over mismatch | at most 6 | 6.651 | MHz | tt, 3sigma of 30 samples | 3.7433 | 6.651 | missed on the schematic |
 | Smallest DAC step at codes 31-32, 63-64 and 95-96, mean minus three sigma over mismatch | at least 0 | 0.10458 | MHz | tt, 3sigma of 30 samples | 0.10458 | 3.1658 | met on the schematic |
 
-The DAC rows were not measured in this run because ngspice stopped at ss_hot with a time step too small.
-The `dac` testbench now integrates with Gear's method, which agrees with the trapezoidal `tune` run within
-0.1% at code 0. At tt, ss_cold and ff_cold the run above gave largest steps of 4.88, 4.48 and 5.63 MHz,
-with every step positive, and f(64) at tt was 894.6 MHz.
+The whole run could not measure the DAC rows, because ngspice stopped at ss_hot with a time step too
+small. The `dac` testbench now integrates with Gear's method, which agrees with the trapezoidal `tune` run
+within 0.1% at code 0, and its own run gives the two DAC rows above. f(64) at tt reads 892.7 MHz there and
+894.6 MHz in the trapezoidal run, outside the 5 MHz around 900 MHz that code 64 should hold. `make typ
+CODE=64` still locks, and the re-centring stands in `signoff/pending`.
 
 ## Use
 
