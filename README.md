@@ -102,8 +102,10 @@ R3). On this machine (8 cores, ngspice 45, one thread a run) the whole circuit r
 The plan assumed 1,650 points per second, so every run was sized again from these figures. A 50 ps step
 left 0.9 degrees of numerical phase noise from one reference period to the next, so every testbench runs
 at 20 ps. The session deck (`appiqo/session.py`) drives one transient step by step for trims and searches,
-and is slower per point than a plain deck, but it saves a ring start-up for every code. The whole `signoff run signoff/qlo.toml -j 8` took 44 minutes of spec checks on 8 cores, over the
-30-minute aim; `mismatch` (30 samples) and `lockrange` (24 trials of 840 ns) take most of it.
+and is slower per point than a plain deck, but it saves a ring start-up for every code. The whole `signoff run signoff/qlo.toml -j 8` took 44 minutes of spec checks on 8 cores with the
+trapezoidal DAC sweep, over the 30-minute aim; `mismatch` (30 samples) and `lockrange` (24 trials of
+840 ns) take most of it. The Gear DAC sweep took 22 minutes for its four corners on an otherwise idle
+machine, about 7 more than the trapezoidal one, so a whole run with it has not been timed.
 
 ## Tree
 
