@@ -12,7 +12,7 @@ from appiqo import measure
 CODE_PINS = [f"v(code{bit})" for bit in range(7)]
 JUDGE_AFTER_STEP_S = 100e-9
 # Free-running frequency is read at a ring node, whose smooth crossings interpolate well. The LO
-# outputs' 40 ps edges fall between time points and gave steps with 3 MHz of scatter.
+# outputs' 40 ps edges fall between time points, which misplaces a crossing by up to about 20 ps.
 RING_TAP = "x.n2"
 
 
