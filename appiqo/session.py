@@ -83,7 +83,7 @@ class Session:
         target = self.now_ns + duration_ns
         if target >= self.tstop_ns:
             raise SessionError(f"run would pass its stop time of {self.tstop_ns} ns")
-        # old stop conditions stay armed and are all checked at every time point
+        # ngspice keeps every earlier stop condition armed, so only the new one is left
         self.command("delete all")
         self.command(f"stop when time = {target}n")
         if self.started:
