@@ -5,8 +5,10 @@ CODE ?= 64
 SAMPLES ?= 30
 JOBS ?= $(shell nproc)
 DEPS := build/.deps
+CONFIGS := $(CONFIG) signoff/ring_core.toml
+GDS := build/layout/ring_core.gds
 
-.PHONY: deps typ corners mismatch lockrange dac tune startup test blocks headroom injection pulse taps tapmismatch prescaler
+.PHONY: deps typ corners mismatch lockrange dac tune startup test blocks headroom injection pulse taps tapmismatch prescaler layout crossed
 
 deps: $(DEPS)
 
@@ -15,7 +17,10 @@ $(DEPS): requirements.txt
 	@mkdir -p $(dir $@) && touch $@
 
 # WHOLE CIRCUIT
+# The code pins take the code modulo 128, so a code outside 0 to 127 stops here, before any simulation.
 typ: $(DEPS)
+	@case '$(CODE)' in [0-9]|[1-9][0-9]|1[01][0-9]|12[0-7]) ;; \
+	*) echo "make typ: CODE=$(CODE) is not a whole number from 0 to 127" >&2; exit 2;; esac
 	$(SIGNOFF) sim $(CONFIG) typ --corner tt --at code=$(CODE)
 
 corners: $(DEPS)
@@ -30,9 +35,10 @@ lockrange: $(DEPS)
 dac tune startup: $(DEPS)
 	$(SIGNOFF) sim -j $(JOBS) $(CONFIG) $@
 
-test: $(DEPS)
+# Every configuration is signed off, even after one fails, and the first failure sets the exit status.
+test: $(DEPS) $(GDS)
 	$(PYTHON) -m pytest tests -q
-	$(SIGNOFF) run -j $(JOBS) $(CONFIG)
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run -j $(JOBS) $$config || status=1; done; exit $$status
 
 # BLOCK TESTBENCHES
 # Results go to doc/results, failures too.
@@ -58,3 +64,24 @@ prescaler: $(DEPS)
 
 tapmismatch: $(DEPS)
 	$(BLOCKBENCH) tap_mismatch --corners tt --at fin=0.9e9 --seeds 20 --rst doc/results/tap_mismatch.rst
+
+# LAYOUT
+# Draws build/layout/ring_core.gds from the sizes in spice/, its picture doc/ring_core_layout.png, then signs it off.
+layout: $(GDS)
+	klayout -zz -r tools/ring_core_png.py
+	$(SIGNOFF) run -j $(JOBS) signoff/ring_core.toml
+
+$(GDS): tools/draw_ring_core.py spice/delay_cell.spice spice/inj_pair.spice
+	$${PYTHON_EXE:-python3} tools/draw_ring_core.py
+
+# CROSSED CORNERS
+# Run once by hand, not in CI. Every bench runs even when one before it fails, and the target fails after.
+crossed: $(DEPS)
+	corners=ss_cold_rclow,ss_hot_rclow,ff_hot_rchigh,ff_hot_rclow,ff_cold_rchigh; status=0; \
+	$(BLOCKBENCH) headroom --corners $$corners --vdd 1.62,1.98 --at code=0,64,127 --rst doc/results/crossed_headroom.rst || status=1; \
+	$(BLOCKBENCH) inj_ron --corners $$corners --vdd 1.62,1.98 --rst doc/results/crossed_inj_ron.rst || status=1; \
+	$(BLOCKBENCH) pulse_width --corners $$corners --vdd 1.62,1.98 --at code=0,127 --rst doc/results/crossed_pulse_width.rst || status=1; \
+	$(BLOCKBENCH) tap_chain --corners $$corners --vdd 1.62,1.98 --at fin=0.55e9,1.35e9 --rst doc/results/crossed_tap_chain.rst || status=1; \
+	$(BLOCKBENCH) prescaler --corners $$corners --vdd 1.62,1.98 --at fin=0.55e9,1.35e9 --rst doc/results/crossed_prescaler.rst || status=1; \
+	$(BLOCKBENCH) tune_range --corners $$corners --vdd 1.62,1.98 --rst doc/results/crossed_tune_range.rst || status=1; \
+	exit $$status

@@ -25,9 +25,42 @@ class BenchError(RuntimeError):
     pass
 
 
+# CROSSED CORNERS
+# Passives set against the transistors, and fast silicon when hot, within the specification's ranges.
+# They are not signoff corners, so they are kept here instead of in the limits file.
+CROSSED = [
+    {"name": "ss_cold_rclow", "process": "ss", "temp": -40, "vdd": 1.62, "res": "low", "cap": "low",
+     "params": {"vdig": 1.6}},
+    {"name": "ss_hot_rclow", "process": "ss", "temp": 85, "vdd": 1.62, "res": "low", "cap": "low",
+     "params": {"vdig": 1.6}},
+    {"name": "ff_hot_rchigh", "process": "ff", "temp": 85, "vdd": 1.62, "res": "high", "cap": "high",
+     "params": {"vdig": 1.6}},
+    {"name": "ff_hot_rclow", "process": "ff", "temp": 85, "vdd": 1.62, "res": "low", "cap": "low",
+     "params": {"vdig": 1.6}},
+    {"name": "ff_cold_rchigh", "process": "ff", "temp": -40, "vdd": 1.98, "res": "high", "cap": "high",
+     "params": {"vdig": 1.95}},
+]
+
+
 def corners():
     limits = tomllib.loads((ROOT / "signoff/qlo.limits.toml").read_text())
     return {c["name"]: c for c in limits["corner"]}
+
+
+def crossed():
+    return {c["name"]: c for c in CROSSED}
+
+
+def pick(names):
+    """Locked and crossed corners by name, in the order given."""
+    locked = corners()
+    table = dict(crossed(), **locked)
+    if len(table) != len(locked) + len(CROSSED):
+        raise BenchError("a crossed corner has the name of a locked corner")
+    unknown = [name for name in names if name not in table]
+    if unknown or not names:
+        raise BenchError(f"unknown corner {', '.join(unknown) or '(none given)'}; known: {', '.join(table)}")
+    return [table[name] for name in names]
 
 
 def header(corner, vdd, params):
@@ -92,11 +125,10 @@ def sweep(name, corner_names, supplies, params, jobs):
     deck = ROOT / "bench/blocks" / f"{name}.sp"
     if not deck.exists():
         raise BenchError(f"no testbench {deck}")
-    table = corners()
     keys = sorted(params)
     cases = []
-    for corner_name in corner_names:
-        corner = table[corner_name]
+    for corner in pick(corner_names):
+        corner_name = corner["name"]
         for vdd in supplies or [corner["vdd"]]:
             for values in itertools.product(*(params[key] for key in keys)):
                 point = dict(zip(keys, values))
@@ -104,8 +136,17 @@ def sweep(name, corner_names, supplies, params, jobs):
                 label = "_".join([corner_name, f"{vdd}V"] + [f"{k}{v}" for k, v in zip(keys, values)])
                 cases.append((corner, vdd, point, ROOT / "build/blocks" / name / label))
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        results = list(pool.map(lambda case: run_one(deck, *case), cases))
-    return [(case[0]["name"], case[1], case[2], figures) for case, figures in zip(cases, results)]
+        results = list(pool.map(lambda case: attempt(deck, case), cases))
+    return [(case[0]["name"], case[1], case[2], figures, error)
+            for case, (figures, error) in zip(cases, results)]
+
+
+def attempt(deck, case):
+    """Figures of one run, or its error, so that one failed run does not hide the others."""
+    try:
+        return run_one(deck, *case), None
+    except BenchError as error:
+        return {}, str(error)
 
 
 def main(argv=None):
@@ -128,12 +169,15 @@ def main(argv=None):
         params["seed"] = list(range(1, args.seeds + 1))
     rows = sweep(args.bench, args.corners.split(","), supplies, params, args.jobs)
 
-    names = sorted({key for *_, figures in rows for key in figures})
+    names = sorted({key for _, _, _, figures, _ in rows for key in figures}) or ["figures"]
     heading = ["corner", "vdd"] + sorted(params) + names
     lines = []
-    for corner, vdd, point, figures in rows:
+    for corner, vdd, point, figures, error in rows:
         cells = [corner, f"{vdd:g}"] + [str(point[k]) for k in sorted(params)]
-        cells += [f"{figures[n]:.4g}" if n in figures else "-" for n in names]
+        if error:
+            cells += ["failed"] * len(names)
+        else:
+            cells += [f"{figures[n]:.4g}" if n in figures else "-" for n in names]
         lines.append(cells)
     widths = [max(len(h), *(len(r[i]) for r in lines)) for i, h in enumerate(heading)]
     rule = "  ".join("=" * w for w in widths)
@@ -142,14 +186,25 @@ def main(argv=None):
     if args.seeds:
         for label, statistic in (("mean", np.mean), ("sigma", np.std)):
             cells = [label, ""] + [""] * len(params)
-            cells += [f"{statistic([f[n] for *_, f in rows]):.4g}" for n in names]
+            for n in names:
+                values = [f[n] for _, _, _, f, _ in rows if n in f]
+                cells.append(f"{statistic(values):.4g}" if values else "-")
             out.append("  ".join(c.ljust(w) for c, w in zip(cells, widths)))
     out.append(rule)
+
+    # FAILED RUNS
+    # A failed run stays in the table as a row of "failed", and the command still exits with an error.
+    errors = [error.replace(f"{ROOT}/", "") for *_, error in rows if error]
+    if errors:
+        out += ["", f"{len(errors)} of {len(rows)} runs failed:", ""]
+        out += [f"- {error}" for error in errors]
     print("\n".join(out))
     if args.rst:
         command = " ".join(["python3 -m appiqo.blockbench"] + (argv if argv is not None else sys.argv[1:]))
         note = [f".. Generated by ``{command}`` on the schematic netlists; do not edit.", ""]
         Path(args.rst).write_text("\n".join(note + out) + "\n")
+    if errors:
+        raise BenchError(f"{len(errors)} of {len(rows)} runs failed")
     return 0
 
 

@@ -1,18 +1,36 @@
 from typing import NamedTuple
 
-from .measure import COUNT_TARGET, F_LO_HZ, lo_count
+from .measure import COUNT_LSB_HZ, lo_count
 
 
 CODE_BITS = 7
 CODE_MAX = (1 << CODE_BITS) - 1
-DEAD_BAND = 1           # no move within 480 +/- 1
-HOLD_BAND = 3           # an undo needs a count outside 480 +/- 3
+# The locking range at ss_hot spans -10.6 to +40.7 MHz about the free-running ring, so the loop rests the
+# ring 3 counts (5.6 MHz) below 900 MHz. That keeps the resting band 8 MHz inside the lower edge and
+# no further, because every MHz of detuning adds to the I/Q error.
+TARGET_COUNT = 477
+DEAD_BAND = 1           # no move within TARGET_COUNT +/- 1
+HOLD_BAND = 3           # an undo needs a count outside TARGET_COUNT +/- 3
+
+
+def _target(target):
+    """The target count, TARGET_COUNT unless given; read at each call so a new value takes hold."""
+    value = TARGET_COUNT if target is None else target
+    if isinstance(value, bool) or int(value) != value:
+        raise ValueError(f"target count must be a whole number, not {value!r}")
+    return int(value)
+
+
+def target_frequency(target=None):
+    """Frequency that a target count stands for at the LO."""
+    # Count N stands for N * 1.875 MHz: floor(f / LSB + phase) averages f / LSB over the counting phase.
+    return _target(target) * COUNT_LSB_HZ
 
 
 class TrimResult(NamedTuple):
     code: int
     frequency_hz: float
-    residual_lsb: float     # (f - 900 MHz) / local DAC step, positive above
+    residual_lsb: float     # (f - target frequency) / local DAC step, positive above
     tried: list
 
 
@@ -22,17 +40,18 @@ class TrackResult(NamedTuple):
     converged_gap: int | None       # first gap without a move
 
 
-def sar_search(count_of_code):
+def sar_search(count_of_code, target=None):
     """Compare-only SAR over the 7-bit code, MSB first.
 
-    A trial bit is kept when the count is 480 or less (ring at or below
-    900 MHz within one count), so the result is the largest such code of a
-    monotonic DAC. Code 0 itself is never counted.
+    A trial bit is kept when the count is the target count or less (ring at
+    or below the target frequency within one count), so the result is the
+    largest such code of a monotonic DAC. Code 0 itself is never counted.
     """
+    target = _target(target)
     code = 0
     for bit in reversed(range(CODE_BITS)):
         trial = code | (1 << bit)
-        if count_of_code(trial) <= COUNT_TARGET:
+        if count_of_code(trial) <= target:
             code = trial
     return code
 
@@ -44,17 +63,22 @@ def _nearer(code_a, f_a, code_b, f_b, target_hz):
     return code_a
 
 
-def trim_nearest(freq_of_code, target_hz=F_LO_HZ):
+def trim_nearest(freq_of_code, target=None, sar_frequency=None):
     """Trim the DAC code to the free-running frequency nearest the target.
 
+    The target is the frequency of the target count, target_frequency(target).
     The SAR runs on counts of the measured frequency. The partner code is
     then the neighbour on the other side of the target: code + 1 when the
     SAR code is at or below the target, code - 1 when the count quantisation
     left it just above. The nearer of the two by measured frequency is kept.
     At code 0 and 127, where the partner does not exist, the SAR code is
     kept and the inward neighbour sets the local step. Every code is
-    simulated once.
+    simulated once by freq_of_code. The SAR may read its trials through the
+    cheaper sar_frequency, since a count is 1.875 MHz wide; the SAR code and
+    its partner are read by freq_of_code all the same.
     """
+    target = _target(target)
+    target_hz = target_frequency(target)
     measured = {}
     tried = []
 
@@ -64,7 +88,17 @@ def trim_nearest(freq_of_code, target_hz=F_LO_HZ):
             tried.append(code)
         return measured[code]
 
-    code = sar_search(lambda trial: lo_count(frequency_at(trial)))
+    coarse = {}
+
+    def sar_frequency_at(code):
+        if code in measured or sar_frequency is None:
+            return frequency_at(code)
+        if code not in coarse:
+            coarse[code] = float(sar_frequency(code))
+            tried.append(code)
+        return coarse[code]
+
+    code = sar_search(lambda trial: lo_count(sar_frequency_at(trial)), target)
     f_code = frequency_at(code)
 
     partner = code - 1 if f_code > target_hz else code + 1
@@ -82,16 +116,18 @@ def trim_nearest(freq_of_code, target_hz=F_LO_HZ):
     return TrimResult(chosen, measured[chosen], residual, tried)
 
 
-def track(count, gaps, dead_band=DEAD_BAND, hold_band=HOLD_BAND):
+def track(count, gaps, dead_band=DEAD_BAND, hold_band=HOLD_BAND, target=None):
     """SAR, then one tracking decision per idle gap.
 
     count(code, step_index) returns the calibration count, where step_index
     numbers every count taken (0 to 6 for the SAR, 7 onwards for the gaps).
-    At each gap the code moves one LSB toward 480 when the count is outside
-    480 +/- dead_band. A move that would undo the previous move needs the
-    count outside 480 +/- hold_band. A move past code 0 or 127 is dropped and
-    does not count as a move. The SAR result is not a move.
+    At each gap the code moves one LSB toward the target count when the
+    count is outside target +/- dead_band. A move that would undo the
+    previous move needs the count outside target +/- hold_band. A move past
+    code 0 or 127 is dropped and does not count as a move. The SAR result is
+    not a move.
     """
+    target = _target(target)
     step_index = 0
 
     def take_count(code):
@@ -100,14 +136,14 @@ def track(count, gaps, dead_band=DEAD_BAND, hold_band=HOLD_BAND):
         step_index += 1
         return value
 
-    code = sar_search(take_count)
+    code = sar_search(take_count, target)
     codes = [code]
     last_move = 0
     changes = 0
     converged_gap = None
 
     for gap in range(gaps):
-        error = take_count(code) - COUNT_TARGET
+        error = take_count(code) - target
 
         # DECISION
         move = 0

@@ -15,7 +15,6 @@ PRESCALE = 8
 CAL_CLOCK_HZ = 30e6
 CAL_WINDOW_CYCLES = 128
 CAL_WINDOW_S = CAL_WINDOW_CYCLES / CAL_CLOCK_HZ                 # 4.2667 us
-COUNT_TARGET = 480                                              # count at exactly 900 MHz
 COUNT_LSB_HZ = PRESCALE * CAL_CLOCK_HZ / CAL_WINDOW_CYCLES      # 1.875 MHz at the LO
 
 
@@ -240,6 +239,77 @@ def frequency(t, v, t_from=None, t_to=None):
     return (rises.size - 1) / (rises[-1] - rises[0])
 
 
+def sliding_peak_to_peak(t, v, window_s):
+    """Peak-to-peak of v over the trailing window [t_i - window_s, t_i] at every sample t_i.
+
+    Exact on the samples of a nonuniform grid: the window holds every sample from the first at or
+    after t_i - window_s up to t_i. Near the start of the record the window is shorter.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.ndim != 1 or t.size == 0:
+        raise MeasureError("t and v must be 1-D arrays of the same, non-zero length")
+    if not window_s > 0:
+        raise MeasureError(f"window must be positive, not {window_s}")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("t must not decrease")
+
+    stop = np.arange(t.size)
+    start = np.searchsorted(t, t - window_s, side="left")
+    level = np.floor(np.log2(stop - start + 1)).astype(int)
+
+    # SPARSE TABLE
+    # highs[k][i] and lows[k][i] hold the extremes of v[i:i + 2**k]
+    highs, lows = [v], [v]
+    for k in range(1, int(level.max()) + 1):
+        half = 1 << (k - 1)
+        highs.append(np.maximum(highs[-1][:-half], highs[-1][half:]))
+        lows.append(np.minimum(lows[-1][:-half], lows[-1][half:]))
+
+    result = np.empty(t.size)
+    for k in np.unique(level):
+        at = np.flatnonzero(level == k)
+        left, right = start[at], stop[at] - (1 << k) + 1
+        high = np.maximum(highs[k][left], highs[k][right])
+        low = np.minimum(lows[k][left], lows[k][right])
+        result[at] = high - low
+    return result
+
+
+# FREE-RUNNING FREQUENCY AFTER A CODE CHANGE
+# A code change settles through the bias RC (about 12 ns) and the DAC's glitch recovery, and a
+# settled ring still beats with the running reference, which moves single 10 ns readings by about
+# 0.1 MHz from one window to the next. Means of two windows are therefore compared.
+SETTLE_TOLERANCE_HZ = 0.05e6
+SETTLE_WINDOW_NS = 10.0
+SETTLE_MAX_WINDOWS = 16
+
+
+def settled_reading(reading, tolerance_hz=SETTLE_TOLERANCE_HZ, max_windows=SETTLE_MAX_WINDOWS):
+    """Reads consecutive windows until the mean of the last two is within tolerance_hz of the two before.
+
+    reading(index) gives the frequency in Hz over window index (0, 1, 2, ... in that order, each
+    window following the one before). Returns the mean of the last two readings. Raises MeasureError
+    when max_windows readings never settle, or when a reading is not a finite positive number.
+    """
+    if max_windows < 4:
+        raise ValueError(f"settling needs at least four windows, not {max_windows}")
+    readings = []
+    for index in range(max_windows):
+        value = float(reading(index))
+        if not math.isfinite(value) or value <= 0:
+            raise MeasureError(f"window {index} reads a frequency of {value!r}")
+        readings.append(value)
+        if index >= 3:
+            recent = 0.5 * (readings[-1] + readings[-2])
+            if abs(recent - 0.5 * (readings[-3] + readings[-4])) < tolerance_hz:
+                return recent
+    moves = ", ".join(f"{(b - a) / 1e6:+.3f}" for a, b in zip(readings[:-1], readings[1:]))
+    raise MeasureError(
+        f"frequency did not settle to {tolerance_hz / 1e6:g} MHz in {max_windows} windows "
+        f"(moves in MHz: {moves})")
+
+
 def lo_count(f_lo_hz, phase=0.0):
     """Calibration count for an LO frequency.
 
@@ -330,26 +400,113 @@ def lock_check(t_ref_rise, t_lo_rise, t_judge, periods=30, max_drift_deg=2.0, ma
             "t_stop": float(ref[last]), "periods": periods}
 
 
+def lock_check_step(t_ref_rise, t_lo_rise, t_step, t_judge, periods=30, **limits):
+    """Judge lock around a reference step: the periods before the step and after t_judge.
+
+    A free ring that happens to sit at three times the reference on one side of the step reads
+    locked over that window alone, so both windows are judged, each with lock_check, and the run
+    is locked only when both are. The window before the step is the last `periods` reference
+    periods ending at the last reference edge at or before t_step; the ring must have been locked
+    for one period more. The result is lock_check's result after the step, with 'locked' for
+    both windows, 'locked_after', and the window before the step under 'locked_before',
+    'drift_before_deg', 'slips_before' and 'jumps_before'.
+    """
+    ref = np.asarray(t_ref_rise, dtype=float)
+    lo = np.asarray(t_lo_rise, dtype=float)
+    if t_judge < t_step:
+        raise MeasureError(f"judging starts at {t_judge!r} s, before the reference step at {t_step!r} s")
+    before_ref = ref[ref <= t_step]
+    if before_ref.size < periods + 2:
+        raise MeasureError(
+            f"{max(before_ref.size - 2, 0)} reference periods before the step, lock check needs {periods}")
+    before = lock_check(before_ref, lo, before_ref[-(periods + 2)], periods, **limits)
+    after = lock_check(ref, lo, t_judge, periods, **limits)
+    result = dict(after)
+    result.update({
+        "locked": bool(before["locked"] and after["locked"]),
+        "locked_after": after["locked"],
+        "locked_before": before["locked"],
+        "drift_before_deg": before["drift_deg"],
+        "slips_before": before["slips"],
+        "jumps_before": before["jumps"],
+    })
+    return result
+
+
 # QUADRATURE AND POWER
 
-def iq_error_deg(t_i_rise, t_q_rise):
-    """Mean delay from each I rising edge to the next Q rising edge, in degrees, minus 90."""
+IQ_PERIOD_TOLERANCE = 0.10      # an I period this far from the median means a missing or extra edge
+
+
+def check_iq_edges(t_i_rise, t_q_rise, tolerance=IQ_PERIOD_TOLERANCE):
+    """Rejects I and Q edges that do not make a clean quadrature pair.
+
+    Every I period must lie within tolerance of the median I period (a missing I edge makes one
+    period twice as long), and every I cycle, from one I rising edge to the next, must hold
+    exactly one Q rising edge.
+    """
     i_rise = np.asarray(t_i_rise, dtype=float)
     q_rise = np.asarray(t_q_rise, dtype=float)
     if i_rise.size < 2 or q_rise.size < 1:
-        raise MeasureError("need two I edges and one Q edge for an I/Q error")
-
-    start = i_rise[:-1]
+        raise MeasureError(f"need two I edges and one Q edge for an I/Q error, "
+                           f"found {i_rise.size} and {q_rise.size}")
     period = np.diff(i_rise)
-    following = np.searchsorted(q_rise, start, side="right")
-    paired = following < q_rise.size
-    if not np.any(paired):
-        raise MeasureError("no Q edge follows an I edge")
+    median = float(np.median(period))
+    off = np.flatnonzero(np.abs(period - median) > tolerance * median)
+    if off.size:
+        first = int(off[0])
+        raise MeasureError(
+            f"I period {first} is {period[first] * 1e12:.1f} ps against a median of {median * 1e12:.1f} ps "
+            f"({off.size} periods more than {tolerance:.0%} off): an I edge is missing or extra")
+    held = np.diff(np.searchsorted(q_rise, i_rise, side="left"))
+    wrong = np.flatnonzero(held != 1)
+    if wrong.size:
+        first = int(wrong[0])
+        raise MeasureError(f"I cycle {first} holds {held[first]} Q edges, not one "
+                           f"({wrong.size} cycles wrong): a Q edge is missing or extra")
 
-    delay = q_rise[following[paired]] - start[paired]
-    if np.any(delay >= period[paired]):
-        raise MeasureError("an I cycle holds no Q edge")
-    return float(np.mean(360.0 * delay / period[paired]) - 90.0)
+
+def fundamental(t, v, f_hz, t_from, t_to):
+    """Integral of v(t) exp(-j 2 pi f t) over [t_from, t_to], trapezoidal on the samples of v."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.ndim != 1:
+        raise MeasureError("t and v must be 1-D arrays of the same length")
+    if not t[0] <= t_from < t_to <= t[-1]:
+        raise MeasureError(f"window [{t_from}, {t_to}] is outside the record [{t[0]}, {t[-1]}]")
+    inside = (t > t_from) & (t < t_to)
+    times = np.concatenate(([t_from], t[inside], [t_to]))
+    values = np.concatenate(([np.interp(t_from, t, v)], v[inside], [np.interp(t_to, t, v)]))
+    product = values * np.exp(-2j * np.pi * f_hz * times)
+    return complex(np.sum(0.5 * (product[1:] + product[:-1]) * np.diff(times)))
+
+
+def iq_error_deg(t, v_i, v_q, t_from, t_to=None):
+    """I/Q phase error in degrees from the fundamentals of the I and Q waveforms.
+
+    v_i and v_q are the differential I and Q outputs sampled at t (any grid). The I rising edges
+    inside [t_from, t_to] set the window, a whole number of LO periods from the first to the last,
+    and the LO frequency f over it. The edges must pass check_iq_edges. Each waveform is projected
+    onto exp(-j 2 pi f t) over the window, and the error is the lag of Q behind I minus 90
+    degrees, in [-90, 270): 0 in quadrature, positive when Q lags by more than 90 degrees. Duty
+    cycle and single edges move it only through the fundamental.
+    """
+    t = np.asarray(t, dtype=float)
+    t_to = float(t[-1]) if t_to is None else t_to
+    i_rise = crossings(t, v_i)
+    q_rise = crossings(t, v_q)
+    i_rise = i_rise[(i_rise >= t_from) & (i_rise <= t_to)]
+    q_rise = q_rise[(q_rise >= t_from) & (q_rise <= t_to)]
+    check_iq_edges(i_rise, q_rise)
+
+    start, stop = float(i_rise[0]), float(i_rise[-1])
+    f_hz = (i_rise.size - 1) / (stop - start)
+    phasor_i = fundamental(t, v_i, f_hz, start, stop)
+    phasor_q = fundamental(t, v_q, f_hz, start, stop)
+    if abs(phasor_i) == 0.0 or abs(phasor_q) == 0.0:
+        raise MeasureError("I or Q has no fundamental over the window")
+    lag = math.degrees(np.angle(phasor_i) - np.angle(phasor_q))
+    return float(lag % 360.0 - 90.0)
 
 
 def power_w(t, v, i, t_from, t_to):

@@ -14,6 +14,10 @@ JUDGE_AFTER_STEP_S = 100e-9
 # Free-running frequency is read at a ring node, whose smooth crossings interpolate well. The LO
 # outputs' 40 ps edges fall between time points, which misplaces a crossing by up to about 20 ps.
 RING_TAP = "x.n2"
+# Start-up swing is the peak-to-peak of the ring node over this trailing window, several ring periods.
+ENVELOPE_S = 5e-9
+FINAL_SWING_S = 20e-9       # the final swing is the median envelope over the end of the record
+IQ_NOT_LOCKED = "I/Q error: does not apply, the ring is not locked"
 
 
 def code_segments(data, settle_s, start_s=0.0):
@@ -75,11 +79,15 @@ def lo_edges(data):
     return ref, measure.crossings(time, differential(data, "lo_i")), measure.crossings(time, differential(data, "lo_q"))
 
 
-def locked_figures(data, t_judge):
-    """Lock, LO frequency, I/Q error and power over the reference periods after t_judge."""
+def locked_figures(data, t_step, t_judge):
+    """Lock, LO frequency, I/Q error and power over the reference periods after t_judge.
+
+    Lock is judged over the reference periods before the step at t_step as well as after t_judge,
+    and holds only when both windows are locked. An unlocked run has no iq_error_deg.
+    """
     time = data["time"]
     ref, lo_i, lo_q = lo_edges(data)
-    verdict = measure.lock_check(ref, lo_i, t_judge)
+    verdict = measure.lock_check_step(ref, lo_i, t_step, t_judge)
 
     window = ref[ref >= t_judge]
     t_from, t_to = window[0], window[-1]
@@ -90,28 +98,45 @@ def locked_figures(data, t_judge):
     else:
         # fewer LO edges than three per reference period: not locked, so any window serves
         f_out = measure.frequency(time, differential(data, "lo_i"), t_from, t_to)
-    return {
+    figures = {
         "locked": int(verdict["locked"]),
         "drift_deg": verdict["drift_deg"],
+        "drift_before_deg": verdict["drift_before_deg"],
         "f_out_mhz": f_out / 1e6,
-        "iq_error_deg": measure.iq_error_deg(lo_i[lo_i >= t_from], lo_q[lo_q >= t_from]),
-        "power_mw": measure.power_w(time, data["v(vdd)"], data["i(vdd)"], t_from, t_to) * 1e3,
     }
+    if verdict["locked"]:
+        figures["iq_error_deg"] = measure.iq_error_deg(
+            time, differential(data, "lo_i"), differential(data, "lo_q"), t_from, t_to)
+    figures["power_mw"] = measure.power_w(time, data["v(vdd)"], data["i(vdd)"], t_from, t_to) * 1e3
+    return figures
 
 
 def startup_figures(data):
     """Time from the start of the supply ramp to 90% of the final ring swing, and the divide ratio.
 
-    The ratio counts ring edges between the first and last prescaler edges of the last 120 ns, so a
-    ring still settling in frequency does not bias it.
+    The swing is the peak-to-peak of the differential ring node over a trailing window of ENVELOPE_S,
+    so a ring latched at a DC differential has no swing. The final swing is the median of that
+    envelope over the last FINAL_SWING_S, and the start-up time is when the envelope last rises
+    through 90% of it, after which it stays above. The ratio counts ring edges between the first and
+    last prescaler edges of the last 120 ns, so a ring still settling in frequency does not bias it.
     """
     time = data["time"]
-    ring = np.abs(differential(data, RING_TAP))
+    vdiff = differential(data, RING_TAP)
+    envelope = measure.sliding_peak_to_peak(time, vdiff, ENVELOPE_S)
     t_end = time[-1]
-    final = float(np.max(ring[time > t_end - 50e-9]))
-    if final < 0.1:
-        raise measure.MeasureError(f"ring never started, final swing {final:.3f} V")
-    reached = np.flatnonzero(ring >= 0.9 * final)
+    final = float(np.median(envelope[time >= t_end - FINAL_SWING_S]))
+    if final < 0.2:
+        raise measure.MeasureError(f"ring never started, final peak-to-peak swing {final:.3f} V")
+    threshold = 0.9 * final
+    below = np.flatnonzero(envelope < threshold)
+    if below.size == 0:
+        t_start = float(time[0])
+    elif below[-1] == time.size - 1:
+        raise measure.MeasureError("ring swing is below 90% of its final value at the end of the record")
+    else:
+        # interpolate the last rise through the threshold
+        k = below[-1]
+        t_start = float(np.interp(threshold, envelope[k:k + 2], time[k:k + 2]))
     vdd = float(np.max(data["v(vdd)"]))
     ring_edges = measure.crossings(time, differential(data, RING_TAP))
     divider_edges = measure.crossings(time, data["v(div_out)"] - vdd / 2)
@@ -119,7 +144,7 @@ def startup_figures(data):
     if len(divider_edges) < 3:
         raise measure.MeasureError("the prescaler output does not toggle")
     counted = np.count_nonzero((ring_edges >= divider_edges[0]) & (ring_edges < divider_edges[-1]))
-    return {"t_start_ns": time[reached[0]] * 1e9, "div_ratio": counted / (len(divider_edges) - 1)}
+    return {"t_start_ns": t_start * 1e9, "div_ratio": counted / (len(divider_edges) - 1)}
 
 
 def write_curve(freq, path):
@@ -144,7 +169,11 @@ def main(argv=None):
     raw = Path(os.environ.get("SIGNOFF_DIR", ".")) / args.raw
     data = measure.read_raw(raw)
     if args.bench == "typ":
-        emit(locked_figures(data, (args.step_ns * 1e-9) + JUDGE_AFTER_STEP_S))
+        t_step = args.step_ns * 1e-9
+        figures = locked_figures(data, t_step, t_step + JUDGE_AFTER_STEP_S)
+        emit(figures)
+        if "iq_error_deg" not in figures:
+            print(IQ_NOT_LOCKED)
     elif args.bench == "startup":
         emit(startup_figures(data))
     else:

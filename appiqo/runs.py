@@ -1,50 +1,72 @@
 """Whole-circuit testbenches that adapt during the run: calibration, trim, lock and lock-range search."""
 
 import argparse
+import math
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from appiqo import calibration, measure
-from appiqo.post import emit, lo_edges
+from appiqo.post import differential, emit
 from appiqo.session import Session, judge_lock, new_folder, signoff_deck
 
 START_NS = 90.0          # bias settling and ring start-up at code 64
-ACQUIRE_NS = 120.0       # injection on, reference at 300 MHz
+ACQUIRE_NS = 50.0        # injection on, reference at 300 MHz
 STEP_HZ = 0.5e6          # reference step, 1.5 MHz at the LO, that a free-running ring cannot follow
-SETTLE_NS = 100.0        # after the step, before judging
+SETTLE_NS = 50.0         # after the step, before judging
 JUDGE_NS = 110.0         # 30 reference periods and a margin
 BAND_HZ = 7.5e6 + 0.5e6  # resting band of the loop at the LO, plus drift between gaps
 HOLD_NS = 600.0          # lock-range trial, from the locked centre
 RESOLUTION_HZ = 0.2e6    # lock-range edges, at the LO
-SEARCH_HZ = 30e6         # widest offset tried, each side
+SEARCH_HZ = 60e6         # widest offset tried, each side
+BRACKET_HZ = 0.6e6       # first bracket about each edge's estimate
+EDGE_ESTIMATE_HZ = {+1: 40.7e6, -1: 10.6e6}  # ss_hot, about the trimmed ring, from single trials
 MAJOR_TRANSITIONS = [(31, 32), (63, 64), (95, 96)]
+SAR_TOLERANCE_HZ = 0.3e6  # settling of a SAR trial, a sixth of a count
+
+
+class SampleError(RuntimeError):
+    """A run whose result must not be counted, with the reason."""
 
 
 class FreeRunning:
-    """f(code) on one running session, each code simulated once."""
+    """f(code) on one running session, each code simulated once.
 
-    def __init__(self, session):
+    A coarse reader (a wider tolerance, for SAR trials) takes a code that its finer partner has
+    already read from the partner.
+    """
+
+    def __init__(self, session, tolerance_hz=measure.SETTLE_TOLERANCE_HZ, finer=None):
         self.session = session
+        self.tolerance_hz = tolerance_hz
+        self.finer = finer
         self.measured = {}
 
     def __call__(self, code):
+        if self.finer is not None and code in self.finer.measured:
+            return self.finer.measured[code]
         if code not in self.measured:
-            self.measured[code] = self.session.free_running(code)
+            self.measured[code] = self.session.free_running(code, tolerance_hz=self.tolerance_hz)
         return self.measured[code]
 
 
 def lock_at(session, code, reference_hz=measure.F_REF_HZ):
-    """Locks at this code, steps the reference and judges lock after the step."""
+    """Locks at this code, steps the reference and judges lock before and after the step.
+
+    A free ring at three times the reference on either side of the step would pass a judge of that
+    side alone, so the JUDGE_NS before the step are judged as well as the JUDGE_NS at the end, and
+    the verdict is locked only when both are (measure.lock_check_step).
+    """
     session.set_code(code)
     session.set_reference(reference_hz)
     session.set_injection(True)
-    session.advance(ACQUIRE_NS)
+    session.advance(ACQUIRE_NS + JUDGE_NS)
+    t_step_ns = session.now_ns
     session.set_reference(reference_hz + STEP_HZ)
     session.advance(SETTLE_NS + JUDGE_NS)
     data = session.data()
-    return data, judge_lock(data, (session.now_ns - JUDGE_NS) * 1e-9)
+    return data, judge_lock(data, (session.now_ns - JUDGE_NS) * 1e-9, t_step_ns * 1e-9)
 
 
 def hold_at(session, reference_hz, hold_ns):
@@ -61,13 +83,23 @@ def open_session(folder, title):
     return session
 
 
+def band_locked(high, low):
+    """1 when lock holds at both ends of the resting band, the high trial and the low one, else 0."""
+    return int(bool(high["locked"]) and bool(low["locked"]))
+
+
 def corners():
     """Calibrates as the logic does, then locks at the resting code and at both ends of the band."""
     folder = new_folder()
     session = open_session(folder, "qlo corners")
     try:
         ring = FreeRunning(session)
-        tracked = calibration.track(lambda code, step: measure.lo_count(ring(code)), gaps=6)
+        sar = FreeRunning(session, SAR_TOLERANCE_HZ, finer=ring)
+
+        def count(code, step):
+            return measure.lo_count(sar(code) if step < calibration.CODE_BITS else ring(code))
+
+        tracked = calibration.track(count, gaps=6, target=calibration.TARGET_COUNT)
         code = tracked.codes[-1]
         f_cal = ring(code)
 
@@ -78,7 +110,7 @@ def corners():
         session.close()
     emit({
         "locked": int(nominal["locked"]),
-        "locked_band": int(high["locked"] and low["locked"]),
+        "locked_band": band_locked(high, low),
         "code": code,
         "f_cal_mhz": f_cal / 1e6,
         "drift_deg": nominal["drift_deg"],
@@ -88,21 +120,63 @@ def corners():
     })
 
 
+def major_step_order(transitions=MAJOR_TRANSITIONS):
+    """Codes in the order the major DAC steps are read: each code stepped into from the one below.
+
+    For the transition 31-32 the ring is settled at 30, then 31 is read, then 32, so each reading
+    follows a one-LSB move as the tracking loop makes it.
+    """
+    order = []
+    for lower, upper in transitions:
+        if upper != lower + 1 or lower < 1 or upper > calibration.CODE_MAX:
+            raise ValueError(f"a major transition is two neighbouring codes inside the DAC, not {lower}-{upper}")
+        order += [lower - 1, lower, upper]
+    return order
+
+
+def sample_failure(verdict, trim):
+    """Why a mismatch sample cannot be counted, or None when it can.
+
+    A sample fails when the ring is not locked at its trimmed code (before or after the reference
+    step), or when the trim leaves it more than half a DAC step from the target frequency.
+    """
+    problems = []
+    if not verdict["locked"]:
+        problems.append(
+            f"the ring is not locked at code {trim.code} (drift {verdict.get('drift_before_deg', math.nan):+.3g} deg "
+            f"before the reference step and {verdict['drift_deg']:+.3g} deg after, "
+            f"{verdict.get('slips_before', 0) + verdict['slips']} slipped periods)")
+    if not abs(trim.residual_lsb) <= 0.5:
+        problems.append(f"the trim at code {trim.code} leaves the ring {trim.residual_lsb:+.3f} DAC steps "
+                        f"from the target, more than half a step")
+    return "; ".join(problems) if problems else None
+
+
 def mismatch():
-    """One mismatch sample: the DAC's major transitions, the trim, then lock and I/Q error."""
+    """One mismatch sample: the DAC's major transitions, the trim, then lock and I/Q error.
+
+    A sample that is not locked, or whose trim is more than half a DAC step from its target, raises
+    SampleError, so the command exits non-zero and prints no figures.
+    """
     folder = new_folder()
     session = open_session(folder, "qlo mismatch sample")
     try:
         ring = FreeRunning(session)
-        steps = [(ring(upper) - ring(lower)) / 1e6 for lower, upper in MAJOR_TRANSITIONS]
-        trim = calibration.trim_nearest(ring)
+        for code in major_step_order():
+            ring.measured[code] = session.free_running(code)
+        steps = [(ring.measured[upper] - ring.measured[lower]) / 1e6 for lower, upper in MAJOR_TRANSITIONS]
+        trim = calibration.trim_nearest(ring, target=calibration.TARGET_COUNT,
+                                        sar_frequency=FreeRunning(session, SAR_TOLERANCE_HZ, finer=ring))
         data, verdict = lock_at(session, trim.code)
     finally:
         session.close()
+    failure = sample_failure(verdict, trim)
+    if failure:
+        raise SampleError(f"mismatch sample fails: {failure}")
     t_judge = (session.now_ns - JUDGE_NS) * 1e-9
-    _, lo_i, lo_q = lo_edges(data)
     emit({
-        "iq_error_deg": measure.iq_error_deg(lo_i[lo_i >= t_judge], lo_q[lo_q >= t_judge]),
+        "iq_error_deg": measure.iq_error_deg(
+            data["time"], differential(data, "lo_i"), differential(data, "lo_q"), t_judge),
         "locked": int(verdict["locked"]),
         "code": trim.code,
         "detune_lsb": trim.residual_lsb,
@@ -126,38 +200,60 @@ def lockrange_trial(folder, code, centre_hz, offset_hz):
     return bool(verdict["locked"])
 
 
-def search_edges(locks, per_side, search_hz=SEARCH_HZ, resolution_hz=RESOLUTION_HZ):
+def search_edges(locks, per_side, estimate, half_width=BRACKET_HZ, search_hz=SEARCH_HZ,
+                 resolution_hz=RESOLUTION_HZ):
     """Narrows both edges of the locking range with per_side parallel trials a side each round.
 
     locks(offsets) returns, for each offset from the centre at the LO, whether lock held. The first
-    round tries the widest offset too, since a range wider than the search cannot be measured.
-    Returns the largest locked offset magnitude on each side, +1 above and -1 below the centre.
+    round brackets each edge by estimate[side] +/- half_width. A bracket whose outer end still locks
+    moves outwards in steps of twice half_width, up to search_hz, and one whose inner end fails is
+    split down to the centre, so a poor estimate costs rounds but never the answer. Returns the
+    largest locked offset magnitude on each side, +1 above and -1 below the centre.
     """
-    brackets = {+1: [0.0, search_hz], -1: [0.0, search_hz]}
-    first_round = True
-    while any(high - low > resolution_hz for low, high in brackets.values()):
-        jobs = []
-        for side, (low, high) in brackets.items():
-            if high - low <= resolution_hz:
-                continue
-            count = per_side - 1 if first_round else per_side
-            if first_round:
-                jobs.append((side, high))
-            jobs += [(side, low + (high - low) * index / (count + 1)) for index in range(1, count + 1)]
-        results = locks([side * magnitude for side, magnitude in jobs])
-        for (side, magnitude), locked in zip(jobs, results):
-            low, high = brackets[side]
-            if first_round and magnitude == search_hz and locked:
-                raise measure.MeasureError(f"still locked {search_hz / 1e6:g} MHz from the centre")
-            if locked:
-                low = max(low, magnitude)
-            else:
-                high = min(high, magnitude)
-            if low >= high:
+    locked = {+1: 0.0, -1: 0.0}
+    unlocked = {+1: None, -1: None}
+    plan = {}
+    for side in (+1, -1):
+        first = max(resolution_hz, estimate[side] - half_width)
+        last = min(search_hz, estimate[side] + half_width)
+        plan[side] = [first + (last - first) * index / (per_side - 1) for index in range(per_side)]
+
+    while plan:
+        jobs = [(side, magnitude) for side, magnitudes in plan.items() for magnitude in magnitudes]
+        for (side, magnitude), held in zip(jobs, locks([side * magnitude for side, magnitude in jobs])):
+            if held:
+                locked[side] = max(locked[side], magnitude)
+            elif unlocked[side] is None or magnitude < unlocked[side]:
+                unlocked[side] = magnitude
+
+        plan = {}
+        for side in (+1, -1):
+            low, high = locked[side], unlocked[side]
+            if high is not None and low >= high:
                 raise measure.MeasureError(f"lock is not monotonic in offset on side {side:+d}")
-            brackets[side] = [low, high]
-        first_round = False
-    return {side: low for side, (low, high) in brackets.items()}
+            if high is None:
+                if low >= search_hz:
+                    raise measure.MeasureError(f"still locked {search_hz / 1e6:g} MHz from the centre")
+                plan[side] = sorted({min(search_hz, low + 2 * half_width * index)
+                                     for index in range(1, per_side + 1)})
+            elif high - low > resolution_hz:
+                plan[side] = [low + (high - low) * index / (per_side + 1) for index in range(1, per_side + 1)]
+    return locked
+
+
+def edge_figures(edges):
+    """Locking range and its edges in MHz from the locked offset magnitudes of search_edges.
+
+    edges[+1] is the largest locked offset above the centre and edges[-1] the largest below, both
+    as magnitudes in Hz, so the range is their sum and the low edge is printed negative.
+    """
+    try:
+        high, low = float(edges[+1]), float(edges[-1])
+    except (KeyError, TypeError, ValueError) as error:
+        raise measure.MeasureError(f"lock-range edges need a number at +1 and -1, not {edges!r}") from error
+    if not (math.isfinite(high) and math.isfinite(low) and high >= 0 and low >= 0):
+        raise measure.MeasureError(f"lock-range edges are magnitudes, not {high!r} and {low!r}")
+    return {"range_mhz": (high + low) / 1e6, "edge_high_mhz": high / 1e6, "edge_low_mhz": -low / 1e6}
 
 
 def lockrange(workers):
@@ -169,7 +265,8 @@ def lockrange(workers):
     folder = new_folder()
     session = open_session(folder, "qlo lock-range trim")
     try:
-        trim = calibration.trim_nearest(FreeRunning(session))
+        ring = FreeRunning(session)
+        trim = calibration.trim_nearest(ring, sar_frequency=FreeRunning(session, SAR_TOLERANCE_HZ, finer=ring))
     finally:
         session.close()
 
@@ -182,11 +279,9 @@ def lockrange(workers):
             return list(pool.map(lambda item: lockrange_trial(item[0], trim.code, trim.frequency_hz, item[1]),
                                  zip(folders, offsets)))
 
-    edges = search_edges(locks, per_side=max(2, workers // 2))
+    edges = search_edges(locks, per_side=max(2, workers // 2), estimate=EDGE_ESTIMATE_HZ)
     emit({
-        "range_mhz": (edges[+1] + edges[-1]) / 1e6,
-        "edge_high_mhz": edges[+1] / 1e6,
-        "edge_low_mhz": -edges[-1] / 1e6,
+        **edge_figures(edges),
         "code": trim.code,
         "f_trim_mhz": trim.frequency_hz / 1e6,
         "detune_lsb": trim.residual_lsb,
@@ -199,12 +294,16 @@ def main(argv=None):
     parser.add_argument("bench", choices=["corners", "mismatch", "lockrange"])
     parser.add_argument("--workers", type=int, default=min(8, os.cpu_count() or 1))
     args = parser.parse_args(argv)
-    if args.bench == "corners":
-        corners()
-    elif args.bench == "mismatch":
-        mismatch()
-    else:
-        lockrange(args.workers)
+    try:
+        if args.bench == "corners":
+            corners()
+        elif args.bench == "mismatch":
+            mismatch()
+        else:
+            lockrange(args.workers)
+    except SampleError as error:
+        print(error, file=sys.stderr)
+        return 1
     return 0
 
 

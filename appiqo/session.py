@@ -15,8 +15,8 @@ FIXTURE = ROOT / "bench/session_fixture.spice"
 INCLUDES = ["spice/ring_core.spice", "spice/qlo_top.spice", "bench/mixer_load.spice"]
 MARK = "@@appiqo@@"
 PROMPT = re.compile(r"^ngspice \d+ -> ")
-SAVED = ["v(lo_ip)", "v(lo_in)", "v(lo_qp)", "v(lo_qn)", "v(refsrc)", "v(vdd)", "i(vdd)",
-         f"v({RING_TAP}p)", f"v({RING_TAP}n)"]
+RING_SAVED = [f"v({RING_TAP}p)", f"v({RING_TAP}n)"]
+SAVED = ["v(lo_ip)", "v(lo_in)", "v(lo_qp)", "v(lo_qn)", "v(refsrc)", "v(vdd)", "i(vdd)"] + RING_SAVED
 
 
 class SessionError(RuntimeError):
@@ -52,6 +52,7 @@ class Session:
         self.tstop_ns = tstop_ns
         self.started = False
         self.reference_hz = measure.F_REF_HZ
+        self.code = 64                       # the fixture starts at code 64
         self.phase_offset = 0.0
 
     def command(self, text):
@@ -94,6 +95,7 @@ class Session:
         self.now_ns = target
 
     def set_code(self, code):
+        self.code = int(code)
         for bit in range(7):
             self.command(f"alter vcode{bit} dc = {self.vdig if (int(code) >> bit) & 1 else 0}")
 
@@ -110,17 +112,31 @@ class Session:
         self.command(f"alter vphi dc = {self.phase_offset!r}")
         self.reference_hz = frequency_hz
 
-    def data(self, name="session.raw"):
-        self.command(f"write {name} " + " ".join(SAVED))
+    def data(self, name="session.raw", vectors=SAVED):
+        self.command(f"write {name} " + " ".join(vectors))
         return measure.read_raw(self.folder / name)
 
-    def free_running(self, code, settle_ns=4.0, window_ns=8.0):
-        """Free-running frequency in Hz at this code; the injection must be off."""
+    def free_running(self, code, settle_ns=4.0, window_ns=measure.SETTLE_WINDOW_NS,
+                     max_windows=measure.SETTLE_MAX_WINDOWS, tolerance_hz=measure.SETTLE_TOLERANCE_HZ):
+        """Free-running frequency in Hz at this code; the injection must be off.
+
+        A code one LSB from the last is read over two windows after settle_ns, as the tracking loop
+        steps. A larger move is read over consecutive windows until it settles to tolerance_hz
+        (measure.settled_reading), and one that never settles raises MeasureError.
+        """
+        stepped = abs(int(code) - self.code) <= 1
         self.set_code(code)
-        self.advance(settle_ns + window_ns)
-        data = self.data()
-        t_to = self.now_ns * 1e-9
-        return measure.frequency(data["time"], differential(data, RING_TAP), t_to - window_ns * 1e-9, t_to)
+        self.advance(settle_ns)
+
+        def reading(index):
+            self.advance(window_ns)
+            data = self.data("ring.raw", RING_SAVED)
+            t_to = self.now_ns * 1e-9
+            return measure.frequency(data["time"], differential(data, RING_TAP), t_to - window_ns * 1e-9, t_to)
+
+        if stepped:
+            return 0.5 * (reading(0) + reading(1))
+        return measure.settled_reading(reading, tolerance_hz, max_windows)
 
     def close(self):
         if self.process.poll() is None:
@@ -130,9 +146,12 @@ class Session:
         self.log.close()
 
 
-def judge_lock(data, t_judge):
+def judge_lock(data, t_judge, t_step=None):
+    """Lock of the I output against the reference after t_judge, and before t_step when given."""
     ref, lo_i, _ = lo_edges(data)
-    return measure.lock_check(ref, lo_i, t_judge)
+    if t_step is None:
+        return measure.lock_check(ref, lo_i, t_judge)
+    return measure.lock_check_step(ref, lo_i, t_step, t_judge)
 
 
 def new_folder():

@@ -2,8 +2,9 @@ Design review findings
 ======================
 
 The plan was reviewed before any circuit was drawn, and each finding below changed it. Two more cases
-(C1 and C2) came from a second reading of the plan. The last column names what covers each finding in
-this tree today. Where nothing does yet, it says so.
+(C1 and C2) came from a second reading of the plan. The plan's revision after the first circuit was
+reviewed again (V1 to V6), and so was the measurement code (M1 to M7). The last column names what
+covers each finding in this tree today. Where nothing does yet, it says so.
 
 .. list-table::
    :header-rows: 1
@@ -51,9 +52,10 @@ this tree today. Where nothing does yet, it says so.
      - The injection switch's channel sits at the ring's level, so a standard NMOS is nearly off.
      - moderate
      - Low-threshold NMOS switch.
-     - ``make injection`` (``bench/blocks/inj_ron.sp``). The low-threshold NMOS measured 0.5 to 200 Mohm
-       at the ring's level, so the finding held and its fix did not. The switch is now a low-threshold
-       PMOS pair (316 to 747 ohm), which departs from the specification's NMOS pair and is listed open.
+     - ``make injection`` (``bench/blocks/inj_ron.sp``). The low-threshold NMOS measured 0.9 to 340 Mohm
+       at the ring's level, so the finding held and its fix did not. The switch is now a pair of native
+       3.3 V NMOS, which reads 294 to 584 ohm at the crossing level at every corner and supply, and 1 to
+       3 Gohm with its gate low (``doc/results/inj_ron.rst``).
    * - R6
      - A pulse width set by an inverter chain spreads 2.5 to 1 over corners.
      - moderate
@@ -61,6 +63,7 @@ this tree today. Where nothing does yet, it says so.
      - ``make pulse`` (``bench/blocks/pulse_width.sp``), every corner and supply, codes 0, 64 and 127,
        in ``doc/results/pulse_width.rst``. At code 64 the width is 169 to 286 ps, over 250 ps at ss_cold
        on both supplies, and edges are 18 to 38 ps. ``corners`` locks at each corner's calibrated code.
+       The width at the native switch's gate is now counted within 0.1 V of vdd as well (V4).
    * - R7
      - The tracking loop toggles between two codes at a large DAC step.
      - moderate
@@ -90,8 +93,8 @@ this tree today. Where nothing does yet, it says so.
      - moderate
      - Every locked bench steps the reference by 0.5 MHz and judges after the step.
      - pytest: a free 900.03 MHz ring with the step reads unlocked. ``typ``, ``corners``, ``mismatch``
-       and ``lockrange`` all step the reference. The planted fault that holds ``inj_en`` low is not built
-       yet.
+       and ``lockrange`` all step the reference. The planted fault ``inj_en_held_low`` ties the pulse
+       generator's enable to vss and must fail ``lock_typ`` (M1 below).
    * - C1
      - The loop can rest anywhere in 900 MHz plus or minus 7.5 MHz, so a locking range that is off
        centre can pass every row and still leave the LO unlocked in service.
@@ -107,3 +110,127 @@ this tree today. Where nothing does yet, it says so.
      - ``mismatch`` steps through codes 31 to 32, 63 to 64 and 95 to 96 in every sample. The rows
        ``dac_step_mismatch`` and ``dac_monotonic_mismatch`` hold mean plus and minus three sigma to 6 MHz and
        above zero.
+
+Revision after the first circuit
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 25 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - V1
+     - A swing reference of a flat current through ``res_high_po`` spreads k from 0.85 to 1.21 alone,
+       which leaves no fixed share for ``tune_high`` and a 5 MHz step at ff_cold together.
+     - serious
+     - Choose the swing reference for a small spread and measure k with the replica in place before
+       the fixed share is set.
+     - The block runs of the first regulated-swing ring, recorded in the failure notes, measured k from
+       0.83 to 1.29 at code 64 over every corner and both supplies, so the window is closed. The ring ran
+       in partial swing and its spread came from the ring, not from the reference. The IP keeps its diode
+       loads, and ``tune_high`` stays open.
+   * - V2
+     - Re-centring code 64 with fixed units after extraction raises b and shrinks the relative range.
+     - serious
+     - Re-centre through the tail mirror ratio, which keeps b.
+     - Code 64 is re-centred through the tail reference diode in ``bias`` (see V3). The benches do not run
+       on the extracted core yet, so the extracted re-centring is not covered.
+   * - V3
+     - The target at the centre of the locking range was not carried through, so ``lock_typ`` and the
+       loop's resting point sit near an edge.
+     - serious
+     - f(64) within half a step of 900 MHz less the offset, and one target count for the trims and the
+       tracking.
+     - ``calibration.TARGET_COUNT`` is used by the SAR, the trim and the tracking, and is set from the
+       edges that ``lockrange`` measures. ``corners`` locks at the resting code and with the reference
+       8 MHz each way.
+   * - V4
+     - The native switch conducts only within about 0.1 V of vdd, so its pulse is narrower than the
+       50% width, and a delay starved from ``vtail`` alone spreads with the swing.
+     - moderate
+     - Count the width within 0.1 V of vdd and set it with a copy of the delay cell.
+     - ``make pulse`` prints ``width_full_ps`` at the switch gate at every corner and supply. The copy of
+       the delay cell needs the regulated ring's ``vbp`` and is not built.
+   * - V5
+     - Trimming the mismatch samples to 900 MHz hides the systematic I/Q error of a loop that aims at
+       the centre of the range.
+     - moderate
+     - Trim to the logic's target.
+     - ``mismatch`` trims every sample to ``TARGET_COUNT``, and pytest
+       ``test_mismatch_trims_to_the_target_count`` checks it.
+   * - V6
+     - The CPU table understates ``lockrange`` and ``mismatch``.
+     - moderate
+     - Run edges side by side and bracket them narrowly around a first estimate.
+     - ``lockrange`` brackets each edge 0.6 MHz either side of its recorded estimate and narrows it with
+       three trials a side a round, pytest ``test_edge_search_near_a_good_estimate_takes_two_rounds``.
+       The README gives each bench's CPU time.
+
+Measurement code
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 25 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test that covers it
+   * - M1
+     - A free ring at exactly three times the stepped reference reads locked.
+     - serious
+     - Judge the 30 periods before the step as well, locked only when both windows are.
+     - ``measure.lock_check_step``, used by ``typ`` and every session bench. pytest: free rings at 901.5
+       and 900.0 MHz read unlocked and a ring that follows the step reads locked, directly, through
+       ``post.locked_figures`` and through ``runs.lock_at``. The planted fault ``inj_en_held_low``.
+   * - M2
+     - A stage latched with a DC differential counts as full swing.
+     - serious
+     - Peak-to-peak over a sliding 5 ns window, start-up when it last rises through 90%.
+     - pytest ``test_startup_reads_a_latched_ring_from_when_it_oscillates`` (290 ns, not the latch) and
+       ``test_sliding_peak_to_peak_against_brute_force``.
+   * - M3
+     - Rising edges alone book duty skew and the injection kick as I/Q error.
+     - serious
+     - The phase of the fundamentals of I and Q over a whole number of periods.
+     - pytest: 45% duty on I and on Q reads 0, a kicked edge barely moves it, a true 87 degree pair reads
+       -3 degrees.
+   * - M4
+     - An unlocked mismatch sample counts as a good one.
+     - serious
+     - An unlocked sample, or one trimmed further than half a step from its target, fails.
+     - ``runs.sample_failure``; ``mismatch`` exits non-zero for such a sample. pytest with a beating sample
+       and with trims of 0.6 steps either way.
+   * - M5
+     - A missing I edge is absorbed silently.
+     - moderate
+     - Reject I periods more than 10% from their median and I cycles without exactly one Q edge.
+     - pytest ``test_iq_error_missing_i_edge_fails`` and ``test_iq_edges_check``.
+   * - M6
+     - ``tune``, a flat DAC step, the sign of ``range_mhz`` and the two halves of ``locked_band`` are
+       untested.
+     - moderate
+     - Tests with known answers.
+     - pytest ``test_tune_figures_known_answers``, ``test_dac_flat_step_is_not_monotonic``,
+       ``test_edge_figures`` (both orders) and ``test_band_locked`` (all four cases).
+   * - M7
+     - A free-running frequency read 4 ns after a large code change is still settling, which biased
+       the mismatch DAC steps and every trim.
+     - serious
+     - Step into each measured code from its neighbour, and read until two 10 ns windows agree within
+       0.05 MHz.
+     - ``measure.settled_reading`` in every session read; ``mismatch`` steps 30, 31, 32 and likewise for
+       the other transitions. pytest on a 12 ns exponential, on a reading that never settles, and on an
+       ngspice deck with a 12 ns RC.
+   * - B1
+     - ``make typ CODE=200`` ran code 72 and printed an I/Q error for an unlocked ring.
+     - moderate
+     - Refuse a code outside 0 to 127 before any simulation, and print no I/Q error when unlocked.
+     - pytest ``tests/test_makefile.py`` (200, 128, -1, 7.5, abc and others refused) and
+       ``test_typ_output_of_an_unlocked_run_has_no_iq_error``.

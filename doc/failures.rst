@@ -129,3 +129,42 @@ After the tap buffer changed, the tail mirror ratio was set to 4.38 from a short
 894.9 MHz. The whole ``dac`` sweep then read 894.6 MHz with the trapezoidal rule and 892.7 MHz with
 Gear's method, 5.4 and 7.3 MHz below 900 MHz, against 5 MHz. ``make typ CODE=64`` still locks. A ratio of
 about 4.44 (a reference diode of 18.0 um) should centre it, and it is to be set from the ``dac`` sweep.
+
+Regulated-swing ring in partial swing
+-------------------------------------
+
+The first regulated-swing ring was built and measured at block level (ring, tap buffers, bias, DAC
+and replica, no LO drivers) before any of it entered the IP. Each stage had an 8 um low-threshold
+pair, 4/0.35 um low-threshold triode loads on ``vbp``, a 2/0.35 um cross-coupled pair and a 28/1 um
+tail. A quarter-scale half cell and a five-transistor amplifier held the replica's low level at
+``vdd`` less 10 uA through 55 kohm of ``res_high_po``. Its free-running frequency at code 64, with the
+fixed share at 72 units, read:
+
+======== ======== ======== ======== ========
+vdd      tt       ss_hot   ss_cold  ff_cold
+======== ======== ======== ======== ========
+1.62 V   1066     906      1179     1341
+1.98 V   1127     958      1259     1415
+======== ======== ======== ======== ========
+
+These are MHz, from schematic runs. Against the mean of the two tt runs, k spans 0.83 to 1.29, and
+the window table of the tuning budget has no fixed share for that spread. The replica held its own
+level within 3 mV of the reference at every corner, but the ring's outputs swung only 0.26 to 0.38 V
+against the 0.44 to 0.60 V that the replica set, so the stage delay was not C Vsw / I. Each output
+turned back before it reached the replica's level, and the frequency followed the swing that the ring
+chose for itself, which is smaller when cold. ss_cold ran 1.30 times faster than ss_hot. The law was
+sublinear too, 629, 1066 and 1429 MHz at codes 0, 64 and 127 at tt for tail currents of 54, 100 and
+146 uA. A cross-coupled pair from 2 to 8 um, a pair from 4 to 16 um and loads from 2 to 4 um each left
+the cold-to-hot ratio between 1.28 and 1.31, so none of them is the lever. The ring stays with its
+diode loads until a stage that settles to the replica's level within its half period is found.
+
+Three side results from the same runs are kept for that work:
+
+- The tap buffer's self-biased inverters loaded the ring with a Miller capacitance that fell with
+  ``vdd``, and the regulated ring ran 28% faster at 1.98 V than at 1.62 V. A half-size differential
+  preamplifier ahead of the AC coupling brought that to 5%, most of it the tail and DAC currents'
+  rise with their drain voltage.
+- ``pfet_01v8`` at W = 2 um, L = 0.5 um read a threshold of 1.05 V at ff_cold in the amplifier's
+  mirror, which railed ``vbp``. Low-threshold devices at L = 1 um work at every corner.
+- The swing reference moved by 0.08% per kelvin, more than the resistor's own coefficient, so the
+  current that feeds it needs a cascode or a longer device as well.

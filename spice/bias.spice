@@ -11,7 +11,7 @@ xp_unit vunit vunit vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 
 * fixed tail share, 72 units, keeps the step at code 0 under 6 MHz
 xp_fixed vtail vunit vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=72
 
-* tail reference diode, a ring tail over 4.38, which centres code 64 on 900 MHz at tt
-xn_tail vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=18.3 l=0.5 ad=5.307 as=5.307 pd=37.18 ps=37.18
+* tail reference diode, a ring tail over 4.21, which puts code 64 at tt on the loop's target
+xn_tail vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=19 l=0.5 ad=5.51 as=5.51 pd=38.58 ps=38.58
 
 .ends bias

@@ -12,7 +12,7 @@ xd2 outp outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=6
 xc1 outn outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xc2 outp outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* tail, 4.38 times the tail reference; wide for a low Vdsat
+* tail, 4.21 times the tail reference; wide for a low Vdsat
 xt tail vtail vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 .ends delay_cell

@@ -5,8 +5,8 @@ xbias ibias vtail vunit vdd vss bias
 xdac code0 code1 code2 code3 code4 code5 code6 vtail vunit vdd vss dac7
 
 * RING AND INJECTION
-xpulse ref inj_en vtail pulse_n vdd vss pulse_gen
-xring pulse_n vtail n1p n1n n2p n2n n3p n3n n4p n4n vdd vss ring_core
+xpulse ref inj_en vtail pulse vdd vss pulse_gen
+xring pulse vtail n1p n1n n2p n2n n3p n3n n4p n4n vdd vss ring_core
 
 * estimated wire load, stage to stage and to its tap
 cw1p n1p vss 3f

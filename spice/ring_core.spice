@@ -1,4 +1,4 @@
-.subckt ring_core pulse_n vtail n1p n1n n2p n2n n3p n3n n4p n4n vdd vss
+.subckt ring_core pulse vtail n1p n1n n2p n2n n3p n3n n4p n4n vdd vss
 
 * STAGES
 x1 n4n n4p n1p n1n vtail vdd vss delay_cell
@@ -7,11 +7,11 @@ x3 n2p n2n n3p n3n vtail vdd vss delay_cell
 x4 n3p n3n n4p n4n vtail vdd vss delay_cell
 
 * INJECTION
-xinj n1p n1n pulse_n vdd inj_pair
+xinj n1p n1n pulse vss inj_pair
 
 * switch dummies held off, equal load on every stage
-xdummy2 n2p n2n vdd vdd inj_pair
-xdummy3 n3p n3n vdd vdd inj_pair
-xdummy4 n4p n4n vdd vdd inj_pair
+xdummy2 n2p n2n vss vss inj_pair
+xdummy3 n3p n3n vss vss inj_pair
+xdummy4 n4p n4n vss vss inj_pair
 
 .ends ring_core

@@ -1,10 +1,18 @@
 import numpy as np
 import pytest
 
-from appiqo.calibration import CODE_MAX, _nearer, sar_search, track, trim_nearest
+from appiqo import calibration
+from appiqo.calibration import CODE_MAX, _nearer, sar_search, target_frequency, track, trim_nearest
 from appiqo.measure import COUNT_LSB_HZ, lo_count
 
 MHZ = 1e6
+PRODUCT_TARGET = calibration.TARGET_COUNT
+
+
+@pytest.fixture(autouse=True)
+def target_of_900_mhz(monkeypatch):
+    """The algorithm cases below are worked out about the count of 900 MHz, 480."""
+    monkeypatch.setattr(calibration, "TARGET_COUNT", 480)
 
 
 def linear_dac(code_64_mhz, step_mhz):
@@ -166,3 +174,69 @@ def test_track_follows_drift(drift, direction):
     moves = np.diff(codes)
     assert np.all(moves * direction >= 0)
     assert (codes[-1] - codes[0]) * direction >= 3
+
+
+# TARGET COUNT
+
+def test_target_count_and_its_frequency():
+    assert PRODUCT_TARGET == 477
+    assert target_frequency(PRODUCT_TARGET) == 894.375e6
+    assert target_frequency() == 900e6
+    assert target_frequency(476) == 892.5e6
+    assert target_frequency(483) == 905.625e6
+    for garbled in (479.5, "480", True, 480.25):
+        with pytest.raises(ValueError):
+            target_frequency(garbled)
+
+
+@pytest.mark.parametrize("target", [476, 483])
+@pytest.mark.parametrize("code_64_mhz", [880.3, 897.75, 901.875])
+def test_sar_keeps_a_bit_at_or_below_the_target(target, code_64_mhz):
+    frequency_of_code = linear_dac(code_64_mhz, 4.4)
+    counts = [lo_count(frequency_of_code(code)) for code in range(CODE_MAX + 1)]
+    expected = max(code for code, count in enumerate(counts) if count <= target)
+    assert sar_search(lambda code: counts[code], target) == expected
+    # the largest code kept counts at most the target, the next one above it
+    assert counts[expected] <= target < counts[expected + 1]
+
+
+@pytest.mark.parametrize("target, code_64_mhz, code", [
+    (476, 893.0, 64),       # 892.5 MHz: code 64 is 0.5 MHz above, code 63 3.9 MHz below
+    (476, 894.5, 64),       # 2.0 above against 2.4 below
+    (476, 895.1, 63),       # 2.6 above against 1.8 below
+    (483, 905.0, 64),       # 905.625 MHz: 0.625 below against 3.775 above
+    (483, 902.9, 65),       # 2.725 below against 1.675 above
+])
+def test_trim_aims_at_the_target_frequency(target, code_64_mhz, code):
+    runs = Runs(linear_dac(code_64_mhz, 4.4))
+    result = trim_nearest(runs, target=target)
+    target_hz = target * COUNT_LSB_HZ
+    assert result.code == code
+    assert result.residual_lsb == pytest.approx((result.frequency_hz - target_hz) / 4.4e6, rel=1e-9)
+    assert abs(result.residual_lsb) <= 0.5
+
+
+def test_default_target_follows_the_constant(monkeypatch):
+    monkeypatch.setattr(calibration, "TARGET_COUNT", 476)
+    runs = Runs(linear_dac(895.1, 4.4))
+    assert trim_nearest(runs).code == 63
+    assert target_frequency() == 892.5e6
+    counts = [lo_count(linear_dac(897.75, 4.4)(code)) for code in range(CODE_MAX + 1)]
+    assert sar_search(lambda code: counts[code]) == max(c for c, n in enumerate(counts) if n <= 476)
+
+
+@pytest.mark.parametrize("target", [476, 484])
+def test_track_rests_about_the_target(target):
+    for code_64_counts in np.arange(476.0, 481.01, 0.5):
+        result = track(counted_dac(code_64_counts, 4.4), 400, target=target)
+        final = lo_count(linear_dac(code_64_counts * COUNT_LSB_HZ / MHZ, 4.4)(result.codes[-1]))
+        assert result.changes_after_convergence <= 1
+        assert abs(final - target) <= 3
+
+
+def test_track_dead_band_about_the_target():
+    # target 470: a count of 471 is inside the dead band, 472 moves down, 468 moves up
+    result = track(scripted(lambda code: 470 + 3 * (code - 50), [471, 472, 468]), 3, target=470)
+    assert result.codes == [50, 50, 49, 49]
+    result = track(scripted(lambda code: 470 + 3 * (code - 50), [468, 469]), 2, target=470)
+    assert result.codes == [50, 51, 51]

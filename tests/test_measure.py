@@ -5,8 +5,9 @@ import pytest
 from scipy.integrate import solve_ivp
 
 from appiqo.measure import (
-    COUNT_LSB_HZ, F_LO_HZ, F_REF_HZ, MeasureError, RawFileError, crossings, frequency,
-    iq_error_deg, lo_count, lock_check, power_w, read_raw,
+    COUNT_LSB_HZ, F_LO_HZ, F_REF_HZ, MeasureError, RawFileError, check_iq_edges, crossings, frequency,
+    fundamental, iq_error_deg, lo_count, lock_check, lock_check_step, power_w, read_raw,
+    settled_reading, sliding_peak_to_peak,
 )
 
 
@@ -195,12 +196,29 @@ def test_lo_count():
 
 # I/Q ERROR
 
+def square(t, rises, falls, edge=40e-12, amplitude=0.4):
+    """Differential square wave, +amplitude from each rise to the next fall, with linear edges."""
+    knots = []
+    for rise, fall in zip(rises, falls):
+        knots += [(rise - edge / 2, -amplitude), (rise + edge / 2, amplitude),
+                  (fall - edge / 2, amplitude), (fall + edge / 2, -amplitude)]
+    times, values = zip(*knots)
+    return np.interp(t, times, values)
+
+
+def clock(t, f, delay_periods=0.0, duty=0.5, cycles=None, **kwargs):
+    """Square wave of frequency f rising at (k + delay_periods) / f, high for duty of a period."""
+    count = cycles if cycles is not None else int(t[-1] * f) + 2
+    rises = (np.arange(-1, count) + delay_periods) / f
+    return square(t, rises, rises + duty / f, **kwargs), rises
+
+
 @pytest.mark.parametrize("lag_deg, expected", [(87.0, -3.0), (93.0, 3.0), (90.0, 0.0)])
 def test_iq_error(lag_deg, expected):
     t = sampled(30e-9)
     i_p, i_n = differential(t, 900e6)
     q_p, q_n = differential(t, 900e6, phase_deg=lag_deg)
-    error = iq_error_deg(crossings(t, i_p - i_n), crossings(t, q_p - q_n))
+    error = iq_error_deg(t, i_p - i_n, q_p - q_n, 0.0)
     assert error == pytest.approx(expected, abs=0.01)
 
 
@@ -208,10 +226,125 @@ def test_iq_error_swapped_outputs():
     t = sampled(30e-9)
     i_p, i_n = differential(t, 900e6)
     q_p, q_n = differential(t, 900e6, phase_deg=87.0)
-    swapped = iq_error_deg(crossings(t, q_p - q_n), crossings(t, i_p - i_n))
-    inverted = iq_error_deg(crossings(t, i_p - i_n), crossings(t, q_n - q_p))
+    swapped = iq_error_deg(t, q_p - q_n, i_p - i_n, 0.0)
+    inverted = iq_error_deg(t, i_p - i_n, q_n - q_p, 0.0)
     assert swapped == pytest.approx(183.0, abs=0.01)
     assert inverted == pytest.approx(177.0, abs=0.01)
+
+
+@pytest.mark.parametrize("lag_deg, expected", [(87.0, -3.0), (93.0, 3.0)])
+def test_iq_error_square_waves_in_a_window(lag_deg, expected):
+    # 40 ps edges on a 20 ps-class nonuniform grid, judged over a window inside the record
+    t = sampled(120e-9, points=60000)
+    v_i, _ = clock(t, 901.5e6)
+    v_q, _ = clock(t, 901.5e6, delay_periods=lag_deg / 360)
+    assert iq_error_deg(t, v_i, v_q, 20e-9, 110e-9) == pytest.approx(expected, abs=0.02)
+
+
+@pytest.mark.parametrize("short", ["q", "i"])
+def test_iq_error_unequal_duty_reads_the_fundamentals(short):
+    # One output high for 45% of a period, the other for 50%, with the centres of their high halves,
+    # and so their fundamentals, a quarter period apart. Rising edges alone would read 9 degrees off.
+    t = sampled(110e-9, points=60000)
+    f = 900e6
+    duty_i, duty_q = (0.5, 0.45) if short == "q" else (0.45, 0.5)
+    v_i, i_rises = clock(t, f, duty=duty_i)
+    centre_q = duty_i / 2 + 0.25
+    v_q, q_rises = clock(t, f, delay_periods=centre_q - duty_q / 2, duty=duty_q)
+    error = iq_error_deg(t, v_i, v_q, 10e-9, 100e-9)
+    assert error == pytest.approx(0.0, abs=0.05)
+    edge_error = 360 * (q_rises[1] - i_rises[1]) * f - 90
+    assert abs(edge_error) == pytest.approx(9.0, abs=1e-6)
+    # the same pair with Q a further 3 degrees late reads +3, so a 0 is not a default
+    v_q_late, _ = clock(t, f, delay_periods=centre_q - duty_q / 2 + 3 / 360, duty=duty_q)
+    assert iq_error_deg(t, v_i, v_q_late, 10e-9, 100e-9) == pytest.approx(3.0, abs=0.05)
+
+
+@pytest.mark.parametrize("which, kick", [("q", 0.1), ("q", -0.1), ("i", 0.05), ("i", -0.05)])
+def test_iq_error_kicked_edge_barely_moves_it(which, kick):
+    # One rising edge of 81 judged cycles moved by a tenth (Q) or a twentieth (I) of a period
+    t = sampled(110e-9, points=60000)
+    f = 900e6
+    rises_i = (np.arange(-1, 100)) / f
+    rises_q = rises_i + 0.25 / f
+    clean = iq_error_deg(t, square(t, rises_i, rises_i + 0.5 / f), square(t, rises_q, rises_q + 0.5 / f),
+                         10e-9, 100e-9)
+    moved_i, moved_q = rises_i.copy(), rises_q.copy()
+    target = moved_q if which == "q" else moved_i
+    target[50] += kick / f
+    kicked = iq_error_deg(t, square(t, moved_i, rises_i + 0.5 / f), square(t, moved_q, rises_q + 0.5 / f),
+                          10e-9, 100e-9)
+    assert clean == pytest.approx(0.0, abs=0.02)
+    # The kick, 36 or 18 degrees on one of 81 judged cycles, moves the fundamental by about half of
+    # kick / 81 (the edge and not the whole cycle moves): 0.2 or 0.1 degrees, in the kick's direction.
+    moved = kicked - clean
+    share = abs(kick) * 360 / 81
+    assert 0.3 * share < abs(moved) < 0.6 * share
+    assert np.sign(moved) == np.sign(kick) * (1 if which == "q" else -1)
+
+
+def test_iq_error_missing_i_edge_fails():
+    t = sampled(110e-9, points=60000)
+    f = 900e6
+    rises_i = np.arange(-1, 100) / f
+    rises_q = rises_i + 0.25 / f
+    v_q = square(t, rises_q, rises_q + 0.5 / f)
+    keep = np.arange(rises_i.size) != 40       # one I pulse, so one I rising edge, gone
+    v_i = square(t, rises_i[keep], rises_i[keep] + 0.5 / f)
+    with pytest.raises(MeasureError, match="I edge is missing"):
+        iq_error_deg(t, v_i, v_q, 10e-9, 100e-9)
+    # the same record with every I edge passes
+    assert iq_error_deg(t, square(t, rises_i, rises_i + 0.5 / f), v_q, 10e-9, 100e-9) == pytest.approx(0.0, abs=0.02)
+
+
+def test_iq_error_missing_q_edge_fails():
+    t = sampled(110e-9, points=60000)
+    f = 900e6
+    rises_i = np.arange(-1, 100) / f
+    rises_q = rises_i + 0.25 / f
+    keep = np.arange(rises_q.size) != 40
+    with pytest.raises(MeasureError, match="Q edge"):
+        iq_error_deg(t, square(t, rises_i, rises_i + 0.5 / f), square(t, rises_q[keep], rises_q[keep] + 0.5 / f),
+                     10e-9, 100e-9)
+
+
+def test_iq_edges_check():
+    period = 1 / 900e6
+    i_rise = np.arange(60) * period
+    q_rise = i_rise + 0.25 * period
+    check_iq_edges(i_rise, q_rise)
+    with pytest.raises(MeasureError, match="I edge is missing"):
+        check_iq_edges(np.delete(i_rise, 30), q_rise)
+    with pytest.raises(MeasureError, match="I edge is missing or extra"):
+        check_iq_edges(np.sort(np.append(i_rise, 30.5 * period)), q_rise)
+    # an I period 8% long passes, 12% long fails
+    stretched = i_rise.copy()
+    stretched[31:] += 0.08 * period
+    check_iq_edges(stretched, np.sort(np.append(q_rise[:31], q_rise[31:] + 0.08 * period)))
+    stretched[31:] += 0.04 * period
+    with pytest.raises(MeasureError):
+        check_iq_edges(stretched, np.sort(np.append(q_rise[:31], q_rise[31:] + 0.12 * period)))
+    with pytest.raises(MeasureError, match="Q edge is missing"):
+        check_iq_edges(i_rise, np.delete(q_rise, 20))
+    with pytest.raises(MeasureError, match="Q edge is missing or extra"):
+        check_iq_edges(i_rise, np.sort(np.append(q_rise, 20.6 * period)))
+    with pytest.raises(MeasureError):
+        check_iq_edges(i_rise[:1], q_rise)
+    with pytest.raises(MeasureError):
+        check_iq_edges(i_rise, q_rise[:0])
+
+
+def test_fundamental_known_phasor():
+    t = sampled(20e-9, points=20000)
+    f = 900e6
+    v = 0.4 * np.cos(2 * np.pi * f * t - np.radians(30.0))
+    stop = 15 / f
+    phasor = fundamental(t, v, f, 0.0, stop)
+    # 0.4 cos(wt - 30 deg) projects to 0.2 exp(-j 30 deg) for the length of the window
+    assert abs(phasor) == pytest.approx(0.2 * stop, rel=1e-4)
+    assert np.degrees(np.angle(phasor)) == pytest.approx(-30.0, abs=0.01)
+    with pytest.raises(MeasureError):
+        fundamental(t, v, f, 0.0, 25e-9)
 
 
 # POWER
@@ -362,3 +495,149 @@ def test_lock_needs_periods_after_judge():
     with pytest.raises(MeasureError):
         lock_check(ref, lo, 200e-9 - 30 / F_REF_HZ)
     assert lock_check(ref, lo, 200e-9 - 32 / F_REF_HZ)["locked"]
+
+
+# LOCK AROUND THE REFERENCE STEP
+
+T_STEP, T_JUDGE, T_STOP = 300e-9, 400e-9, 520e-9
+
+
+def step_reference():
+    return stepped_reference(F_REF_HZ, F_REF_HZ + 0.5e6, T_STEP, T_STOP)
+
+
+def test_lock_step_free_ring_at_three_times_the_stepped_reference():
+    ref = step_reference()
+    lo = free_lo(901.5e6, T_STOP)
+    # the window after the step alone cannot tell this ring from a locked one
+    after_only = lock_check(ref, lo, T_JUDGE)
+    assert after_only["locked"]
+    result = lock_check_step(ref, lo, T_STEP, T_JUDGE)
+    assert not result["locked"]
+    assert result["locked_after"] and not result["locked_before"]
+    # 1.5 MHz against 900 MHz over the 30 periods before the step
+    assert result["drift_before_deg"] == pytest.approx(360 * 1.5e6 * 30 / F_REF_HZ, rel=0.01)
+    assert abs(result["drift_deg"]) < 0.2
+
+
+def test_lock_step_free_ring_at_three_times_the_first_reference():
+    ref = step_reference()
+    lo = free_lo(900.0e6, T_STOP)
+    result = lock_check_step(ref, lo, T_STEP, T_JUDGE)
+    assert not result["locked"]
+    assert result["locked_before"] and not result["locked_after"]
+    assert abs(result["drift_before_deg"]) < 0.2
+    assert result["drift_deg"] == pytest.approx(-360 * 1.5e6 * 30 / (F_REF_HZ + 0.5e6), rel=0.01)
+
+
+def test_lock_step_ring_that_follows_the_step():
+    ref = step_reference()
+    result = lock_check_step(ref, locked_lo(ref, jitter_deg=0.2), T_STEP, T_JUDGE)
+    assert result["locked"] and result["locked_before"] and result["locked_after"]
+    assert result["slips"] == 0 and result["slips_before"] == 0
+    assert abs(result["drift_deg"]) < 0.2 and abs(result["drift_before_deg"]) < 0.2
+    # the window before the step ends at the last reference edge at or before the step
+    assert result["t_start"] >= T_JUDGE
+
+
+def test_lock_step_ring_that_slips_before_the_step():
+    ref = step_reference()
+    lo = locked_lo(ref)
+    slipped = np.delete(lo, np.searchsorted(lo, T_STEP - 50e-9))
+    result = lock_check_step(ref, slipped, T_STEP, T_JUDGE)
+    assert not result["locked"] and result["slips_before"] >= 1 and result["locked_after"]
+
+
+def test_lock_step_needs_both_windows():
+    ref = step_reference()
+    lo = locked_lo(ref)
+    with pytest.raises(MeasureError, match="before the step"):
+        lock_check_step(ref, lo, 30.5 / F_REF_HZ, T_JUDGE)
+    # 32 reference edges, so 31 periods, before the step are enough
+    assert lock_check_step(ref, lo, 31.5 / F_REF_HZ, T_JUDGE)["locked"]
+    with pytest.raises(MeasureError):
+        lock_check_step(ref, lo, T_STEP, T_STOP - 20e-9)
+    with pytest.raises(MeasureError, match="before the reference step"):
+        lock_check_step(ref, lo, T_STEP, T_STEP - 1e-9)
+
+
+# SETTLING OF THE FREE-RUNNING FREQUENCY
+
+def exponential_windows(f_final, jump, tau=12e-9, settle=4e-9, window=10e-9, calls=None):
+    """Mean frequency over consecutive windows after a code change that settles with tau."""
+    def reading(index):
+        if calls is not None:
+            calls.append(index)
+        start = settle + index * window
+        return f_final + jump * tau / window * (math.exp(-start / tau) - math.exp(-(start + window) / tau))
+    return reading
+
+
+@pytest.mark.parametrize("jump", [5e6, -5e6, 40e6, 150e6, -200e6])
+def test_settled_reading_on_exponential_settling(jump):
+    calls = []
+    value = settled_reading(exponential_windows(900e6, jump, calls=calls))
+    assert value == pytest.approx(900e6, abs=0.05e6)
+    assert calls == list(range(len(calls)))
+    # a single window read 4 ns after the change is still far off
+    assert abs(exponential_windows(900e6, jump)(0) - 900e6) > 0.5e6
+
+
+def test_settled_reading_stops_at_the_first_close_pair_of_pairs():
+    readings = [880e6, 899e6, 899.9e6, 899.96e6, 899.99e6, 900e6, 900e6, 900e6]
+    calls = []
+    value = settled_reading(lambda index: calls.append(index) or readings[index])
+    # the pair means 899.975 and 900 MHz are the first within 0.05 MHz of each other
+    assert value == pytest.approx(900e6) and calls == [0, 1, 2, 3, 4, 5, 6]
+
+
+def test_settled_reading_averages_the_beat_with_the_reference():
+    # a settled ring whose single windows alternate by 0.24 MHz reads its mean
+    value = settled_reading(lambda index: 947.2e6 + 0.12e6 * (-1) ** index)
+    assert value == pytest.approx(947.2e6, abs=1.0)
+
+
+@pytest.mark.parametrize("reading", [
+    lambda index: 900e6 + 0.1e6 * index,                    # drifts for ever
+    lambda index: 900e6 + 0.2e6 * math.sin(math.pi * index / 4),  # a slow 0.2 MHz wander
+    exponential_windows(900e6, 200e6, tau=50e-9),           # settles too slowly for 16 windows
+])
+def test_settled_reading_raises_when_never_settled(reading):
+    calls = []
+    with pytest.raises(MeasureError, match="did not settle"):
+        settled_reading(lambda index: calls.append(index) or reading(index))
+    assert len(calls) == 16
+
+
+def test_settled_reading_refuses_bad_readings_and_counts():
+    with pytest.raises(MeasureError):
+        settled_reading(lambda index: math.nan)
+    with pytest.raises(MeasureError):
+        settled_reading(lambda index: 0.0)
+    with pytest.raises(ValueError):
+        settled_reading(lambda index: 900e6, max_windows=3)
+
+
+# ENVELOPE
+
+def test_sliding_peak_to_peak_against_brute_force():
+    rng = np.random.default_rng(3)
+    t = np.sort(rng.uniform(0.0, 50e-9, 3000))
+    v = rng.normal(size=t.size)
+    window = 5e-9
+    result = sliding_peak_to_peak(t, v, window)
+    for index in range(0, t.size, 37):
+        inside = (t >= t[index] - window) & (t <= t[index])
+        assert result[index] == np.ptp(v[inside])
+
+
+def test_sliding_peak_to_peak_of_a_sine_and_a_dc_level():
+    t = sampled(60e-9)
+    v = np.where(t < 30e-9, 0.8, 0.5 * np.sin(2 * np.pi * 900e6 * (t - 30e-9)))
+    envelope = sliding_peak_to_peak(t, v, 5e-9)
+    assert np.all(envelope[(t > 1e-9) & (t < 30e-9)] == 0.0)
+    np.testing.assert_allclose(envelope[t > 36e-9], 1.0, atol=2e-3)
+    with pytest.raises(MeasureError):
+        sliding_peak_to_peak(t, v[:-1], 5e-9)
+    with pytest.raises(MeasureError):
+        sliding_peak_to_peak(t, v, 0.0)

@@ -3,6 +3,7 @@ import shutil
 import numpy as np
 import pytest
 
+from appiqo.measure import MeasureError
 from appiqo.session import Session, SessionError
 
 DECK = "tests/cases/session_rc.cir"
@@ -55,3 +56,38 @@ def test_bad_command_and_overrun_fail(session):
         session.command("alter nosuchsource dc = 1")
     with pytest.raises(SessionError):
         session.advance(500)
+
+
+RING_DECK = "tests/cases/session_ring.cir"
+
+
+@pytest.fixture
+def ring_session(tmp_path, monkeypatch):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    monkeypatch.setenv("SIGNOFF_VDIG", "1.8")
+    deck = tmp_path / "session_ring.cir"
+    shutil.copy(RING_DECK, deck)
+    run = Session(deck, tmp_path, tstep="10p", tstop_ns=600)
+    yield run
+    run.close()
+
+
+def test_free_running_waits_for_the_code_to_settle(ring_session):
+    # The ring runs at 0.8 GHz + 1 MHz a code and reaches a new code through a 12 ns RC. A 100 MHz
+    # jump is read until two-window means agree within 0.05 MHz, twelve 10 ns windows here. A
+    # neighbouring code is read over two windows 4 ns after the step, as the tracking loop steps.
+    ring_session.advance(10)
+    assert ring_session.free_running(100) == pytest.approx(900e6, abs=0.05e6)
+    assert ring_session.now_ns == pytest.approx(10 + 4 + 10 * 12)
+    start = ring_session.now_ns
+    assert ring_session.free_running(101) == pytest.approx(901e6, abs=0.5e6)
+    assert ring_session.now_ns - start == pytest.approx(4 + 2 * 10)
+    assert ring_session.free_running(30) == pytest.approx(830e6, abs=0.05e6)
+
+
+def test_free_running_that_never_settles_raises(ring_session):
+    ring_session.advance(10)
+    # four windows cannot settle a 100 MHz jump with a 12 ns RC
+    with pytest.raises(MeasureError, match="did not settle"):
+        ring_session.free_running(100, max_windows=4)
