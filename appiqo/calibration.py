@@ -5,8 +5,8 @@ from .measure import COUNT_LSB_HZ, lo_count
 
 CODE_BITS = 7
 CODE_MAX = (1 << CODE_BITS) - 1
-# The locking range at ss_hot spans -10.6 to +40.7 MHz about the free-running ring, so the loop rests the
-# ring 3 counts (5.6 MHz) below 900 MHz. That keeps the resting band 8 MHz inside the lower edge and
+# The locking range at ss_hot spans -10.2 to +41.7 MHz about the free-running ring, so the loop rests the
+# ring 3 counts (5.6 MHz) below 900 MHz. That keeps the resting band about 8 MHz inside the lower edge and
 # no further, because every MHz of detuning adds to the I/Q error.
 TARGET_COUNT = 477
 DEAD_BAND = 1           # no move within TARGET_COUNT +/- 1

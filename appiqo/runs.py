@@ -21,7 +21,7 @@ HOLD_NS = 600.0          # lock-range trial, from the locked centre
 RESOLUTION_HZ = 0.2e6    # lock-range edges, at the LO
 SEARCH_HZ = 60e6         # widest offset tried, each side
 BRACKET_HZ = 0.6e6       # first bracket about each edge's estimate
-EDGE_ESTIMATE_HZ = {+1: 40.7e6, -1: 10.6e6}  # ss_hot, about the trimmed ring, from single trials
+EDGE_ESTIMATE_HZ = {+1: 41.7e6, -1: 10.2e6}  # ss_hot, about the trimmed ring, from the last whole run
 MAJOR_TRANSITIONS = [(31, 32), (63, 64), (95, 96)]
 SAR_TOLERANCE_HZ = 0.3e6  # settling of a SAR trial, a sixth of a count
 
@@ -104,8 +104,11 @@ def corners():
         f_cal = ring(code)
 
         _, nominal = lock_at(session, code)
-        high = hold_at(session, (f_cal + BAND_HZ) / measure.HARMONIC, 300.0)
-        low = hold_at(session, (f_cal - BAND_HZ) / measure.HARMONIC, 300.0)
+        # The loop rests the ring within BAND_HZ of its target, which sits below three times the
+        # reference, so the band's ends are that offset plus and minus BAND_HZ from the resting ring.
+        offset_hz = measure.F_LO_HZ - calibration.target_frequency()
+        high = hold_at(session, (f_cal + offset_hz + BAND_HZ) / measure.HARMONIC, 300.0)
+        low = hold_at(session, (f_cal + offset_hz - BAND_HZ) / measure.HARMONIC, 300.0)
     finally:
         session.close()
     emit({
@@ -116,7 +119,7 @@ def corners():
         "drift_deg": nominal["drift_deg"],
         "drift_band_high_deg": high["drift_deg"],
         "drift_band_low_deg": low["drift_deg"],
-        "codes_run": len(ring.measured),
+        "codes_run": len(ring.measured) + len(sar.measured),
     })
 
 

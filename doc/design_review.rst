@@ -47,7 +47,10 @@ covers each finding in this tree today. Where nothing does yet, it says so.
      - serious
      - Set the fixed tail share from the extracted ``dac`` sweep and copy the extracted ring-node
        capacitance into the schematic's wire loads.
-     - Not covered yet. There is no layout, and ``dac`` at tt prints ``f64_mhz`` on the schematic only.
+     - Not covered yet. ``make layout`` draws ``ring_core`` and signs it off (``signoff/ring_core.toml``),
+       and its extraction gives 25 to 26 fF of wiring on each ring node, so the case holds with room to
+       spare. The ``qlo`` benches still run on the schematic core, and code 64 has not been re-centred from
+       an extracted ``dac`` sweep.
    * - R5
      - The injection switch's channel sits at the ring's level, so a standard NMOS is nearly off.
      - moderate
@@ -100,9 +103,9 @@ covers each finding in this tree today. Where nothing does yet, it says so.
        centre can pass every row and still leave the LO unlocked in service.
      - serious
      - Lock with the reference moved to both ends of the resting band.
-     - ``corners`` moves the reference so that the detuning is 8 MHz each way (7.5 MHz of band and
-       0.5 MHz of drift between gaps) and prints ``locked_band``. The row ``lock_resting_band`` holds it
-       at every corner and supply.
+     - ``corners`` moves the reference 8 MHz each way (7.5 MHz of band and 0.5 MHz of drift between
+       gaps) from where the loop's target puts it, 5.6 MHz above the resting ring, and prints
+       ``locked_band``. The row ``lock_resting_band`` holds it at every corner and supply.
    * - C2
      - The DAC rows see only matched cells, where a binary DAC is monotonic by construction.
      - moderate
@@ -146,8 +149,9 @@ Revision after the first circuit
      - f(64) within half a step of 900 MHz less the offset, and one target count for the trims and the
        tracking.
      - ``calibration.TARGET_COUNT`` is used by the SAR, the trim and the tracking, and is set from the
-       edges that ``lockrange`` measures. ``corners`` locks at the resting code and with the reference
-       8 MHz each way.
+       edges that ``lockrange`` measures (477, from -10.2 and +41.7 MHz at ss_hot). ``corners`` locked at
+       the resting code at every corner and supply in the last whole run, and moves the reference 8 MHz
+       each way about the target's place for ``lock_resting_band``.
    * - V4
      - The native switch conducts only within about 0.1 V of vdd, so its pulse is narrower than the
        50% width, and a delay starved from ``vtail`` alone spreads with the swing.
@@ -168,7 +172,7 @@ Revision after the first circuit
      - Run edges side by side and bracket them narrowly around a first estimate.
      - ``lockrange`` brackets each edge 0.6 MHz either side of its recorded estimate and narrows it with
        three trials a side a round, pytest ``test_edge_search_near_a_good_estimate_takes_two_rounds``.
-       The README gives each bench's CPU time.
+       The README gives each bench's time from the last whole run, which is still far over budget.
 
 Measurement code
 ----------------

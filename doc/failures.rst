@@ -31,8 +31,11 @@ Injection switch that does not conduct
 
 A low-threshold NMOS pair with its gate at vdd and its channel at the ring's level (vdd minus the load's
 Vsg) measured 0.5 to 200 Mohm in ``inj_ron``, because it has about 0.45 V of gate drive less a body
-effect of about 1.2 V. A low-threshold PMOS pair driven by an active-low pulse measures 316 to 747 ohm.
-The specification names an NMOS pair, so that item stays open.
+effect of about 1.2 V. A low-threshold PMOS pair driven by an active-low pulse stood in first. The pair
+is now two native 3.3 V NMOS (16/0.5 um each) on an active-high pulse, which read 294 to 584 ohm at the
+crossing level over every corner and supply and 1 to 3 Gohm with the gate low. Their drains carry less
+junction capacitance than the PMOS pair did, so f(64) at tt rose from 894 to 912 MHz until the tail
+mirror was set again.
 
 Dummy switches forward-biased by a port change
 ----------------------------------------------
@@ -121,6 +124,10 @@ The ``dac`` sweep at ss_hot stopped at 295 ns with ngspice's "time step too smal
 inverter of the pulse generator. A 1e12 ohm shunt on every node and a larger gmin stopped at the same
 instant. Gear's method runs through and reads 552.9 MHz at code 0 where the trapezoidal ``tune`` run reads
 553.5 MHz, so the ``dac`` testbench integrates with Gear.
+With the native injection pair the trapezoidal sweep still stops at ss_hot, at 295 ns, now at the DAC's
+bit-3 inverter (``x.xdac.on3``). Gear's method reads f(0) 0.1% and f(127) 0.3% below the trapezoidal
+``tune`` run at tt (646.8 against 647.5 MHz, 1101.2 against 1104.9 MHz) and costs about a third more CPU
+time, so the ``dac`` figures carry that bias.
 
 Code 64 off centre at tt
 ------------------------
@@ -168,3 +175,52 @@ Three side results from the same runs are kept for that work:
   mirror, which railed ``vbp``. Low-threshold devices at L = 1 um work at every corner.
 - The swing reference moved by 0.08% per kelvin, more than the resistor's own coefficient, so the
   current that feeds it needs a cascode or a longer device as well.
+
+Code 64 and the loop's target with the native switch
+----------------------------------------------------
+
+With the native pair, ``typ`` at code 64 no longer locked: the ring ran free at 912 MHz, 12 MHz above
+three times the reference, and the locking range sits mostly above the free-running ring. Single
+lock-range trials at ss_hot, each held 600 ns from the locked centre, locked from -10.55 to +40.5 MHz
+about the trimmed ring and failed at -10.7 and +41.0 MHz. The loop's target count is now 477 (894.4 MHz),
+which keeps the resting band of plus and minus 8 MHz at least 8 MHz inside the lower edge, and the tail
+reference diode went from 18.3 to 19.0 um, which puts f(64) at tt at 894.2 MHz. Aiming at the centre of
+that range would detune the ring by 15 MHz and add to the I/Q error with no gain in lock margin that a
+row asks for.
+
+Free-running reads that never settled
+-------------------------------------
+
+The first settling rule read 10 ns windows until two readings agreed within 0.05 MHz. In a mismatch
+sample at tt one code read 947.1 and 947.2 MHz in turn for twelve windows and the sample failed. The
+ring beats with the running reference, whose harmonics sit tens of MHz away, and single 10 ns windows
+swing by about 0.12 MHz with that beat. The rule now compares the means of two windows, a code one LSB
+from the last is read over two windows with no loop, and a SAR trial, which only decides a count, settles
+to 0.3 MHz.
+
+Lock-range search ceiling
+-------------------------
+
+The search stopped at 30 MHz from the centre, and the native pair locks 40 MHz above it at ss_hot, so the
+first search would have ended in an error. The ceiling is 60 MHz, and each edge is bracketed 0.6 MHz
+either side of an estimate from single trials.
+
+Ring-node wiring of the drawn core
+----------------------------------
+
+The first floor plan of ``ring_core`` routed every ring node on a full-width metal-2 track between
+shields and extracted 38 fF of wiring on each node. Short metal-3 tracks of equal length, no shields and
+no two halves of one node side by side brought it to 25 to 26 fF. About 15 fF of that is the contacts
+and gates of the devices themselves, which the schematic does not carry as wire load, so the schematic's
+3 fF a node is far from the drawn core. The ring alone ran at 1104 MHz on the schematic and 941 MHz
+extracted at tt.
+
+Resting band checked about the ring instead of the target
+---------------------------------------------------------
+
+The first whole run with the target at 477 locked at every corner and supply, but ``locked_band`` read 0
+at ff_cold, 1.98 V, where the trial 8 MHz below the resting ring drifted by 281 degrees. That trial
+moved the reference 8 MHz each way about the resting ring, as fits a target of 480. With the target 5.6
+MHz below three times the reference, the loop's resting band puts the reference from 2.4 MHz below to
+13.6 MHz above the ring, so ``corners`` now moves it there, which is 5.6 MHz harder on the upper side
+and as much easier on the lower one.

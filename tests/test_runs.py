@@ -243,10 +243,12 @@ def test_corners_on_the_fake_session(sample, capsys, monkeypatch, target, code):
     assert figures["code"] == code
     assert figures["locked"] == 1 and figures["locked_band"] == 1
     assert figures["f_cal_mhz"] == pytest.approx(900.5 + 4.4 * (code - 64))
-    # the band trials move the reference 8 MHz each way about the calibrated ring
+    # the band trials move the reference 8 MHz each way about the calibrated ring's own detuning,
+    # three times the reference less the target's frequency
     f_cal = figures["f_cal_mhz"] * MHZ
+    offset = 900e6 - target * 1.875e6
     moves = [frequency for _, frequency in session.reference[2:]]
-    assert moves == pytest.approx([(f_cal + 8e6) / 3, (f_cal - 8e6) / 3])
+    assert moves == pytest.approx([(f_cal + offset + 8e6) / 3, (f_cal + offset - 8e6) / 3])
 
 
 def test_corners_band_needs_both_ends(sample, capsys):

@@ -10,7 +10,7 @@ Frequency Calibration Scheme for Millimeter-Wave TDD Transceivers", IEEE JSSC, 2
 from 60 GHz to 900 MHz.
 
 ```
- ref (50 ohm) --> pulse_gen --pulse_n--> inj_pair across stage 1
+ ref (50 ohm) --> pulse_gen --pulse--> inj_pair (native NMOS) across stage 1
                     ^ inj_en
  ibias --> bias --> dac7 <-- code[6:0]
                      | tail current
@@ -28,42 +28,43 @@ from 60 GHz to 900 MHz.
 
 ## Results
 
-The table below is signoff's `spec/table.md` from a whole `signoff run signoff/qlo.toml` on the
-schematic netlists (no layout yet), except the two DAC rows, which come from
-`signoff sim signoff/qlo.toml dac` after the DAC sweep moved to Gear's method (see below). Every row that
-is missed, or whose testbench is not built yet, stands in `signoff/pending` with its reason. Only
-SIGNOFF PASS is signed off.
+The table gives the figures of the whole `.ci/run` on a fresh clone of commit 6bf4149 (the parent of the
+commit that brought this table), on the schematic netlists: `ring_core` is drawn and signed off in its
+own configuration, but the `qlo` benches do not run on the extracted core yet. That run shared its
+8 cores with other simulations, and 7 of the 30 mismatch samples hit the 20-minute limit of that commit,
+so the three mismatch rows below are taken from the 23 samples that finished, by the same statistic.
+Its `corners` checked the resting band 8 MHz each way about the resting ring, which ff_cold at 1.98 V
+missed on the lower side. The band now sits about the loop's target (design failures), and single trials
+at ff_cold, 1.98 V lock at both of its ends, but no whole run has judged it yet. Every row that is
+missed, or whose testbench is not built yet, stands in `signoff/pending`. Only SIGNOFF PASS is signed
+off.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Locks at 900 MHz with code 64, whole circuit at typical | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Locks at three times the reference with the model's calibrated code, every corner and supply | at least 1 | 0 |  | ss_cold vdd=1.62 | 0 | 1 | missed on the schematic |
-| I/Q phase error, mean plus and minus three sigma over mismatch, ring within half a DAC step | at least -4, at most 4 | 2.2169 | deg | tt, 3sigma of 30 samples | -1.9964 | 2.2169 | met on the schematic |
-| Total locking range at the slow corner and 85 C | at least 20 | 29.531 | MHz | ss_hot | 29.531 | 29.531 | met on the schematic |
-| Largest DAC step over all 127 code transitions | at most 6 | 5.5291 | MHz | ff_cold | 4.3354 | 5.5291 | met on the schematic |
-| Every DAC code raises the free-running frequency (1 = monotonic) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Free-running frequency at code 0, every corner and supply | at most 840 | 749.06 | MHz | ff_cold vdd=1.98 | 533.09 | 749.06 | met on the schematic |
-| Free-running frequency at code 127, every corner and supply | at least 960 | 933.1 | MHz | ss_hot vdd=1.62 | 933.1 | 1276.5 | missed on the schematic |
-| Power of the analog blocks, locked at typical and 1.8 V | at most 9 | 6.9945 | mW | tt | 6.9945 | 6.9945 | met on the schematic |
-| Ring at full swing after the supply ramp, at codes 0 and 127 | at most 200 | 78.836 | ns | ff_cold code=0 | 72.34 | 78.836 | met on the schematic |
-| Prescaler divides by exactly 8 from power-up, at codes 0 and 127 | at least 7.99, at most 8.01 | 8 |  | tt code=0 | 8 | 8 | met on the schematic |
-| Model locking range against the transistors at typical | at most 15 |  | % |  |  |  | not measured |
-| Self-checking Icarus bench of the calibration logic around the model | at most 0 |  |  |  |  |  | not measured |
-| Outputs that are unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Detailed-routing and antenna violations of the calibration logic | at most 0 |  |  |  |  |  | not measured |
-| I/Q phase error at typical, no mismatch | at least -1.5, at most 1.5 | 0.47246 | deg | tt | 0.47246 | 0.47246 | met on the schematic (stretch) |
-| Total locking range at the slow corner and 85 C | at least 30 | 29.531 | MHz | ss_hot | 29.531 | 29.531 | missed on the schematic (stretch) |
-| Locks with the reference at both ends of the loop's resting band, 8 MHz each way at the LO | at least 1 | 0 |  | tt vdd=1.62 | 0 | 0 | missed on the schematic |
-| Largest DAC step at codes 31-32, 63-64 and 95-96, mean plus three sigma over mismatch | at most 6 | 6.651 | MHz | tt, 3sigma of 30 samples | 3.7433 | 6.651 | missed on the schematic |
-| Smallest DAC step at codes 31-32, 63-64 and 95-96, mean minus three sigma over mismatch | at least 0 | 0.10458 | MHz | tt, 3sigma of 30 samples | 0.10458 | 3.1658 | met on the schematic |
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Locks at 900 MHz with code 64, whole circuit at typical | locked | locked, 901.50 MHz after the step | tt | met |
+| Locks at three times the reference with the calibrated code, every corner and supply | locked | locked everywhere, codes 29 to 108 | all 8 | met (code from the calibration algorithm, not the model yet) |
+| I/Q error, mean plus and minus three sigma over mismatch | -4 to 4 deg | -1.39 to 2.40 deg | tt, 23 of 30 samples | met on the samples that finished |
+| Total locking range at ss_hot | at least 20 MHz | 51.75 MHz (-10.15 to +41.6 about the trimmed ring) | ss_hot | met |
+| Largest DAC step | at most 6 MHz | 5.67 MHz | ff_cold | met |
+| DAC monotonic | 1 | 1 | all | met |
+| f(0), every corner and supply | at most 840 MHz | 749.4 MHz | ff_cold, 1.98 V | met |
+| f(127), every corner and supply | at least 960 MHz | 934.5 MHz | ss_hot, 1.62 V | missed (also ss_cold, 1.62 V: 944.7) |
+| Power, locked at typical | at most 9 mW | 6.83 mW | tt | met |
+| Ring at full swing after the supply ramp | at most 200 ns | 79.2 ns | ff_cold, code 0 | met |
+| Prescaler divides by 8 from power-up | 7.99 to 8.01 | 8 | all | met |
+| Replica-bias loop phase margin | at least 60 deg | not built | | open |
+| Model, calibration logic, flow rows | | not built | | open |
+| I/Q error at typical, no mismatch (stretch) | -1.5 to 1.5 deg | 0.49 deg | tt | met |
+| Locking range at ss_hot (stretch) | at least 30 MHz | 51.75 MHz | ss_hot | met |
+| Resting band, both ends | locked | unlocked 8 MHz below the ring | ff_cold, 1.98 V | missed in that run, band since moved |
+| Largest major DAC step over mismatch, mean plus three sigma | at most 6 MHz | 5.74 MHz | tt, 23 of 30 samples | met on the samples that finished |
+| Smallest major DAC step over mismatch, mean minus three sigma | at least 0 | 1.40 MHz | tt, 23 of 30 samples | met on the samples that finished |
 
-The whole run could not measure the DAC rows, because ngspice stopped at ss_hot with a time step too
-small. The `dac` testbench now integrates with Gear's method, which agrees with the trapezoidal `tune` run
-within 0.1% at code 0, and its own run gives the two DAC rows above. f(64) at tt reads 892.7 MHz there and
-894.6 MHz in the trapezoidal run, outside the 5 MHz around 900 MHz that code 64 should hold. `make typ
-CODE=64` still locks, and the re-centring stands in `signoff/pending`.
+The `dac` sweep integrates with Gear's method, which reads 0.1 to 0.3% low against the trapezoidal rule
+(design failures), and it reads f(64) at tt as 891.9 MHz where a trapezoidal run reads 894.2 MHz. The
+loop's target count is 477, 894.4 MHz. The drawn core passes DRC, LVS and extraction with SIGNOFF PASS
+in `signoff/ring_core.toml`, and its ring alone runs at 941 MHz extracted against 1104 MHz on the
+schematic at tt.
 
 ## Use
 
@@ -71,19 +72,24 @@ Two commands do all the set-up on a fresh machine that has the tools below:
 
 ```
 make typ CODE=64     # whole circuit at typical, reference through 50 ohm: lock, f_out, I/Q error, power
-make test            # pytest, then signoff run on signoff/qlo.toml
+make test            # pytest, then signoff run on every configuration in signoff/
 ```
 
-`make corners`, `make mismatch`, `make lockrange`, `make dac`, `make tune` and `make startup` run one
-signoff testbench at all of its corners. `make blocks` runs the block testbenches and writes their tables
-to `doc/results/`.
+`make typ` refuses a code that is not a whole number from 0 to 127, and an unlocked run prints no I/Q
+error. `make corners`, `make mismatch`, `make lockrange`, `make dac`, `make tune` and `make startup` run
+one signoff testbench at all of its corners. `make layout` draws `ring_core` with `tools/draw_ring_core.py`,
+writes `doc/ring_core_layout.png` and signs the drawn core off in `signoff/ring_core.toml` (DRC, LVS,
+extraction and one row on the extracted core). `make blocks` runs the block testbenches and `make crossed`
+runs them at the crossed corners, each writing its tables to `doc/results/`.
 
 ## Tools
 
 | Tool | Use |
 |---|---|
 | ngspice 45 | every simulation, one thread a run |
-| SKY130 (`$PDK_ROOT/sky130A`) | device models, `libs.tech/combined` |
+| SKY130 (`$PDK_ROOT/sky130A`) | device models, `libs.tech/combined`, and the layer set of the layout |
+| KLayout's `klayout.db` in `$PYTHON_EXE` | draws `ring_core` and its picture (PyPI's `klayout` where the kit's Python lacks it) |
+| Magic and netgen | DRC, extraction and LVS of the drawn core, run by `signoff` |
 | Python 3.11 with numpy, scipy, matplotlib, pytest and spicelib | measurements, trims, plots, tests (`requirements.txt`, installed by `make`) |
 | `signoff` | the project's sign-off; its last line is the verdict, and only SIGNOFF PASS is signed off |
 
@@ -102,10 +108,33 @@ R3). On this machine (8 cores, ngspice 45, one thread a run) the whole circuit r
 The plan assumed 1,650 points per second, so every run was sized again from these figures. A 50 ps step
 left 0.9 degrees of numerical phase noise from one reference period to the next, so every testbench runs
 at 20 ps. The session deck (`appiqo/session.py`) drives one transient step by step for trims and searches,
-and is slower per point than a plain deck, but it saves a ring start-up for every code. The whole `signoff run signoff/qlo.toml -j 8` took 44 minutes of spec checks on 8 cores with the
-trapezoidal DAC sweep, over the 30-minute aim; `mismatch` (30 samples) and `lockrange` (24 trials of
-840 ns) take most of it. The Gear DAC sweep took 22 minutes for its four corners on an otherwise idle
-machine, about 7 more than the trapezoidal one, so a whole run with it has not been timed.
+and is slower per point than a plain deck, but it saves a ring start-up for every code. Solver options were
+measured on `tune` at tt: a 40 ps step or `reltol` of 2e-3 and 5e-3 moved f(0) and f(127) by up to 0.1%
+and saved 10 to 12% of CPU time, so none was taken.
+
+## CI time
+
+The whole `.ci/run` of the commit before this table took 122 minutes and 618 CPU-minutes (user time of
+every process) on 8 cores, and ended in SIGNOFF FAIL because of the mismatch time-outs. Each run's own
+time, summed per bench from its run folder, is below. The machine ran up to 16 simulations at once,
+because other work ran beside it, so these times run up to twice what the same runs take alone.
+
+| Bench | Runs | Minutes, summed over runs | Wall minutes |
+|---|---|---|---|
+| `typ` | 1 | 5.0 | 5.0 |
+| `tune` | 8 | 34.3 | 14.3 |
+| `startup` | 8 | 52.7 | 22.0 |
+| `corners` | 8 | 114.2 | 22.5 |
+| `mismatch` | 31 | 447.3 (7 runs stopped at the 20-minute limit) | 99.0 |
+| `lockrange` | 18 trials and a trim | 250.6 | 54.1 |
+| `dac` | 4 | 161.4 | 45.9 |
+
+This is far over the 200 CPU-minutes that a 2-core machine allows in 120 minutes, and the cost is listed
+in `signoff/pending`. The settled free-running reads made `mismatch` and `corners` dearer, even with SAR
+trials settled only to 0.3 MHz and lock runs that acquire and settle for 50 ns instead of 120 and 100 ns
+(a mismatch run at tt shows the phase settled within 20 ns of enabling and 30 ns of the reference step).
+The lock-range search needed four rounds on its upper edge because its first estimate was 1 MHz low.
+Since that run the estimate is that run's own edge, and the mismatch limit is 40 minutes a sample.
 
 ## Tree
 
@@ -113,7 +142,8 @@ machine, about 7 more than the trapezoidal one, so a whole run with it has not b
 |---|---|
 | `spice/` | one hand-written subcircuit a block; `ring_core` and `qlo_top` are the levels above |
 | `bench/` | signoff testbenches, the mixer load, and block testbenches in `bench/blocks/` |
-| `appiqo/` | measurements, trims and the step-by-step ngspice session |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | design review table, design failures, block results |
-| `tests/` | pytest, with the inputs it writes itself in `tests/cases/` |
+| `appiqo/` | measurements, trims, the step-by-step ngspice session and the block testbench runner |
+| `tools/` | the DAC netlist generator and the `ring_core` layout and picture scripts |
+| `signoff/` | the configurations, the locked limits and the pending list |
+| `doc/` | design review table, design failures, block results, layout picture |
+| `tests/` | pytest, with the inputs it writes itself in `tests/cases/` and the planted faults in `tests/faults/` |
