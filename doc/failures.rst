@@ -175,6 +175,14 @@ Three side results from the same runs are kept for that work:
   mirror, which railed ``vbp``. Low-threshold devices at L = 1 um work at every corner.
 - The swing reference moved by 0.08% per kelvin, more than the resistor's own coefficient, so the
   current that feeds it needs a cascode or a longer device as well.
+- A pulse generator built on four copies of the delay cell, with two crossing detectors, gave a width
+  of 1.3 to 1.6 stage delays at every corner. Its first detector, an NMOS pair with a standard-threshold
+  PMOS mirror, had no headroom with its inputs near vdd and skipped pulses at ss_cold, 1.62 V, while the
+  bench still read a plausible width from an earlier pulse. Low-threshold mirrors and a bench that counts
+  the pulses fixed it. That generator draws 0.44 to 1.01 mA.
+- Native switches of 40 um on stage 1 and its three dummies slowed the ring from 1451 to 1009 MHz at tt,
+  1.62 V, code 64, against 10 um switches, so the switch width and the ring's fixed share are set
+  together.
 
 Code 64 and the loop's target with the native switch
 ----------------------------------------------------
