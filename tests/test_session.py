@@ -9,14 +9,19 @@ from appiqo.session import Session, SessionError
 DECK = "tests/cases/session_rc.cir"
 
 
-@pytest.fixture
-def session(tmp_path, monkeypatch):
+def opened(case, tmp_path, monkeypatch, tstop_ns):
+    """A session on a copy of a deck from tests/cases."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
     monkeypatch.setenv("SIGNOFF_VDIG", "1.8")
-    deck = tmp_path / "session_rc.cir"
-    shutil.copy(DECK, deck)
-    run = Session(deck, tmp_path, tstep="10p", tstop_ns=200)
+    deck = tmp_path / case.split("/")[-1]
+    shutil.copy(case, deck)
+    return Session(deck, tmp_path, tstep="10p", tstop_ns=tstop_ns)
+
+
+@pytest.fixture
+def session(tmp_path, monkeypatch):
+    run = opened(DECK, tmp_path, monkeypatch, 200)
     yield run
     run.close()
 
@@ -63,12 +68,7 @@ RING_DECK = "tests/cases/session_ring.cir"
 
 @pytest.fixture
 def ring_session(tmp_path, monkeypatch):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
-    monkeypatch.setenv("SIGNOFF_VDIG", "1.8")
-    deck = tmp_path / "session_ring.cir"
-    shutil.copy(RING_DECK, deck)
-    run = Session(deck, tmp_path, tstep="10p", tstop_ns=600)
+    run = opened(RING_DECK, tmp_path, monkeypatch, 600)
     yield run
     run.close()
 
