@@ -472,13 +472,19 @@ def fundamental(t, v, f_hz, t_from, t_to):
     v = np.asarray(v, dtype=float)
     if t.shape != v.shape or t.ndim != 1:
         raise MeasureError("t and v must be 1-D arrays of the same length")
-    if not t[0] <= t_from < t_to <= t[-1]:
-        raise MeasureError(f"window [{t_from}, {t_to}] is outside the record [{t[0]}, {t[-1]}]")
-    inside = (t > t_from) & (t < t_to)
-    times = np.concatenate(([t_from], t[inside], [t_to]))
-    values = np.concatenate(([np.interp(t_from, t, v)], v[inside], [np.interp(t_to, t, v)]))
+    times, values = window_samples(t, v, t_from, t_to)
     product = values * np.exp(-2j * np.pi * f_hz * times)
     return complex(np.sum(0.5 * (product[1:] + product[:-1]) * np.diff(times)))
+
+
+def window_samples(t, y, t_from, t_to, what="window"):
+    """The samples of y inside [t_from, t_to], with both ends interpolated onto the window's edges."""
+    if not t[0] <= t_from < t_to <= t[-1]:
+        raise MeasureError(f"{what} [{t_from}, {t_to}] is outside the record [{t[0]}, {t[-1]}]")
+    inside = (t > t_from) & (t < t_to)
+    times = np.concatenate(([t_from], t[inside], [t_to]))
+    values = np.concatenate(([np.interp(t_from, t, y)], y[inside], [np.interp(t_to, t, y)]))
+    return times, values
 
 
 def iq_error_deg(t, v_i, v_q, t_from, t_to=None):
@@ -517,11 +523,6 @@ def power_w(t, v, i, t_from, t_to):
     """
     t = np.asarray(t, dtype=float)
     p = -np.asarray(v, dtype=float) * np.asarray(i, dtype=float)
-    if not t[0] <= t_from < t_to <= t[-1]:
-        raise MeasureError(f"power window [{t_from}, {t_to}] is outside the record [{t[0]}, {t[-1]}]")
-
-    inside = (t > t_from) & (t < t_to)
-    times = np.concatenate(([t_from], t[inside], [t_to]))
-    watts = np.concatenate(([np.interp(t_from, t, p)], p[inside], [np.interp(t_to, t, p)]))
+    times, watts = window_samples(t, p, t_from, t_to, "power window")
     energy = np.sum(0.5 * (watts[1:] + watts[:-1]) * np.diff(times))
     return float(energy / (t_to - t_from))

@@ -166,7 +166,7 @@ def mismatch():
     try:
         ring = FreeRunning(session)
         for code in major_step_order():
-            ring.measured[code] = session.free_running(code)
+            ring(code)
         steps = [(ring.measured[upper] - ring.measured[lower]) / 1e6 for lower, upper in MAJOR_TRANSITIONS]
         trim = calibration.trim_nearest(ring, target=calibration.TARGET_COUNT,
                                         sar_frequency=FreeRunning(session, SAR_TOLERANCE_HZ, finer=ring))
