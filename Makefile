@@ -8,7 +8,7 @@ DEPS := build/.deps
 CONFIGS := $(CONFIG) signoff/ring_core.toml
 GDS := build/layout/ring_core.gds
 
-.PHONY: deps typ corners mismatch lockrange dac tune startup test blocks headroom injection pulse taps tapmismatch prescaler layout crossed
+.PHONY: deps typ corners mismatch lockrange dac tune startup test blocks headroom injection pulse taps tapmismatch prescaler dacunits layout crossed
 
 deps: $(DEPS)
 
@@ -45,7 +45,7 @@ test: $(DEPS) $(GDS)
 BLOCKBENCH = $(PYTHON) -m appiqo.blockbench --jobs $(JOBS)
 ALL_CORNERS = tt,ss_hot,ss_cold,ff_cold
 
-blocks: headroom injection pulse taps tapmismatch prescaler
+blocks: headroom injection pulse taps tapmismatch prescaler dacunits
 
 headroom: $(DEPS)
 	$(BLOCKBENCH) headroom --corners ss_cold,ff_cold --vdd 1.62,1.98 --at code=0,64,127 --rst doc/results/headroom.rst
@@ -61,6 +61,9 @@ taps: $(DEPS)
 
 prescaler: $(DEPS)
 	$(BLOCKBENCH) prescaler --corners $(ALL_CORNERS) --vdd 1.62,1.98 --at fin=0.55e9,0.9e9,1.35e9 --rst doc/results/prescaler.rst
+
+dacunits: $(DEPS)
+	$(BLOCKBENCH) dac_units --corners tt --seeds 100 --rst doc/results/dac_units.rst
 
 tapmismatch: $(DEPS)
 	$(BLOCKBENCH) tap_mismatch --corners tt --at fin=0.9e9 --seeds 20 --rst doc/results/tap_mismatch.rst

@@ -116,6 +116,49 @@ def trim_nearest(freq_of_code, target=None, sar_frequency=None):
     return TrimResult(chosen, measured[chosen], residual, tried)
 
 
+def trim_walk(freq_of_code, start, target=None):
+    """Trim the DAC code to the free-running frequency nearest the target by one-LSB moves from start.
+
+    On a monotonic DAC this is the code that the SAR and its partner run return. Each move reads the
+    next code toward the target until two neighbours bracket it, and the nearer is kept. Where the
+    local step leaves the target several codes away, the walk jumps to one code short of it, so a
+    start far from the target costs a few large moves rather than one read a code.
+    """
+    target_hz = target_frequency(target)
+    measured = {}
+    tried = []
+
+    def frequency_at(code):
+        if code not in measured:
+            measured[code] = float(freq_of_code(code))
+            tried.append(code)
+        return measured[code]
+
+    code = int(start)
+    if not 0 <= code <= CODE_MAX:
+        raise ValueError(f"the walk starts inside the DAC, not at code {start}")
+    while True:
+        direction = 1 if frequency_at(code) < target_hz else -1
+        following = code + direction
+        if not 0 <= following <= CODE_MAX:
+            chosen, neighbour = code, code - direction
+            break
+        if (frequency_at(following) - target_hz) * direction >= 0:
+            chosen = _nearer(code, measured[code], following, measured[following], target_hz)
+            neighbour = following if chosen == code else code
+            break
+
+        # JUMP
+        step = abs(measured[following] - measured[code])
+        codes_left = int(abs(target_hz - measured[following]) // step) if step > 0 else 0
+        code = min(CODE_MAX, max(0, following + direction * max(0, codes_left - 1)))
+
+    step = abs(frequency_at(neighbour) - measured[chosen])
+    if step == 0.0:
+        raise ValueError(f"codes {chosen} and {neighbour} give the same frequency, DAC step is zero")
+    return TrimResult(chosen, measured[chosen], (measured[chosen] - target_hz) / step, tried)
+
+
 def track(count, gaps, dead_band=DEAD_BAND, hold_band=HOLD_BAND, target=None):
     """SAR, then one tracking decision per idle gap.
 

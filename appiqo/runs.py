@@ -20,9 +20,9 @@ BAND_HZ = 7.5e6 + 0.5e6  # resting band of the loop at the LO, plus drift betwee
 HOLD_NS = 600.0          # lock-range trial, from the locked centre
 RESOLUTION_HZ = 0.2e6    # lock-range edges, at the LO
 SEARCH_HZ = 60e6         # widest offset tried, each side
-BRACKET_HZ = 0.6e6       # first bracket about each edge's estimate
+BRACKET_HZ = 0.3e6       # first bracket about each edge's estimate
 EDGE_ESTIMATE_HZ = {+1: 41.7e6, -1: 10.2e6}  # ss_hot, about the trimmed ring, from the last whole run
-MAJOR_TRANSITIONS = [(31, 32), (63, 64), (95, 96)]
+MAJOR_TRANSITIONS = [(31, 32), (95, 96), (63, 64)]  # the last ends next to the trimmed code
 SAR_TOLERANCE_HZ = 0.3e6  # settling of a SAR trial, a sixth of a count
 
 
@@ -77,8 +77,11 @@ def hold_at(session, reference_hz, hold_ns):
     return judge_lock(data, (session.now_ns - JUDGE_NS) * 1e-9)
 
 
-def open_session(folder, title):
+def open_session(folder, title, code=None):
+    """A running session after START_NS, at code 64 or at the code given, which it starts up on."""
     session = Session(signoff_deck(folder, title), folder)
+    if code is not None:
+        session.set_code(code)
     session.advance(START_NS)
     return session
 
@@ -127,7 +130,7 @@ def major_step_order(transitions=MAJOR_TRANSITIONS):
     """Codes in the order the major DAC steps are read: each code stepped into from the one below.
 
     For the transition 31-32 the ring is settled at 30, then 31 is read, then 32, so each reading
-    follows a one-LSB move as the tracking loop makes it.
+    follows a one-LSB move as the tracking loop makes it. The order of the transitions is kept.
     """
     order = []
     for lower, upper in transitions:
@@ -158,18 +161,21 @@ def sample_failure(verdict, trim):
 def mismatch():
     """One mismatch sample: the DAC's major transitions, the trim, then lock and I/Q error.
 
-    A sample that is not locked, or whose trim is more than half a DAC step from its target, raises
-    SampleError, so the command exits non-zero and prints no figures.
+    The run starts up on the first code read, so start-up is its settling. The last transition read
+    is 63-64, next to the target, so the trim walks from 64 on codes mostly read already
+    (calibration.trim_walk) and the lock run starts a code or two from the last reading. A sample that
+    is not locked, or whose trim is more than half a DAC step from its target, raises SampleError,
+    so the command exits non-zero and prints no figures.
     """
     folder = new_folder()
-    session = open_session(folder, "qlo mismatch sample")
+    order = major_step_order()
+    session = open_session(folder, "qlo mismatch sample", code=order[0])
     try:
         ring = FreeRunning(session)
-        for code in major_step_order():
+        for code in order:
             ring(code)
         steps = [(ring.measured[upper] - ring.measured[lower]) / 1e6 for lower, upper in MAJOR_TRANSITIONS]
-        trim = calibration.trim_nearest(ring, target=calibration.TARGET_COUNT,
-                                        sar_frequency=FreeRunning(session, SAR_TOLERANCE_HZ, finer=ring))
+        trim = calibration.trim_walk(ring, start=order[-1], target=calibration.TARGET_COUNT)
         data, verdict = lock_at(session, trim.code)
     finally:
         session.close()
@@ -210,8 +216,9 @@ def search_edges(locks, per_side, estimate, half_width=BRACKET_HZ, search_hz=SEA
     locks(offsets) returns, for each offset from the centre at the LO, whether lock held. The first
     round brackets each edge by estimate[side] +/- half_width. A bracket whose outer end still locks
     moves outwards in steps of twice half_width, up to search_hz, and one whose inner end fails is
-    split down to the centre, so a poor estimate costs rounds but never the answer. Returns the
-    largest locked offset magnitude on each side, +1 above and -1 below the centre.
+    split down to the centre, so a poor estimate costs rounds but never the answer. A split takes
+    only as many trials as bring the bracket under resolution_hz. Returns the largest locked offset
+    magnitude on each side, +1 above and -1 below the centre.
     """
     locked = {+1: 0.0, -1: 0.0}
     unlocked = {+1: None, -1: None}
@@ -240,7 +247,8 @@ def search_edges(locks, per_side, estimate, half_width=BRACKET_HZ, search_hz=SEA
                 plan[side] = sorted({min(search_hz, low + 2 * half_width * index)
                                      for index in range(1, per_side + 1)})
             elif high - low > resolution_hz:
-                plan[side] = [low + (high - low) * index / (per_side + 1) for index in range(1, per_side + 1)]
+                count = min(per_side, math.ceil((high - low) / resolution_hz) - 1)
+                plan[side] = [low + (high - low) * index / (count + 1) for index in range(1, count + 1)]
     return locked
 
 

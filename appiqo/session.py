@@ -53,6 +53,7 @@ class Session:
         self.started = False
         self.reference_hz = measure.F_REF_HZ
         self.code = 64                       # the fixture starts at code 64
+        self.settled = False                 # a free-running reading taken at self.code
         self.phase_offset = 0.0
 
     def command(self, text):
@@ -95,11 +96,14 @@ class Session:
         self.now_ns = target
 
     def set_code(self, code):
+        if abs(int(code) - self.code) > 1:
+            self.settled = False
         self.code = int(code)
         for bit in range(7):
             self.command(f"alter vcode{bit} dc = {self.vdig if (int(code) >> bit) & 1 else 0}")
 
     def set_injection(self, enabled):
+        self.settled = False
         self.command(f"alter vinj dc = {self.vdig if enabled else 0}")
 
     def set_reference(self, frequency_hz):
@@ -120,11 +124,12 @@ class Session:
                      max_windows=measure.SETTLE_MAX_WINDOWS, tolerance_hz=measure.SETTLE_TOLERANCE_HZ):
         """Free-running frequency in Hz at this code; the injection must be off.
 
-        A code one LSB from the last is read over two windows after settle_ns, as the tracking loop
-        steps. A larger move is read over consecutive windows until it settles to tolerance_hz
-        (measure.settled_reading), and one that never settles raises MeasureError.
+        A code one LSB from the last reading is read over two windows after settle_ns, as the
+        tracking loop steps. A larger move, or the first reading of a run, is read over consecutive
+        windows until it settles to tolerance_hz (measure.settled_reading), and one that never settles
+        raises MeasureError.
         """
-        stepped = abs(int(code) - self.code) <= 1
+        stepped = self.settled and abs(int(code) - self.code) <= 1
         self.set_code(code)
         self.advance(settle_ns)
 
@@ -135,8 +140,11 @@ class Session:
             return measure.frequency(data["time"], differential(data, RING_TAP), t_to - window_ns * 1e-9, t_to)
 
         if stepped:
-            return 0.5 * (reading(0) + reading(1))
-        return measure.settled_reading(reading, tolerance_hz, max_windows)
+            value = 0.5 * (reading(0) + reading(1))
+        else:
+            value = measure.settled_reading(reading, tolerance_hz, max_windows)
+        self.settled = True
+        return value
 
     def close(self):
         if self.process.poll() is None:

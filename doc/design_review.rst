@@ -151,7 +151,8 @@ Revision after the first circuit
      - ``calibration.TARGET_COUNT`` is used by the SAR, the trim and the tracking, and is set from the
        edges that ``lockrange`` measures (477, from -10.2 and +41.7 MHz at ss_hot). ``corners`` locked at
        the resting code at every corner and supply in the last whole run, and moves the reference 8 MHz
-       each way about the target's place for ``lock_resting_band``.
+       each way about the target's place for ``lock_resting_band``. The ``dac`` sweep at tt reads f(64)
+       at 894.27 MHz against the target's 894.375 MHz (schematic, trapezoidal rule).
    * - V4
      - The native switch conducts only within about 0.1 V of vdd, so its pulse is narrower than the
        50% width, and a delay starved from ``vtail`` alone spreads with the swing.
@@ -170,9 +171,10 @@ Revision after the first circuit
      - The CPU table understates ``lockrange`` and ``mismatch``.
      - moderate
      - Run edges side by side and bracket them narrowly around a first estimate.
-     - ``lockrange`` brackets each edge 0.6 MHz either side of its recorded estimate and narrows it with
-       three trials a side a round, pytest ``test_edge_search_near_a_good_estimate_takes_two_rounds``.
-       The README gives each bench's time from the last whole run, which is still far over budget.
+     - ``lockrange`` brackets each edge 0.3 MHz either side of its recorded estimate with three trials a
+       side, then splits the bracket with as few trials as reach 0.2 MHz, eight trials in all when the
+       estimate holds (pytest ``test_edge_search_near_a_good_estimate_takes_two_rounds``). The README
+       gives each bench's time from the last whole run.
 
 Measurement code
 ----------------

@@ -127,7 +127,11 @@ instant. Gear's method runs through and reads 552.9 MHz at code 0 where the trap
 With the native injection pair the trapezoidal sweep still stops at ss_hot, at 295 ns, now at the DAC's
 bit-3 inverter (``x.xdac.on3``). Gear's method reads f(0) 0.1% and f(127) 0.3% below the trapezoidal
 ``tune`` run at tt (646.8 against 647.5 MHz, 1101.2 against 1104.9 MHz) and costs about a third more CPU
-time, so the ``dac`` figures carry that bias.
+time, so the ``dac`` figures carried that bias.
+The ``dac`` deck drove the code pins straight from pulse sources, where every other whole-circuit
+testbench drives them through 1 kohm and 50 fF as the logic would. With that RC on each pin the
+trapezoidal sweep runs through at all four corners, so Gear's method is dropped. It reads f(64) at tt as
+894.27 MHz, 0.1 MHz from the target count's 894.375 MHz, and the largest step as 5.48 MHz at ff_cold.
 
 Code 64 off centre at tt
 ------------------------
@@ -210,8 +214,8 @@ Lock-range search ceiling
 -------------------------
 
 The search stopped at 30 MHz from the centre, and the native pair locks 40 MHz above it at ss_hot, so the
-first search would have ended in an error. The ceiling is 60 MHz, and each edge is bracketed 0.6 MHz
-either side of an estimate from single trials.
+first search would have ended in an error. The ceiling is 60 MHz, and each edge is bracketed 0.3 MHz
+either side of an estimate from the last whole run.
 
 Ring-node wiring of the drawn core
 ----------------------------------
@@ -232,3 +236,14 @@ moved the reference 8 MHz each way about the resting ring, as fits a target of 4
 MHz below three times the reference, the loop's resting band puts the reference from 2.4 MHz below to
 13.6 MHz above the ring, so ``corners`` now moves it there, which is 5.6 MHz harder on the upper side
 and as much easier on the lower one.
+
+Copies drawn with ``m`` alone
+-----------------------------
+
+The bias block drew its unit reference (100 units), fixed share (72 units) and mirror (5 copies) with
+ngspice's ``m`` alone. The kit divides each device's mismatch by the square root of its ``mult``
+parameter, not ``m``, so each of these drew the mismatch of a single unit, ten times too wide for the
+reference. Every such device now carries ``mult`` equal to ``m``. The DAC's bits are drawn the same way,
+one device of ``mult`` = ``m`` = 2**bit each, which over 100 seeds at tt gives the same current spread as
+64 separate units (0.123 and 0.129 uA sigma on 62.6 uA, ``make dacunits``) with 7 unit devices in place of 127,
+and ``typ`` at tt runs in 59 s instead of 97 s with the same figures.

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from appiqo import calibration
-from appiqo.calibration import CODE_MAX, _nearer, sar_search, target_frequency, track, trim_nearest
+from appiqo.calibration import CODE_MAX, _nearer, sar_search, target_frequency, track, trim_nearest, trim_walk
 from appiqo.measure import COUNT_LSB_HZ, lo_count
 
 MHZ = 1e6
@@ -240,3 +240,43 @@ def test_track_dead_band_about_the_target():
     assert result.codes == [50, 50, 49, 49]
     result = track(scripted(lambda code: 470 + 3 * (code - 50), [468, 469]), 2, target=470)
     assert result.codes == [50, 51, 51]
+
+
+# TRIM BY ONE-LSB MOVES
+
+@pytest.mark.parametrize("code_64_mhz, step_mhz, start", [
+    (900.0, 4.4, 64), (903.0, 4.4, 64), (897.5, 4.4, 64), (901.0, 6.0, 64),
+    (780.0, 4.4, 64), (1010.0, 4.83, 64), (900.0, 4.4, 0), (900.0, 4.4, 127)])
+def test_walk_agrees_with_the_sar_and_its_partner(code_64_mhz, step_mhz, start):
+    expected = trim_nearest(linear_dac(code_64_mhz, step_mhz))
+    runs = Runs(linear_dac(code_64_mhz, step_mhz))
+    result = trim_walk(runs, start)
+    assert (result.code, result.residual_lsb) == pytest.approx((expected.code, expected.residual_lsb))
+    assert abs(result.residual_lsb) <= 0.5
+
+
+@pytest.mark.parametrize("code_64_mhz, code", [(901.0, 64), (899.0, 64), (902.5, 63), (897.5, 65)])
+def test_walk_reads_few_codes_near_the_target(code_64_mhz, code):
+    runs = Runs(linear_dac(code_64_mhz, 4.4))
+    assert trim_walk(runs, 64).code == code
+    assert len(runs.codes) <= 3
+    assert len(set(runs.codes)) == len(runs.codes)
+
+
+def test_walk_jumps_over_a_far_start():
+    runs = Runs(linear_dac(900.0, 4.4))
+    assert trim_walk(runs, 10).code == 64
+    assert len(runs.codes) <= 6
+
+
+@pytest.mark.parametrize("code_64_mhz, code, residual_mhz", [(500.0, CODE_MAX, 900 - 500 - 63 * 4.4),
+                                                             (1300.0, 0, 1300 - 64 * 4.4 - 900)])
+def test_walk_stops_at_the_ends(code_64_mhz, code, residual_mhz):
+    result = trim_walk(Runs(linear_dac(code_64_mhz, 4.4)), 64)
+    assert result.code == code
+    assert result.residual_lsb == pytest.approx(-residual_mhz / 4.4 if code else residual_mhz / 4.4)
+
+
+def test_walk_refuses_a_start_outside_the_dac():
+    with pytest.raises(ValueError):
+        trim_walk(Runs(linear_dac(900.0, 4.4)), 128)

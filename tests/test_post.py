@@ -265,7 +265,8 @@ def test_edge_search_near_a_good_estimate_takes_two_rounds():
     edges = search_edges(locks, per_side=3, estimate={+1: 17.5e6, -1: 12.5e6})
     assert edges[+1] == pytest.approx(17.7e6, abs=0.2e6)
     assert edges[-1] == pytest.approx(12.3e6, abs=0.2e6)
-    assert len(asked) == 12
+    # three trials a side, then one a side splits the 0.3 MHz bracket under the resolution
+    assert len(asked) == 8
 
 
 def test_edge_search_refuses_a_range_wider_than_the_search():
@@ -274,7 +275,7 @@ def test_edge_search_refuses_a_range_wider_than_the_search():
 
 
 def test_edge_search_refuses_lock_that_is_not_monotonic():
-    # the first round tries 19.4, 20 and 20.6 MHz on each side, and only the middle one locks
+    # the first round tries 19.7, 20 and 20.3 MHz on each side, and only the middle one locks
     with pytest.raises(measure.MeasureError):
         search_edges(lambda offsets: [abs(o) < 5e6 or 19.7e6 < abs(o) < 20.3e6 for o in offsets],
                      per_side=3, estimate={+1: 20e6, -1: 20e6})

@@ -160,7 +160,7 @@ def test_sample_failure_names_both_reasons():
 
 
 def test_major_step_order():
-    assert runs.major_step_order() == [30, 31, 32, 62, 63, 64, 94, 95, 96]
+    assert runs.major_step_order() == [30, 31, 32, 94, 95, 96, 62, 63, 64]
     assert runs.major_step_order([(10, 11)]) == [9, 10, 11]
     for bad in ([(31, 33)], [(0, 1)], [(127, 128)]):
         with pytest.raises(ValueError):
@@ -174,7 +174,7 @@ def sample(monkeypatch, tmp_path):
     """Runs runs.main for a bench on a fake session, returning (exit code, session)."""
     def run(bench, session):
         monkeypatch.setattr(runs, "new_folder", lambda: tmp_path)
-        monkeypatch.setattr(runs, "open_session", lambda folder, title: started(session))
+        monkeypatch.setattr(runs, "open_session", lambda folder, title, code=None: started(session))
         return runs.main([bench])
     return run
 
@@ -189,7 +189,7 @@ def test_mismatch_sample_figures(sample, capsys):
     assert sample("mismatch", session) == 0
     figures = figures_of(capsys.readouterr().out)
     # each major step read from its lower neighbour, then the trim, which reuses the codes read there
-    assert session.read[:9] == [30, 31, 32, 62, 63, 64, 94, 95, 96]
+    assert session.read[:9] == [30, 31, 32, 94, 95, 96, 62, 63, 64]
     assert len(set(session.read)) == len(session.read)
     assert figures["dac_step_major_max_mhz"] == pytest.approx(6.0)
     assert figures["dac_step_major_min_mhz"] == pytest.approx(3.0)

@@ -2,8 +2,8 @@
 """Writes spice/dac7.spice: each bit's units as one device of multiplicity 2**bit.
 
 The kit divides each device's mismatch by sqrt(l*w*mult), so a bit of N units drawn as one device
-with mult=N m=N has the spread of N separate units (a 12-seed check at tt gave 1.08% and 1.10% of
-current sigma for 16 units either way), at one device evaluation a bit instead of N.
+with mult=N m=N has the spread of N separate units, at one device evaluation a bit instead of N.
+`make dacunits` compares the two for bit 6 over 100 seeds (doc/results/dac_units.rst).
 """
 
 from pathlib import Path
