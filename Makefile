@@ -8,7 +8,7 @@ DEPS := build/.deps
 CONFIGS := $(CONFIG) signoff/ring_core.toml
 GDS := build/layout/ring_core.gds
 
-.PHONY: deps typ corners mismatch lockrange dac tune startup test blocks headroom injection pulse taps tapmismatch prescaler layout crossed
+.PHONY: deps typ corners mismatch lockrange dac tune startup test blocks headroom injection pulse taps tapmismatch prescaler layout crossed cal
 
 deps: $(DEPS)
 
@@ -34,6 +34,12 @@ lockrange: $(DEPS)
 
 dac tune startup: $(DEPS)
 	$(SIGNOFF) sim -j $(JOBS) $(CONFIG) $@
+
+# CALIBRATION LOGIC
+# The Icarus testbench first, then the OpenROAD flow with its slack and violations.
+cal: $(DEPS)
+	$(SIGNOFF) sim $(CONFIG) cal_tb
+	$(SIGNOFF) sim $(CONFIG) cal_flow
 
 # Every configuration is signed off, even after one fails, and the first failure sets the exit status.
 test: $(DEPS) $(GDS)

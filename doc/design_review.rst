@@ -72,7 +72,8 @@ covers each finding in this tree today. Where nothing does yet, it says so.
      - moderate
      - A move that undoes the last one needs the count outside 480 plus or minus 3.
      - pytest ``tests/test_calibration.py`` on the tracking algorithm, steps of 4.4, 4.83 and 6 MHz.
-       The logic's own bench ``cal_tb`` is not built yet.
+       ``cal_tb`` runs ``qlo_cal`` in Icarus around a behavioural ring at steps of 4.2, 4.4, 4.83 and
+       6 MHz, 1,000 gaps each with a random counting phase, and allows one code change at rest.
    * - R8
      - A compare-only trim returns a code up to one step low.
      - moderate
