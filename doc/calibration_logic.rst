@@ -118,7 +118,7 @@ Figure                         Result                    Limit
 Worst setup slack, 5% derate   1.225 ns (slow, div_clk)  at least 0
 Worst hold slack, 5% derate    0.155 ns (fast)           at least 0
 Routing DRC and antenna        0                         0
-CPU time of the flow           4.1 minutes               none
+CPU time of the flow           3.7 minutes               none
 =============================  ========================  ============
 
 These figures are from a run of ``signoff sim signoff/qlo.toml cal_flow`` on the sources of the commit that adds them, on the routed layout with RCX-extracted parasitics.
