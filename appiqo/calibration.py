@@ -11,6 +11,7 @@ CODE_MAX = (1 << CODE_BITS) - 1
 TARGET_COUNT = 477
 DEAD_BAND = 1           # no move within TARGET_COUNT +/- 1
 HOLD_BAND = 3           # an undo needs a count outside TARGET_COUNT +/- 3
+WALK_BEFORE_JUMP = 4    # trim_walk steps up to this many codes before it jumps
 
 
 def _target(target):
@@ -121,8 +122,8 @@ def trim_walk(freq_of_code, start, target=None):
 
     On a monotonic DAC this is the code that the SAR and its partner run return. Each move reads the
     next code toward the target until two neighbours bracket it, and the nearer is kept. Where the
-    local step leaves the target several codes away, the walk jumps to one code short of it, so a
-    start far from the target costs a few large moves rather than one read a code.
+    local step leaves the target more than WALK_BEFORE_JUMP codes away, the walk jumps to one code
+    short of it, so a start far from the target costs a few large moves rather than one read a code.
     """
     target_hz = target_frequency(target)
     measured = {}
@@ -149,9 +150,11 @@ def trim_walk(freq_of_code, start, target=None):
             break
 
         # JUMP
+        # A settled reading after a jump costs about five one-LSB readings, so short walks step.
         step = abs(measured[following] - measured[code])
         codes_left = int(abs(target_hz - measured[following]) // step) if step > 0 else 0
-        code = min(CODE_MAX, max(0, following + direction * max(0, codes_left - 1)))
+        jump = codes_left - 1 if codes_left > WALK_BEFORE_JUMP else 0
+        code = min(CODE_MAX, max(0, following + direction * jump))
 
     step = abs(frequency_at(neighbour) - measured[chosen])
     if step == 0.0:

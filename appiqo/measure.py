@@ -277,33 +277,40 @@ def sliding_peak_to_peak(t, v, window_s):
 
 
 # FREE-RUNNING FREQUENCY AFTER A CODE CHANGE
-# A code change settles through the bias RC (about 12 ns) and the DAC's glitch recovery, and a
-# settled ring still beats with the running reference, which moves single 10 ns readings by about
-# 0.1 MHz from one window to the next. Means of two windows are therefore compared.
+# A code change settles through the bias RC (about 12 ns) and the DAC's glitch recovery, and the unit
+# reference's slow tail (about 30 ns). A settled ring near three times the reference still beats with
+# it, which moves 10 ns readings by about 0.1 MHz at the beat, 13 to 100 MHz away. Readings are
+# therefore judged by a line over the last six windows, not by pairs, which a beat of 40 ns or more
+# can keep apart for ever, and the reading is their mean.
 SETTLE_TOLERANCE_HZ = 0.05e6
 SETTLE_WINDOW_NS = 10.0
-SETTLE_MAX_WINDOWS = 16
+SETTLE_SPAN = 6
+SETTLE_MAX_WINDOWS = 24
 
 
-def settled_reading(reading, tolerance_hz=SETTLE_TOLERANCE_HZ, max_windows=SETTLE_MAX_WINDOWS):
-    """Reads consecutive windows until the mean of the last two is within tolerance_hz of the two before.
+def settled_reading(reading, tolerance_hz=SETTLE_TOLERANCE_HZ, max_windows=SETTLE_MAX_WINDOWS,
+                    span=SETTLE_SPAN):
+    """Reads consecutive windows until a line through the last span readings drifts less than
+    tolerance_hz over two windows.
 
     reading(index) gives the frequency in Hz over window index (0, 1, 2, ... in that order, each
-    window following the one before). Returns the mean of the last two readings. Raises MeasureError
+    window following the one before). Returns the mean of the last span readings. Raises MeasureError
     when max_windows readings never settle, or when a reading is not a finite positive number.
     """
-    if max_windows < 4:
-        raise ValueError(f"settling needs at least four windows, not {max_windows}")
+    if span < 4 or max_windows < span:
+        raise ValueError(f"settling needs a span of at least four windows and as many windows, "
+                         f"not {span} and {max_windows}")
     readings = []
     for index in range(max_windows):
         value = float(reading(index))
         if not math.isfinite(value) or value <= 0:
             raise MeasureError(f"window {index} reads a frequency of {value!r}")
         readings.append(value)
-        if index >= 3:
-            recent = 0.5 * (readings[-1] + readings[-2])
-            if abs(recent - 0.5 * (readings[-3] + readings[-4])) < tolerance_hz:
-                return recent
+        if len(readings) >= span:
+            recent = np.array(readings[-span:])
+            drift = np.polyfit(np.arange(span), recent, 1)[0]
+            if abs(2 * drift) < tolerance_hz:
+                return float(recent.mean())
     moves = ", ".join(f"{(b - a) / 1e6:+.3f}" for a, b in zip(readings[:-1], readings[1:]))
     raise MeasureError(
         f"frequency did not settle to {tolerance_hz / 1e6:g} MHz in {max_windows} windows "

@@ -85,15 +85,27 @@ class Session:
         target = self.now_ns + duration_ns
         if target >= self.tstop_ns:
             raise SessionError(f"run would pass its stop time of {self.tstop_ns} ns")
-        # ngspice keeps every earlier stop condition armed, so only the new one is left
+        # ngspice keeps every earlier stop condition armed, so only the new one is left. An equality
+        # stop was once passed without stopping (corners, tt, 1.98 V, 354 ns), and the run went on to
+        # its stop time, so the run stops at the first time point past the target and reads where.
         self.command("delete all")
-        self.command(f"stop when time = {target}n")
+        self.command(f"stop when time > {target}n")
         if self.started:
             self.command("resume")
         else:
             self.command(f"tran {self.tstep} {self.tstop_ns}n")
             self.started = True
-        self.now_ns = target
+        self.now_ns = self.time_ns()
+        if not target <= self.now_ns < target + 1.0:
+            raise SessionError(f"run stopped at {self.now_ns} ns, not just past {target} ns")
+
+    def time_ns(self):
+        """Time of the last point simulated, in ns."""
+        lines = [line for line in self.command("print time[length(time)-1]") if "=" in line]
+        try:
+            return float(lines[-1].split("=")[1]) * 1e9
+        except (IndexError, ValueError):
+            raise SessionError(f"ngspice gave no time of the last point: {lines!r}") from None
 
     def set_code(self, code):
         if abs(int(code) - self.code) > 1:

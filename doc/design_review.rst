@@ -230,11 +230,13 @@ Measurement code
      - A free-running frequency read 4 ns after a large code change is still settling, which biased
        the mismatch DAC steps and every trim.
      - serious
-     - Step into each measured code from its neighbour, and read until two 10 ns windows agree within
-       0.05 MHz.
+     - Step into each measured code from its neighbour, and after a larger move read 10 ns windows until
+       a line over the last six moves less than 0.05 MHz in two windows. Pairs of windows were
+       compared first, and a mismatch sample whose ring beat with the reference at about 40 ns never
+       settled by that rule (design failures).
      - ``measure.settled_reading`` in every session read; ``mismatch`` steps 30, 31, 32 and likewise for
-       the other transitions. pytest on a 12 ns exponential, on a reading that never settles, and on an
-       ngspice deck with a 12 ns RC.
+       the other transitions. pytest on a 12 ns exponential, on slow beats of 20 to 120 ns, on a
+       settling ring that beats, on readings that never settle, and on an ngspice deck with a 12 ns RC.
    * - B1
      - ``make typ CODE=200`` ran code 72 and printed an I/Q error for an unlocked ring.
      - moderate

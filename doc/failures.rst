@@ -247,3 +247,15 @@ reference. Every such device now carries ``mult`` equal to ``m``. The DAC's bits
 one device of ``mult`` = ``m`` = 2**bit each, which over 100 seeds at tt gives the same current spread as
 64 separate units (0.123 and 0.129 uA sigma on 62.6 uA, ``make dacunits``) with 7 unit devices in place of 127,
 and ``typ`` at tt runs in 59 s instead of 97 s with the same figures.
+
+Settling rule defeated by the beat with the reference
+-----------------------------------------------------
+
+A free-running ring near 900 MHz beats with the running reference, and its 10 ns readings move by about
+0.1 MHz at the beat. With the bias copies' mismatch scaled by ``mult``, one mismatch sample at tt read a
+beat of about 40 ns after a large code move, and the means of consecutive window pairs never came within
+0.05 MHz of each other in 16 windows, so the sample failed. Re-reading the settling after a jump from
+64 to 62 in 5 ns windows (schematic, tt) showed the reading still creeping by 0.1 MHz 40 ns after the
+move, from the unit reference's slow tail, and the beat on top of it. A settled reading now needs a line
+through the last six windows that moves less than 0.05 MHz in two windows, and is the mean of those
+six, which spans most of a beat of up to 60 ns. Up to 24 windows are read.

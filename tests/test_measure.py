@@ -583,12 +583,13 @@ def test_settled_reading_on_exponential_settling(jump):
     assert abs(exponential_windows(900e6, jump)(0) - 900e6) > 0.5e6
 
 
-def test_settled_reading_stops_at_the_first_close_pair_of_pairs():
-    readings = [880e6, 899e6, 899.9e6, 899.96e6, 899.99e6, 900e6, 900e6, 900e6]
+def test_settled_reading_stops_at_the_first_flat_span():
+    readings = [880e6, 899e6, 899.9e6, 899.96e6, 899.99e6, 900e6, 900e6, 900e6, 900e6]
     calls = []
     value = settled_reading(lambda index: calls.append(index) or readings[index])
-    # the pair means 899.975 and 900 MHz are the first within 0.05 MHz of each other
-    assert value == pytest.approx(900e6) and calls == [0, 1, 2, 3, 4, 5, 6]
+    # 899.9 to 900 MHz is the first span of six whose line moves less than 0.05 MHz in two windows
+    assert calls == [0, 1, 2, 3, 4, 5, 6, 7]
+    assert value == pytest.approx(sum(readings[2:8]) / 6)
 
 
 def test_settled_reading_averages_the_beat_with_the_reference():
@@ -597,16 +598,30 @@ def test_settled_reading_averages_the_beat_with_the_reference():
     assert value == pytest.approx(947.2e6, abs=1.0)
 
 
+@pytest.mark.parametrize("period", [2, 3, 4, 6, 8, 12])
+@pytest.mark.parametrize("phase", [0.0, 1.0, 2.5, 4.0])
+def test_settled_reading_of_a_slow_beat(period, phase):
+    # a beat of 20 to 120 ns and 0.12 MHz, as a ring 8 to 50 MHz from three times the reference sees,
+    # settles and reads within its amplitude, where pairs of pairs never agreed for some phases
+    value = settled_reading(lambda index: 887.3e6 + 0.12e6 * math.sin(2 * math.pi * index / period + phase))
+    assert value == pytest.approx(887.3e6, abs=0.12e6)
+
+
+def test_settled_reading_of_a_settling_ring_that_beats():
+    settling = exponential_windows(887.3e6, -5e6, tau=25e-9)
+    value = settled_reading(lambda index: settling(index) + 0.1e6 * math.sin(2 * math.pi * index / 4 + 1))
+    assert value == pytest.approx(887.3e6, abs=0.1e6)
+
+
 @pytest.mark.parametrize("reading", [
     lambda index: 900e6 + 0.1e6 * index,                    # drifts for ever
-    lambda index: 900e6 + 0.2e6 * math.sin(math.pi * index / 4),  # a slow 0.2 MHz wander
-    exponential_windows(900e6, 200e6, tau=50e-9),           # settles too slowly for 16 windows
+    exponential_windows(900e6, 200e6, tau=50e-9),           # settles too slowly for 24 windows
 ])
 def test_settled_reading_raises_when_never_settled(reading):
     calls = []
     with pytest.raises(MeasureError, match="did not settle"):
         settled_reading(lambda index: calls.append(index) or reading(index))
-    assert len(calls) == 16
+    assert len(calls) == 24
 
 
 def test_settled_reading_refuses_bad_readings_and_counts():
@@ -615,7 +630,9 @@ def test_settled_reading_refuses_bad_readings_and_counts():
     with pytest.raises(MeasureError):
         settled_reading(lambda index: 0.0)
     with pytest.raises(ValueError):
-        settled_reading(lambda index: 900e6, max_windows=3)
+        settled_reading(lambda index: 900e6, max_windows=5)
+    with pytest.raises(ValueError):
+        settled_reading(lambda index: 900e6, span=3)
 
 
 # ENVELOPE

@@ -36,7 +36,9 @@ def test_code_and_time_follow_each_step(session):
     session.set_code(37)
     session.advance(20)
     assert last(session, "v(filtered)") == pytest.approx(37, rel=1e-3)
-    assert last(session, "time") == pytest.approx(25e-9, rel=1e-6)
+    # the run stops at the first point past 25 ns, and the session knows where
+    assert 25e-9 <= last(session, "time") < 25.02e-9
+    assert session.now_ns * 1e-9 == pytest.approx(last(session, "time"), rel=1e-9)
     session.set_code(90)
     session.advance(20)
     assert last(session, "v(filtered)") == pytest.approx(90, rel=1e-3)
@@ -45,12 +47,14 @@ def test_code_and_time_follow_each_step(session):
 def test_reference_moves_keep_the_phase_continuous(session):
     session.advance(5)
     before = last(session, "v(phase)")
-    assert before == pytest.approx(300e6 * 5e-9, rel=1e-6)
+    assert before == pytest.approx(300e6 * session.now_ns * 1e-9, rel=1e-6)
+    expected = before
     for frequency in (301e6, 299.5e6, 300.5e6, 302e6, np.float64(298e6)):
         session.set_reference(frequency)
+        start_ns = session.now_ns
         session.advance(4)
-    # cycles since the start: 5 ns at 300 MHz, then 4 ns at each frequency in turn
-    expected = 300e6 * 5e-9 + sum(f * 4e-9 for f in (301e6, 299.5e6, 300.5e6, 302e6, 298e6))
+        expected += frequency * (session.now_ns - start_ns) * 1e-9
+    # cycles since the start: 300 MHz up to the first stop, then each frequency in turn
     assert last(session, "v(phase)") == pytest.approx(expected, rel=1e-6)
     assert last(session, "v(freq)") == pytest.approx(298e6)
 
@@ -75,19 +79,21 @@ def ring_session(tmp_path, monkeypatch):
 
 def test_free_running_waits_for_the_code_to_settle(ring_session):
     # The ring runs at 0.8 GHz + 1 MHz a code and reaches a new code through a 12 ns RC. A 100 MHz
-    # jump is read until two-window means agree within 0.05 MHz, twelve 10 ns windows here. A
+    # jump is read in 10 ns windows until a line over six of them is flat to 0.05 MHz. A
     # neighbouring code is read over two windows 4 ns after the step, as the tracking loop steps.
     ring_session.advance(10)
     assert ring_session.free_running(100) == pytest.approx(900e6, abs=0.05e6)
-    assert ring_session.now_ns == pytest.approx(10 + 4 + 10 * 12)
+    # each stop comes at the first point past its target, a few ps late
+    windows = (ring_session.now_ns - 14) / 10
+    assert windows == pytest.approx(round(windows), abs=0.01) and 8 <= round(windows) <= 24
     start = ring_session.now_ns
     assert ring_session.free_running(101) == pytest.approx(901e6, abs=0.5e6)
-    assert ring_session.now_ns - start == pytest.approx(4 + 2 * 10)
+    assert ring_session.now_ns - start == pytest.approx(4 + 2 * 10, abs=0.1)
     assert ring_session.free_running(30) == pytest.approx(830e6, abs=0.05e6)
 
 
 def test_free_running_that_never_settles_raises(ring_session):
     ring_session.advance(10)
-    # four windows cannot settle a 100 MHz jump with a 12 ns RC
+    # six windows cannot settle a 100 MHz jump with a 12 ns RC
     with pytest.raises(MeasureError, match="did not settle"):
-        ring_session.free_running(100, max_windows=4)
+        ring_session.free_running(100, max_windows=6)
