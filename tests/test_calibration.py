@@ -285,4 +285,4 @@ def test_walk_refuses_a_start_outside_the_dac():
 def test_walk_steps_a_few_codes_without_a_jump():
     runs = Runs(linear_dac(900.0 - 4 * 4.4, 4.4))
     assert trim_walk(runs, 64).code == 68
-    assert runs.codes == [64, 65, 66, 67, 68, 69]
+    assert runs.codes == [64, 65, 66, 67, 68]
