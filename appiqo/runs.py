@@ -17,7 +17,8 @@ STEP_HZ = 0.5e6          # reference step, 1.5 MHz at the LO, that a free-runnin
 SETTLE_NS = 50.0         # after the step, before judging
 JUDGE_NS = 110.0         # 30 reference periods and a margin
 BAND_HZ = 7.5e6 + 0.5e6  # resting band of the loop at the LO, plus drift between gaps
-HOLD_NS = 600.0          # lock-range trial, from the locked centre
+HOLD_NS = float(os.environ.get("APPIQO_HOLD_NS", 600.0))  # lock-range trial, from the locked centre;
+                                                          # make holdcheck doubles it once, outside CI
 RESOLUTION_HZ = 0.2e6    # lock-range edges, at the LO
 SEARCH_HZ = 60e6         # widest offset tried, each side
 BRACKET_HZ = 0.3e6       # first bracket about each edge's estimate
@@ -297,6 +298,7 @@ def lockrange(workers):
         "f_trim_mhz": trim.frequency_hz / 1e6,
         "detune_lsb": trim.residual_lsb,
         "trials": len(trials),
+        "hold_ns": HOLD_NS,
     })
 
 

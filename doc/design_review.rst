@@ -85,7 +85,9 @@ covers each finding in this tree today. Where nothing does yet, it says so.
      - moderate
      - Start locked at the centre, move the reference phase-continuously and hold 600 ns.
      - pytest: an Adler trajectory 0.1 MHz inside the edge reads locked at 600 ns. ``lockrange`` holds
-       600 ns. The recorded run with twice the hold is not made yet.
+       600 ns. ``make holdcheck`` reran the search at ss_hot with a 1200 ns hold and read the same edges,
+       -10.2 and +41.55 MHz about the trimmed ring, as the 600 ns search of the same commit
+       (``doc/results/lockrange_hold.rst``, schematic).
    * - R10
      - Mean plus three sigma from 30 samples misses a 0.5 degree margin about one time in eight.
      - moderate
