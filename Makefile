@@ -8,7 +8,7 @@ DEPS := build/.deps
 CONFIGS := $(CONFIG) signoff/ring_core.toml
 GDS := build/layout/ring_core.gds
 
-.PHONY: deps typ corners mismatch lockrange dac tune startup test blocks headroom injection pulse taps tapmismatch prescaler layout crossed
+.PHONY: deps typ corners mismatch lockrange dac tune startup test blocks headroom injection pulse taps tapmismatch prescaler regulated layout crossed
 
 deps: $(DEPS)
 
@@ -64,6 +64,15 @@ prescaler: $(DEPS)
 
 tapmismatch: $(DEPS)
 	$(BLOCKBENCH) tap_mismatch --corners tt --at fin=0.9e9 --seeds 20 --rst doc/results/tap_mismatch.rst
+
+# Regulated-swing ring and replica bias, not yet in qlo_top. Every bench runs even when one before it fails.
+regulated: $(DEPS)
+	status=0; \
+	$(BLOCKBENCH) regulated_ring --corners $(ALL_CORNERS) --vdd 1.62,1.98 --at code=0,64,127 --rst doc/results/regulated_ring.rst || status=1; \
+	$(BLOCKBENCH) regulated_headroom --corners $(ALL_CORNERS) --vdd 1.62,1.98 --at code=0,127 --rst doc/results/regulated_headroom.rst || status=1; \
+	$(BLOCKBENCH) replica_loop --corners $(ALL_CORNERS) --vdd 1.62,1.98 --at code=0,127 --rst doc/results/replica_loop.rst || status=1; \
+	$(BLOCKBENCH) regulated_startup --corners $(ALL_CORNERS) --vdd 1.62,1.98 --at code=0,127 --rst doc/results/regulated_startup.rst || status=1; \
+	exit $$status
 
 # LAYOUT
 # Draws build/layout/ring_core.gds from the sizes in spice/, its picture doc/ring_core_layout.png, then signs it off.

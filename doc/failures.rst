@@ -232,3 +232,48 @@ moved the reference 8 MHz each way about the resting ring, as fits a target of 4
 MHz below three times the reference, the loop's resting band puts the reference from 2.4 MHz below to
 13.6 MHz above the ring, so ``corners`` now moves it there, which is 5.6 MHz harder on the upper side
 and as much easier on the lower one.
+
+Regulated-swing ring with symmetric loads
+-----------------------------------------
+
+The second regulated-swing ring was first built as a plain symmetric-load stage: an 8 um low-threshold
+pair, 5/0.35 um triode loads on ``vbp`` beside 2/0.35 um diode loads, no cross-coupled pair and a
+12/0.5 um tail, with the tap buffers straight on the ring nodes. The replica's swing was 0.3 ``vdd``
+from a ``res_high_po`` divider, and the fixed share 130 units. Its free-running frequency at code 64 read:
+
+======== ======== ======== ======== ========
+vdd      tt       ss_hot   ss_cold  ff_cold
+======== ======== ======== ======== ========
+1.62 V   960.7    935.8    914.6    966.5
+1.98 V   1035     960.7    1089     1118
+======== ======== ======== ======== ========
+
+These are MHz, from schematic runs of ``bench/blocks/regulated_ring.sp``. Against the mean of the two
+tt runs, k spans 0.917 to 1.120. The replica held its level within 14 mV, but the ring swung 0.23 to
+0.38 V against the replica's 0.49 to 0.60 V (a ratio of 0.39 to 0.78), and its high level sat up to 205
+mV below ``vdd``. The law was sublinear, f going with the tail current to the power 0.7, and f(0) was
+886 MHz at ff_cold, 1.98 V, so the window was closed.
+
+What we found:
+
+- A PMOS cross-coupled pair from 0.42 to 12 um changed nothing, because its gates never see more
+  than the swing, which is little above the threshold of ``pfet_01v8_lvt``. An NMOS latch on its own
+  tail, at half the pair's current, conducts at any swing, but the ring still swung only 0.37 V against
+  the replica's 0.50 to 0.60 V at tt.
+- Held at the ring's input levels, the latched stage reached the replica's level within 25 mV. In the
+  ring its low level stopped about 200 mV short, with the loads supplying 40 uA less than the pair
+  and the latch sank. The balance came from the tap buffer, whose self-biased inverters are a large
+  nonlinear Miller load. With the tap buffers removed the ring swung 0.86 of the replica, so a half-size
+  copy of the stage without the latch, ``tap_preamp``, now sits between each ring node and its tap buffer.
+- Diode loads as wide as the triode loads carried most of the code-0 tail current at ff_cold, 1.98 V.
+  The amplifier then lifted ``vbp`` until the triode devices were off, and f(0) equalled f(64).
+- With the latch, 5 and 7 um triode loads left ``vbp`` at the amplifier's floor (0.42 and 0.54 V at
+  ss_hot, 1.62 V, code 127), and the replica stood 107 and 28 mV off its reference. The loads are now 9 um.
+- The replica loop had 8 degrees of phase margin at ss_cold with 0.2 pF on ``vbp``. It now has 2.9 pF,
+  and a 2/2 um amplifier pair on a threefold tail for a faster slew of ``vbp`` at start-up.
+- A swing from 20 uA through a resistor would carry the resistor's spread of 277 to 370 ohm/sq and its
+  temperature coefficient into k. 0.3 ``vdd`` has neither, and costs about 10% of f from 1.62 to 1.98 V.
+
+With these changes the ring swings 0.79 to 1.03 of the replica, k spans 0.936 to 1.090, and f follows
+the tail current to within 5% of a straight line through zero. The figures are in the design note on the
+regulated-swing ring. The ring is not yet in ``qlo_top``.
