@@ -8,7 +8,7 @@ DEPS := build/.deps
 CONFIGS := $(CONFIG) signoff/ring_core.toml
 GDS := build/layout/ring_core.gds
 
-.PHONY: deps typ corners mismatch lockrange dac tune startup test blocks headroom injection pulse taps tapmismatch prescaler layout crossed
+.PHONY: deps typ corners mismatch lockrange dac tune startup model test blocks headroom injection pulse taps tapmismatch prescaler layout crossed
 
 deps: $(DEPS)
 
@@ -34,6 +34,12 @@ lockrange: $(DEPS)
 
 dac tune startup: $(DEPS)
 	$(SIGNOFF) sim -j $(JOBS) $(CONFIG) $@
+
+# MODEL
+# Per-corner codes and the temperature ramp, both on the model fitted from schematic block runs.
+MODEL_JOBS ?= 2
+model: $(DEPS)
+	$(PYTHON) -m appiqo.model codes --workers $(MODEL_JOBS) --rst doc/results/model_codes.rst --png doc/model_ramp.png
 
 # Every configuration is signed off, even after one fails, and the first failure sets the exit status.
 test: $(DEPS) $(GDS)

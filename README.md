@@ -80,7 +80,10 @@ error. `make corners`, `make mismatch`, `make lockrange`, `make dac`, `make tune
 one signoff testbench at all of its corners. `make layout` draws `ring_core` with `tools/draw_ring_core.py`,
 writes `doc/ring_core_layout.png` and signs the drawn core off in `signoff/ring_core.toml` (DRC, LVS,
 extraction and one row on the extracted core). `make blocks` runs the block testbenches and `make crossed`
-runs them at the crossed corners, each writing its tables to `doc/results/`.
+runs them at the crossed corners, each writing its tables to `doc/results/`. `make model` fits the Python
+model (`appiqo/model.py`, `doc/model.rst`) from schematic block runs at every corner and both supplies and
+writes each corner's calibrated code and the calibration through a temperature ramp, both run on the model,
+to `doc/results/model_codes.rst` and `doc/model_ramp.png`.
 
 ## Tools
 
@@ -142,7 +145,7 @@ Since that run the estimate is that run's own edge, and the mismatch limit is 40
 |---|---|
 | `spice/` | one hand-written subcircuit a block; `ring_core` and `qlo_top` are the levels above |
 | `bench/` | signoff testbenches, the mixer load, and block testbenches in `bench/blocks/` |
-| `appiqo/` | measurements, trims, the step-by-step ngspice session and the block testbench runner |
+| `appiqo/` | measurements, trims, the step-by-step ngspice session, the block testbench runner and the behavioural model |
 | `tools/` | the DAC netlist generator and the `ring_core` layout and picture scripts |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `doc/` | design review table, design failures, block results, layout picture |
