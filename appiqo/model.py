@@ -54,17 +54,23 @@ class ModelError(ValueError):
 
 # TUNING LAW
 
-class Tuning(NamedTuple):
-    """f(code, T) = f64 * (1 + alpha dT + beta dT^2) * ((code + share) / (64 + share))^exponent, dT = T - 27 C.
-
-    scale_hz is f64, the frequency at code 64 and 27 C, and share is the fixed tail current in DAC units.
-    """
-    scale_hz: float
-    share: float
+class Law(NamedTuple):
+    """f(code) = f64 ((code + share) / (64 + share))^exponent at one temperature."""
+    f64_hz: float
+    share: float                # fixed tail current in DAC units
     exponent: float
-    alpha: float
-    beta: float
+
+    def __call__(self, code):
+        return self.f64_hz * ((code + self.share) / (64.0 + self.share)) ** self.exponent
+
+
+class Tuning(NamedTuple):
+    """f(code, T): a law at each fitted temperature, interpolated in T by the Lagrange polynomial through them.
+
+    One temperature gives a law at that temperature alone, and the model refuses any other.
+    """
     temperatures: tuple
+    laws: tuple
 
     def __call__(self, code, temperature=None):
         if temperature is None:
@@ -75,18 +81,33 @@ class Tuning(NamedTuple):
         code = np.asarray(code, dtype=float)
         if np.any(code < 0) or np.any(code > calibration.CODE_MAX):
             raise ModelError(f"code outside 0 to {calibration.CODE_MAX}")
-        delta = temperature - T_NOMINAL
-        value = (self.scale_hz * (1 + self.alpha * delta + self.beta * delta ** 2)
-                 * ((code + self.share) / (64.0 + self.share)) ** self.exponent)
-        return float(value) if value.ndim == 0 else value
+        value = 0.0
+        for index, (at, law) in enumerate(zip(self.temperatures, self.laws)):
+            weight = 1.0
+            for other_index, other in enumerate(self.temperatures):
+                if other_index != index:
+                    weight *= (temperature - other) / (at - other)
+            value = value + weight * law(code)
+        return float(value) if np.ndim(value) == 0 else value
+
+
+def fit_law(codes, frequencies):
+    """Least-squares fit of one law, in relative error; a reading missed by over MAX_FIT_ERROR raises ModelError."""
+    reference = float(np.median(frequencies))
+
+    def error(params):
+        return Law(params[0] * reference, params[1], params[2])(codes) / frequencies - 1.0
+
+    result = least_squares(error, [1.0, 100.0, 0.5], bounds=([0.1, 1.0, 0.05], [10.0, 2000.0, 2.0]),
+                           x_scale=[1.0, 100.0, 0.5])
+    worst = float(np.max(np.abs(result.fun)))
+    if not result.success or worst > MAX_FIT_ERROR:
+        raise ModelError(f"the tuning law misses a reading by {worst:.2%}, more than {MAX_FIT_ERROR:.1%}")
+    return Law(float(result.x[0] * reference), float(result.x[1]), float(result.x[2]))
 
 
 def fit_tuning(codes, temperatures, frequencies_hz):
-    """Least-squares fit of the tuning law to free-running readings, in relative error.
-
-    Two or three distinct temperatures give alpha, or alpha and beta; one gives a law at that
-    temperature alone. A fit that misses any reading by more than MAX_FIT_ERROR raises ModelError.
-    """
+    """f(code, T) from free-running readings at up to three temperatures, four codes or more at each."""
     codes = np.asarray(codes, dtype=float)
     temperatures = np.asarray(temperatures, dtype=float)
     frequencies = np.asarray(frequencies_hz, dtype=float)
@@ -101,31 +122,13 @@ def fit_tuning(codes, temperatures, frequencies_hz):
     distinct = sorted(set(temperatures.tolist()))
     if len(distinct) > 3:
         raise ModelError("the tuning law takes at most three temperatures")
+    laws = []
     for temperature in distinct:
-        if len(set(codes[temperatures == temperature].tolist())) < 4:
+        here = temperatures == temperature
+        if len(set(codes[here].tolist())) < 4:
             raise ModelError(f"at least four distinct codes are needed at {temperature:g} C")
-
-    terms = len(distinct) - 1
-    delta = temperatures - T_NOMINAL
-    reference = float(np.median(frequencies))
-
-    def law(params):
-        scale, share, exponent = params[:3]
-        alpha = params[3] if terms >= 1 else 0.0
-        beta = params[4] if terms >= 2 else 0.0
-        return (scale * reference * (1 + alpha * delta + beta * delta ** 2)
-                * ((codes + share) / (64.0 + share)) ** exponent)
-
-    start = [1.0, 100.0, 0.5] + [0.0] * terms
-    lower = [0.1, 1.0, 0.05] + [-0.05, -1e-3][:terms]
-    upper = [10.0, 2000.0, 2.0] + [0.05, 1e-3][:terms]
-    result = least_squares(lambda params: law(params) / frequencies - 1.0, start, bounds=(lower, upper),
-                           x_scale=[1.0, 100.0, 0.5] + [1e-3, 1e-5][:terms])
-    worst = float(np.max(np.abs(result.fun)))
-    if not result.success or worst > MAX_FIT_ERROR:
-        raise ModelError(f"the tuning law misses a reading by {worst:.2%}, more than {MAX_FIT_ERROR:.1%}")
-    params = list(result.x) + [0.0] * (2 - terms)
-    return Tuning(params[0] * reference, params[1], params[2], params[3], params[4], tuple(distinct))
+        laws.append(fit_law(codes[here], frequencies[here]))
+    return Tuning(tuple(distinct), tuple(laws))
 
 
 # PHASE RESPONSE
@@ -467,22 +470,25 @@ def child_cpu(before):
     return (after.children_user - before.children_user) + (after.children_system - before.children_system)
 
 
-def calibrated_code(folder=None):
+def calibrated_code(folder=None, session=None):
     """The code the calibration loop rests at on the model of this corner (SIGNOFF_* environment).
 
-    Runs one whole-circuit session of the tuning codes at the corner's temperature, about 1.2 CPU
-    minutes at tt, fits f(code), then runs the logic's SAR and tracking on the model.
+    Reads the tuning codes at the corner's temperature on the given running session (injection
+    off), or on a session of its own in folder, fits f(code), then runs the logic's SAR and
+    tracking on the model. Its own session costs about 1.2 CPU minutes at tt.
     """
-    folder = Path(folder) if folder else new_folder() / "model"
-    folder.mkdir(parents=True, exist_ok=True)
     temperature = corner_temperature()
-    deck = signoff_deck(folder, "qlo model block run", None)
-    session = Session(deck, folder)
-    try:
-        session.advance(runs.START_NS)
+    if session is None:
+        folder = Path(folder) if folder else new_folder() / "model"
+        folder.mkdir(parents=True, exist_ok=True)
+        own = Session(signoff_deck(folder, "qlo model block run"), folder)
+        try:
+            own.advance(runs.START_NS)
+            readings = read_tuning(own)
+        finally:
+            own.close()
+    else:
         readings = read_tuning(session)
-    finally:
-        session.close()
     tuning = fit_tuning(list(readings), [temperature] * len(readings), list(readings.values()))
     return calibrate(tuning, temperature).codes[-1]
 
@@ -507,8 +513,8 @@ def model_figures(fit, temperature):
         "sim_f_code_mhz": fit.f_code_hz / 1e6,
         "model_iq_error_at_target_deg": float(iq_error_deg(offset)),
         "model_range_half_strength_mhz": (half_high - half_low) / 1e6,
-        "tuning_exponent": fit.tuning.exponent,
-        "tuning_share": fit.tuning.share,
+        "tuning_exponent": fit.tuning.laws[0].exponent,
+        "tuning_share": fit.tuning.laws[0].share,
         "pn_lo_estimate_10khz_dbchz": noise[10e3],
         "pn_lo_estimate_1mhz_dbchz": noise[1e6],
         "block_cpu_min": fit.cpu_s / 60,
@@ -582,11 +588,11 @@ def compare_bench(workers):
 
 # CODE TABLE AND RAMP FOR MAKE MODEL
 
-def corner_job(name, vdd, temperatures):
+def corner_job(kind, name, vdd, temperatures):
     corner = blockbench.corners()[name]
     readings = []
     for temperature in temperatures:
-        folder = ROOT / "build/model" / f"{name}_{vdd:g}V_{temperature:g}C"
+        folder = ROOT / "build/model" / f"{kind}_{name}_{vdd:g}V_{temperature:g}C"
         folder.mkdir(parents=True, exist_ok=True)
         deck = corner_deck(folder, "qlo model block run", corner, vdd, temperature)
         session = Session(deck, folder)
@@ -609,14 +615,14 @@ def write_codes(jobs, rst, png):
     def run(item):
         kind, name, vdd = item
         temperatures = [corners[name]["temp"]] if kind == "corner" else list(RAMP_TEMPERATURES)
-        return corner_job(name, vdd, temperatures)
+        return corner_job(kind, name, vdd, temperatures)
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         results = list(pool.map(run, plan))
 
     command = "make model (python3 -m appiqo.model codes)"
     out = [f".. Generated by ``{command}`` from whole-circuit schematic block runs; do not edit.", ""]
-    out += ["Calibrated codes on the model", "-----------------------------", ""]
+    out += ["Calibrated codes", "~~~~~~~~~~~~~~~~", ""]
     out += ["Each corner's f(code) is fitted from one schematic run of codes 0, 32, 64, 96 and 127 at the",
             f"corner's temperature. The loop's SAR and {CORNER_GAPS} tracking gaps then run on the model,",
             f"with a random counting phase (seed {COUNT_SEED}). Target count {calibration.TARGET_COUNT}.", ""]
@@ -633,9 +639,9 @@ def write_codes(jobs, rst, png):
                       f"{tuning(127) / 1e6:.1f}"))
     out += rst_table(table)
 
-    out += ["", "Temperature ramp on the model", "-----------------------------", ""]
+    out += ["", "Temperature ramp", "~~~~~~~~~~~~~~~~", ""]
     out += [f"f(code, T) at tt is fitted from schematic runs at {', '.join(f'{t:g}' for t in RAMP_TEMPERATURES)} C.",
-            f"The SAR runs at -40 C, then {RAMP_GAPS} tracking gaps follow a linear ramp to 85 C.",
+            f"On the model, the SAR runs at -40 C, then {RAMP_GAPS} tracking gaps follow a linear ramp to 85 C.",
             "The table lists the gaps where the code moves.", ""]
     ramps = {}
     summary = [("vdd (V)", "SAR code", "moves after rest", "worst detuning (MHz)", "codes over ramp")]
@@ -665,8 +671,8 @@ def write_codes(jobs, rst, png):
 def rst_table(rows):
     widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
     rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(rows[0], widths)), rule]
-    lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)) for row in rows[1:]]
+    lines = [rule] + ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
+    lines.insert(2, rule)
     return lines + [rule]
 
 

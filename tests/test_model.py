@@ -90,7 +90,8 @@ def test_phase_steps_read_sign_and_phase():
 # TUNING LAW
 
 def law(code, temperature):
-    return Tuning(650e6, 140.0, 0.9, -8e-4, 2e-6, (-40.0, 85.0))(code, temperature)
+    delta = temperature - 27.0
+    return 650e6 * (1 - 8e-4 * delta + 2e-6 * delta ** 2) * ((code + 140.0) / 204.0) ** 0.9
 
 
 def test_tuning_fit_recovers_exact_data():
@@ -101,11 +102,15 @@ def test_tuning_fit_recovers_exact_data():
             temps.append(temperature)
             freqs.append(law(code, temperature))
     fitted = model.fit_tuning(codes, temps, freqs)
-    assert fitted.share == pytest.approx(140.0, rel=1e-4)
-    assert fitted.exponent == pytest.approx(0.9, rel=1e-4)
-    assert fitted.alpha == pytest.approx(-8e-4, rel=1e-3)
-    assert fitted.beta == pytest.approx(2e-6, rel=1e-2)
+    for fitted_law in fitted.laws:
+        assert fitted_law.share == pytest.approx(140.0, rel=1e-4)
+        assert fitted_law.exponent == pytest.approx(0.9, rel=1e-4)
+    assert fitted.laws[1].f64_hz == pytest.approx(650e6, rel=1e-6)
+    # the temperature factor is quadratic, so the three-point interpolation is exact between them
     assert fitted(50, 10.0) == pytest.approx(law(50, 10.0), rel=1e-6)
+    assert fitted(127, -40.0) == pytest.approx(law(127, -40.0), rel=1e-6)
+    with pytest.raises(ModelError):
+        fitted(64, 100.0)
 
 
 def test_single_temperature_fit_holds_only_there():
@@ -153,8 +158,10 @@ def test_lo_noise_is_reference_plus_three_times():
 # CALIBRATION ON THE MODEL
 
 def linear_tuning(alpha=0.0):
-    # 4.4 MHz a code, code 64 at the target frequency at 27 C
-    return Tuning(calibration.target_frequency(), 140.0, 1.0, alpha, 0.0, (-40.0, 85.0))
+    """4.4 MHz a code, code 64 at the target frequency at 27 C, drifting by alpha a kelvin."""
+    target = calibration.target_frequency()
+    laws = tuple(model.Law(target * (1 + alpha * (temperature - 27.0)), 140.0, 1.0) for temperature in (-40.0, 85.0))
+    return Tuning((-40.0, 85.0), laws)
 
 
 def test_calibration_rests_next_to_the_target():

@@ -1,0 +1,237 @@
+Behavioural model
+=================
+
+Design
+------
+
+The model in ``appiqo/model.py`` describes the locked ring with three pieces,
+each fitted from a short whole-circuit schematic run at the corner being
+judged. It then answers the questions that are too long for transistors: the
+locking range against injection strength and detuning, the I/Q error against
+detuning, the calibration loop through a temperature ramp, and the in-lock
+phase noise. It follows the sub-harmonic injection-locked synthesizer with
+frequency calibration (Deng et al., "A Sub-Harmonic Injection-Locked
+Quadrature Frequency Synthesizer With Frequency Calibration Scheme for
+Millimeter-Wave TDD Transceivers", IEEE JSSC, 2013, sections II and III), with
+a phase-response map in place of its analysis of the LC tank.
+
+Tuning law
+~~~~~~~~~~
+
+The free-running frequency is a power of the tail current, which is a fixed
+share plus the DAC code in units::
+
+    f(code) = f64 ((code + share) / (64 + share))^p
+
+``f64``, ``share`` and ``p`` are fitted from one reading at each of codes 64,
+96, 127, 32 and 0, read in that order from one session with injection off. The
+fit is least squares on the relative error, and it is refused when any reading
+is missed by more than 0.4%. For the temperature ramp a law is fitted at each of
+-40, 27 and 85 C, and ``f(code, T)`` is the quadratic in T through the three
+laws at that code. A single law whose share and exponent hold at every
+temperature was tried first and missed a reading by 2.45%, so share and
+exponent move with temperature. With one temperature the law holds at that
+temperature only, and the model refuses any other.
+
+We read the frequencies on the whole circuit (``appiqo.session`` with the
+fixture of ``bench/session_fixture.spice``), not on a smaller deck. No smaller
+deck was run for the model. The ring alone with a bench tail mirror
+(``bench/ring_alone.sp``) has no tap buffers, no wire loads and no pulse
+generator on ``vtail``, and its last schematic run at tt read 1104 MHz (README)
+where the whole circuit reads 894 MHz at code 64, so a smaller deck would move
+the very figure that calibration needs.
+
+Phase response
+~~~~~~~~~~~~~~
+
+The phase step that one pulse gives the ring is measured against the ring's
+phase at the reference edge, in the same session and at the model's calibrated
+code. The real pulse generator makes each pulse: ``inj_en`` is raised a quarter
+of a reference period before the chosen edge and dropped a quarter period
+after it, while the reference level keeps the generator's NAND off. The pulses
+are three reference periods apart plus a random fraction of a ring cycle (fixed
+seed), because evenly spaced pulses are drawn by the strong response into a
+few phases. For each pulse the rising crossings of the stage-2 tap before the
+pulse and from 3 ns after it are fitted with one period and one shift, and the
+shift is the step (positive when the ring advances). A Fourier series of four
+harmonics is fitted to 28 pulses, and a gap of more than 75 degrees in the
+pulses' phases is refused.
+
+The measured curve is dominated by its second harmonic. Shorting the stage-1
+outputs treats both half cycles alike, so the response repeats every half ring
+cycle. Its mean is an advance of 0.44 rad (25 degrees) per pulse at tt, code
+64, and it spans -11 to +66 degrees.
+
+Locking
+~~~~~~~
+
+Once per reference period the ring runs free for three LO cycles and takes one
+pulse. Its phase at the reference edge follows the map::
+
+    theta[n+1] = theta[n] + 2 pi 3 (f_free / f_LO - 1) + s PRC(theta[n])
+
+where ``s`` is the injection strength, a scale on the phase response that
+stands for the switch width (1 for the drawn switch). A fixed point needs
+``s PRC(theta) = 6 pi (f_LO - f_free) / f_LO`` and is stable while
+``-2 < s PRC'(theta) < 0``. The locking range is the interval of detuning
+``f_LO - f_free`` reached by stable fixed points that holds zero detuning, so
+both edges, the asymmetry and the centre come out of the same curve. A
+sinusoidal response of amplitude K gives Adler's range of
+``K f_LO / (6 pi)`` each way, which the tests check. Scaling the response is a
+first-order view of a different switch: a halved switch does not halve the
+measured step (see the fault below).
+
+The loop's target sits ``480 - 477`` counts (5.6 MHz) below the LO. Between
+gaps the ring rests within 8 MHz of the target, so the resting band margin is
+the smaller of ``edge_high - (5.625 + 8) MHz`` and ``(5.625 - 8) MHz -
+edge_low``. The model also gives the target count that would centre the range.
+
+I/Q error
+~~~~~~~~~
+
+The pulse corrects only stage 1, so stages 3 and 4, which lie between the I and
+Q taps, keep the free-running delay. Q therefore lags I by
+``90 f_LO / f_free`` degrees, and the estimate of the I/Q error is
+``90 (f_LO / f_free - 1)``, about 0.1 degree per MHz of detuning, positive when
+the ring runs below the LO. At the loop's target this is 0.57 degree. The
+estimate leaves out the distortion that the pulse leaves on stage 1, which the
+tap buffers filter, and all mismatch.
+
+Calibration
+~~~~~~~~~~~
+
+The loop is ``appiqo.calibration.track``, bit for bit, fed with counts of the
+model's ``f(code, T)`` through ``appiqo.measure.lo_count``. Each count takes a
+random counting phase from a fixed seed. ``calibrated_code()`` reads the tuning
+codes at the corner of the ``SIGNOFF_*`` environment, fits the law, runs the
+seven SAR steps and six tracking gaps on the model and returns the code the
+loop rests at::
+
+    from appiqo.model import calibrated_code
+    code = calibrated_code(folder / "model")    # a session of its own in that folder
+    code = calibrated_code(session=session)     # or on a running session, injection off
+
+The temperature ramp runs the SAR at -40 C and then 126 tracking gaps, one a
+kelvin, to 85 C, on ``f(code, T)`` fitted at tt from runs at -40, 27 and 85 C
+at each supply.
+
+Phase noise
+~~~~~~~~~~~
+
+Inside the locking range the LO follows the third harmonic of the reference,
+so its phase noise is estimated as the reference's plus 20 log10(3) =
+9.54 dB. The reference profile is typed in from the onsemi NBVSPA013 VCXO
+datasheet (Table 7, phase noise performance, typical, 212 MHz), used unscaled
+because no tabulated profile of a 300 MHz part was found. The ring's own noise,
+which the injection suppresses only inside the loop bandwidth of the
+injection, is not included.
+
+============  ======================  =====================
+Offset        Reference (dBc/Hz)      LO estimate (dBc/Hz)
+============  ======================  =====================
+100 Hz        -82                     -72.5
+1 kHz         -110                    -100.5
+10 kHz        -122                    -112.5
+100 kHz       -123                    -113.5
+1 MHz         -132                    -122.5
+============  ======================  =====================
+
+Benches
+-------
+
+Two command benches in ``signoff/qlo.toml`` run the model:
+
+* ``model`` (tt) fits the model, predicts both edges at the model's calibrated
+  code, and then searches the transistor edges with
+  ``appiqo.runs.lockrange_trial`` and ``search_edges``. The model's edges are
+  the first estimate, with a bracket of 1 MHz each way and a resolution of
+  2 MHz, and each transistor edge is the middle of its last bracket. It prints
+  ``lr_error_pct``, the model's range against the transistors' in percent.
+* ``model_fit`` prints the model's own figures without the transistor search,
+  for the project rows at ss_hot and for the planted fault.
+
+Results
+-------
+
+Figures from ``signoff sim signoff/qlo.toml model --corner tt`` (schematic
+block runs, model and schematic transistors), and ``model_fit`` at ss_hot
+(model):
+
+==================================  ==================  ==================
+Figure                              tt                  ss_hot
+==================================  ==================  ==================
+Calibrated code (model)             64                  107
+f(code), simulated                  894.12 MHz          893.51 MHz
+Model edges                         -10.67, +55.27 MHz  -10.10, +38.83 MHz
+Model range                         65.94 MHz           48.93 MHz
+Transistor edges (schematic)        -10.67, +59.14 MHz  not run
+Transistor range (schematic)        69.81 MHz           not run
+``lr_error_pct``                    5.5 (model low)     not run
+Resting band margin (model)         8.30 MHz            7.73 MHz
+Range less asymmetry (model)        21.34 MHz           20.20 MHz
+Centred target count (model)        468                 472
+I/Q error at the target (estimate)  0.57 deg            0.57 deg
+==================================  ==================  ==================
+
+The model's range against injection strength and the I/Q estimate at its
+edges, at tt and code 64, come from the phase response of one block session run
+outside signoff with the same deck (``appiqo.model.block_fit``). At strength 1
+its edges equal those of the ``model`` bench.
+
+========  ==========  ==========  ==========  ============  ==================
+Strength  Low edge    High edge   Range       Centred       I/Q at the edges
+          (MHz)       (MHz)       (MHz)       target count  (deg, estimate)
+========  ==========  ==========  ==========  ============  ==================
+0.5       -5.33       +27.64      32.97       474           -0.53, +2.85
+0.75      -8.00       +41.45      49.46       471           -0.79, +4.35
+1         -10.67      +55.27      65.94       468           -1.05, +5.89
+1.25      -13.34      +69.09      82.43       465           -1.31, +7.48
+1.5       -16.00      +82.91      98.91       462           -1.57, +9.13
+========  ==========  ==========  ==========  ============  ==================
+
+The transistor edges at tt come from 6 trials of 600 ns. The low edge lies
+between -9.67 (locked) and -11.67 MHz, and the high edge between +58.27
+(locked) and +60.0 MHz. The model places the low edge in the middle of its
+bracket and the high edge about 4 MHz low. A likely cause is that in lock each
+pulse arrives three cycles after the last, before the ring has relaxed, where
+the model's response is measured on a relaxed ring.
+
+The ``model`` bench took 13.5 CPU minutes at tt, 2.0 of them in the block
+session. Each transistor trial costs about 1.9 CPU minutes, and the search
+needed one round more on the high side because the model's edge was 4 MHz low.
+``calibrated_code()`` costs the tuning part of the block session, 1.2 CPU
+minutes at tt and 1.1 at ss_hot (session logs of the ``model`` and
+``model_fit`` runs, up to the start of the PRC).
+
+Planted fault
+-------------
+
+``tests/faults/inj_switch_halved.patch`` halves both native switches of
+``inj_pair``. It moves the model and the transistors together, so
+``model_lock_range`` alone would not see it. At ss_hot it moves the model's
+edges from -10.10 and +38.83 MHz to -3.95 and +26.73 MHz. The resting band
+about the loop's target still fits (margin 1.57 MHz against 7.73), so
+``model_resting_band`` does not catch it. The project row
+``model_range_symmetric`` asks for 16 MHz of range beyond its asymmetry, which
+is both edges at least 8 MHz from the free-running ring, so the loop's band
+holds without leaning on the target's offset. The drawn switch gives 20.2 MHz
+and the halved one 7.9 MHz, so that row catches the fault. Both figures come
+from ``signoff sim signoff/qlo.toml model_fit --corner ss_hot``, the second on a
+copy of the project with the patch applied. Signoff's own ``faults`` check has
+not run it yet, because that check first runs every row clean, which only a
+whole run does.
+
+Calibration on the model
+------------------------
+
+The per-corner codes and the ramp below are written by ``make model``, which
+fits the model from schematic block sessions (one a corner and supply, and
+three temperatures a supply at tt for the ramp) and then runs the loop on the
+model. At every corner and supply the model rests the ring within 2.1 MHz of
+the target frequency. Through the ramp the ring stays within 3.5 MHz of the
+target, inside the 8 MHz resting band, with 6 moves at 1.62 V and 15 at
+1.98 V after the first gap without a move.
+
+.. image:: model_ramp.png
+
+.. include:: results/model_codes.rst
