@@ -196,8 +196,8 @@ bracket and the high edge about 4 MHz low. A likely cause is that in lock each
 pulse arrives three cycles after the last, before the ring has relaxed, where
 the model's response is measured on a relaxed ring.
 
-The ``model`` bench took 13.5 CPU minutes at tt, 2.0 of them in the block
-session. Each transistor trial costs about 1.9 CPU minutes, and the search
+The ``model`` bench took 13.5 and 12.6 CPU minutes at tt in two runs with the
+same figures, 1.9 to 2.0 of them in the block session. Each transistor trial costs about 1.9 CPU minutes, and the search
 needed one round more on the high side because the model's edge was 4 MHz low.
 ``calibrated_code()`` costs the tuning part of the block session, 1.2 CPU
 minutes at tt and 1.1 at ss_hot (session logs of the ``model`` and
