@@ -93,19 +93,19 @@ def band_locked(high, low):
 
 
 def corners():
-    """Calibrates as the logic does, then locks at the resting code and at both ends of the band."""
+    """Calibrates on the model of this corner, then locks at that code and at both ends of the band.
+
+    The model's tuning law is fitted from free-running readings in this run (model.calibrated_code),
+    and the logic's SAR and tracking run on it. The ring's own frequency at that code is then read on
+    the transistors, since the band is placed about it.
+    """
+    from appiqo import model
+
     folder = new_folder()
     session = open_session(folder, "qlo corners")
     try:
-        ring = FreeRunning(session)
-        sar = FreeRunning(session, SAR_TOLERANCE_HZ, finer=ring)
-
-        def count(code, step):
-            return measure.lo_count(sar(code) if step < calibration.CODE_BITS else ring(code))
-
-        tracked = calibration.track(count, gaps=6, target=calibration.TARGET_COUNT)
-        code = tracked.codes[-1]
-        f_cal = ring(code)
+        code = model.calibrated_code(session=session)
+        f_cal = session.free_running(code)
 
         _, nominal = lock_at(session, code)
         # The loop rests the ring within BAND_HZ of its target, which sits below three times the
@@ -123,7 +123,6 @@ def corners():
         "drift_deg": nominal["drift_deg"],
         "drift_band_high_deg": high["drift_deg"],
         "drift_band_low_deg": low["drift_deg"],
-        "codes_run": len(ring.measured) + len(sar.measured),
     })
 
 
