@@ -74,12 +74,16 @@ covers each finding in this tree today. Where nothing does yet, it says so.
      - pytest ``tests/test_calibration.py`` on the tracking algorithm, steps of 4.4, 4.83 and 6 MHz.
        ``cal_tb`` runs ``qlo_cal`` in Icarus around a behavioural ring at steps of 4.2, 4.4, 4.83 and
        6 MHz, 1,000 gaps each with a random counting phase, and allows one code change at rest.
+       ``make model`` runs the loop on the model through a ramp from -40 to 85 C in 126 gaps and counts
+       the moves after the loop first rests (``doc/results/model_codes.rst``).
    * - R8
      - A compare-only trim returns a code up to one step low.
      - moderate
      - An eighth run at the other bracketing code, keeping the nearer.
-     - pytest ``tests/test_calibration.py`` with the nearer code above and below. ``mismatch`` prints
-       ``detune_lsb`` for every sample.
+     - pytest ``tests/test_calibration.py`` with the nearer code above and below. ``mismatch`` now trims
+       by one-LSB moves from the codes it has read (``calibration.trim_walk``), which returns the same
+       nearer code on a monotonic DAC, pytest ``test_walk_agrees_with_the_sar_and_its_partner``, and
+       prints ``detune_lsb`` for every sample.
    * - R9
      - Lock-range runs that are too short read a narrow range near the edge.
      - moderate
