@@ -12,7 +12,9 @@ from appiqo.post import differential, emit
 from appiqo.session import Session, judge_lock, new_folder, signoff_deck
 
 START_NS = 90.0          # bias settling and ring start-up at code 64
-ACQUIRE_NS = 50.0        # injection on, reference at 300 MHz
+# After injection is enabled the locked phase still drifts while the bias settles: at ss_cold, 1.62 V,
+# code 106 it moved 5.8 degrees over the first 100 ns and 1.1 degrees over 100 ns from 210 ns on.
+ACQUIRE_NS = 200.0       # injection on, reference at 300 MHz
 STEP_HZ = 0.5e6          # reference step, 1.5 MHz at the LO, that a free-running ring cannot follow
 SETTLE_NS = 50.0         # after the step, before judging
 JUDGE_NS = 110.0         # 30 reference periods and a margin

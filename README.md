@@ -80,7 +80,11 @@ error. `make corners`, `make mismatch`, `make lockrange`, `make dac`, `make tune
 one signoff testbench at all of its corners. `make layout` draws `ring_core` with `tools/draw_ring_core.py`,
 writes `doc/ring_core_layout.png` and signs the drawn core off in `signoff/ring_core.toml` (DRC, LVS,
 extraction and one row on the extracted core). `make blocks` runs the block testbenches and `make crossed`
-runs them at the crossed corners, each writing its tables to `doc/results/`. `make model` fits the Python
+runs them at the crossed corners, each writing its tables to `doc/results/`. `make regulated` runs the
+block testbenches of the regulated-swing ring, which is not in the IP yet (`doc/blocks_regulated_ring.rst`).
+`make cal` runs the Icarus testbench of the calibration logic and then its OpenROAD flow
+(`doc/calibration_logic.rst`). `make holdcheck` repeats the lock-range search at ss_hot with twice the hold.
+`make model` fits the Python
 model (`appiqo/model.py`, `doc/model.rst`) from schematic block runs at every corner and both supplies and
 writes each corner's calibrated code and the calibration through a temperature ramp, both run on the model,
 to `doc/results/model_codes.rst` and `doc/model_ramp.png`.
@@ -93,6 +97,8 @@ to `doc/results/model_codes.rst` and `doc/model_ramp.png`.
 | SKY130 (`$PDK_ROOT/sky130A`) | device models, `libs.tech/combined`, and the layer set of the layout |
 | KLayout's `klayout.db` in `$PYTHON_EXE` | draws `ring_core` and its picture (PyPI's `klayout` where the kit's Python lacks it) |
 | Magic and netgen | DRC, extraction and LVS of the drawn core, run by `signoff` |
+| Icarus Verilog 13 | the calibration logic's testbench (`tb/run_cal_tb.sh`) |
+| Yosys, OpenROAD and OpenROAD-flow-scripts (`$FLOW_HOME`) | the calibration logic's flow on sky130hd (`flow/cal_flow.sh`) |
 | Python 3.11 with numpy, scipy, matplotlib, pytest and spicelib | measurements, trims, plots, tests (`requirements.txt`, installed by `make`) |
 | `signoff` | the project's sign-off; its last line is the verdict, and only SIGNOFF PASS is signed off |
 
@@ -146,7 +152,8 @@ Since that run the estimate is that run's own edge, and the mismatch limit is 40
 | `spice/` | one hand-written subcircuit a block; `ring_core` and `qlo_top` are the levels above |
 | `bench/` | signoff testbenches, the mixer load, and block testbenches in `bench/blocks/` |
 | `appiqo/` | measurements, trims, the step-by-step ngspice session, the block testbench runner and the behavioural model |
-| `tools/` | the DAC netlist generator and the `ring_core` layout and picture scripts |
+| `rtl/`, `tb/`, `flow/` | the calibration logic, its Icarus testbench and its OpenROAD flow script |
+| `tools/` | the DAC netlist generator, the `ring_core` layout and picture scripts, the logic testbench's expected codes and the datasheet plots |
 | `signoff/` | the configurations, the locked limits and the pending list |
-| `doc/` | design review table, design failures, block results, layout picture |
+| `doc/` | datasheet, design review table, design failures, block, model and logic notes, results, plots |
 | `tests/` | pytest, with the inputs it writes itself in `tests/cases/` and the planted faults in `tests/faults/` |
