@@ -89,7 +89,43 @@ gives injection back about 4.6 us after the gap opens, and the ring relocks in t
 Results
 -------
 
-RESULTS_TABLE
+Every figure below comes from the whole ``.ci/run`` of commit 52591ac on a fresh clone, on the
+schematic netlists, unless it says model. The benches do not run on the extracted core yet. A row
+that is missed stands in ``signoff/pending``.
+
+===========================================  ======================  ==============================  ==============
+Row                                          Limit                   Worst (where)                   Status
+===========================================  ======================  ==============================  ==============
+Lock at 900 MHz, code 64, typical            locked                  locked, 901.50 MHz (tt)         met
+Lock with the model's code, every corner     locked                  locked, codes 29 to 107         met
+Resting band, 8 MHz each way                 locked at both ends     locked at both ends (all 8)     met
+I/Q error, mean +/- 3 sigma, 30 samples      -4 to 4 deg             -2.05 to +2.88 deg (tt)         met
+I/Q error at typical (stretch)               -1.5 to 1.5 deg         0.50 deg                        met
+Locking range at ss_hot                      20 MHz or more          51.75 MHz (-10.2, +41.55)       met
+Largest DAC step                             6 MHz or less           5.48 MHz (ff_cold)              met
+Largest major DAC step, mean + 3 sigma       6 MHz or less           5.77 MHz (tt, 30 samples)       met
+Smallest major DAC step, mean - 3 sigma      0 or more               1.42 MHz (tt, 30 samples)       met
+f(0), every corner and supply                840 MHz or less         749.4 MHz (ff_cold, 1.98 V)     met
+f(127), every corner and supply              960 MHz or more         934.5 MHz (ss_hot, 1.62 V)      missed
+Power, locked, typical, 1.8 V                9 mW or less            6.83 mW                         met
+Start-up to full swing, codes 0 and 127      200 ns or less          79.2 ns (ff_cold, code 0)       met
+Prescaler ratio from power-up                8                       8 (all)                         met
+Replica loop phase margin                    60 deg or more          not in the IP                   open
+Model locking range against transistors      15% or less             5.8% (tt)                       met
+Calibration logic testbench failures         0                       0                               met
+Unknown outputs after reset                  0                       0                               met
+Setup slack, slow and fast, 5% derate        0 or more               1.22 ns                         met
+Hold slack, slow and fast, 5% derate         0 or more               0.15 ns                         met
+Routing and antenna violations               0                       0                               met
+===========================================  ======================  ==============================  ==============
+
+The calibrated codes at 1.62 and 1.98 V are 67 and 64 at tt, 107 and 99 at ss_hot, 106 and 83 at
+ss_cold, and 36 and 29 at ff_cold. The resting rings sit from 892.3 to 897.1 MHz, against the target
+count's 894.4 MHz. The 30 mismatch samples have an I/Q error of 0.41 deg mean and 0.82 deg sigma, and
+their trims leave at most 0.50 steps of detuning. At tt the model's locking range is 65.4 MHz
+(-10.6 to +54.8 MHz about the ring) and the transistors' 69.4 MHz, each transistor edge taken as the
+middle of a 2 MHz bracket. At ss_hot the model gives 49.3 MHz against the transistors' 51.75 MHz.
+The whole run took 31 minutes and 195 CPU-minutes on 8 cores.
 
 Curves
 ------
@@ -97,17 +133,19 @@ Curves
 .. figure:: datasheet_tuning.png
 
    Free-running frequency against code at the four corners, each at its own supply (``dac``, schematic,
-   RUN). The dashed lines are the 840 and 960 MHz that codes 0 and 127 must pass.
+   commit 52591ac). The dashed lines are the 840 and 960 MHz that codes 0 and 127 must pass.
 
 .. figure:: datasheet_lockrange.png
 
    Locking range against injection strength on the model fitted at tt and at ss_hot, with the
-   transistor ranges of the same run (``model`` at tt and ``lockrange`` at ss_hot, schematic, RUN).
+   transistor ranges of the same run (``model`` at tt and ``lockrange`` at ss_hot, schematic, commit
+   52591ac). ``tools/datasheet_lockrange.py`` fits the model again from a block run on that run's netlists,
+   which gives 64.9 and 48.6 MHz at strength 1 against the 65.4 and 49.3 MHz of the run's own benches.
 
 .. figure:: datasheet_iq.png
 
    I/Q error of the 30 mismatch samples at tt, each trimmed to within half a step of the target
-   (``mismatch``, schematic, RUN).
+   (``mismatch``, schematic, commit 52591ac).
 
 .. figure:: model_ramp.png
 
@@ -117,11 +155,18 @@ Curves
 
    The drawn ring core (``make layout``).
 
+``tools/datasheet_plots.py`` draws the tuning and I/Q plots from the run's folder
+(``build/signoff/qlo/spec``).
+
 Runs outside CI
 ---------------
 
-- Lock-range search at ss_hot with twice the 600 ns hold (``make holdcheck``): the same edges, -10.2 and
-  +41.55 MHz about the trimmed ring, as the 600 ns search (``doc/results/lockrange_hold.rst``).
+- Lock-range search at ss_hot with twice the 600 ns hold (``make holdcheck``, run while the lock runs
+  still acquired for 50 ns): the same edges, -10.2 and +41.55 MHz about the trimmed ring, as the 600 ns
+  search (``doc/results/lockrange_hold.rst``).
+- Calibration on the model through a temperature ramp and the model's code at every corner and supply
+  (``make model``, ``doc/results/model_codes.rst``).
+- The regulated-swing ring at block level (``make regulated``, ``doc/blocks_regulated_ring.rst``).
 - Crossed corners (``make crossed``): ``doc/results/crossed_*.rst``. The tail leaves less than 0.1 V
   above Vdsat at ss_cold and ss_hot with low res and cap, as at the locked slow corners.
 - DAC units as one device of ``mult`` 64 against 64 separate devices over 100 seeds
@@ -135,13 +180,29 @@ Phase noise
 ngspice has no periodic noise analysis, so the in-lock phase noise is an estimate: the reference's
 phase noise plus 20 log 3 = 9.54 dB inside the locking bandwidth. On the reference profile typed into
 the model (a 212 MHz VCXO's typical figures from its datasheet, onsemi NBVSPA013, Table 7, used
-unscaled) the estimate is PN_10K dBc/Hz at 10 kHz and PN_1M dBc/Hz at 1 MHz. It holds for the user's own
+unscaled) the estimate is -112.5 dBc/Hz at 10 kHz and -122.5 dBc/Hz at 1 MHz. It holds for the user's own
 reference in the same way.
 
 Comparison with the 60 GHz design
 ---------------------------------
 
-COMPARISON_TABLE
+The figures of the original design are those of its own column in Table I and of section IV of the
+paper. Ours are schematic figures of the whole run named under Results, and the phase noise is the
+model's estimate.
+
+===============================  ==========================================  ==========================================
+Quantity                         Deng et al., 2013                           Appiqo
+===============================  ==========================================  ==========================================
+Process                          65 nm CMOS                                  SKY130
+Oscillator                       LC quadrature, sub-harmonic injection       four-stage ring, third-harmonic injection
+Reference                        20 GHz PLL (24 MHz crystal reference)       300 MHz, from the system
+Output                           58.1 to 65.0 GHz, quadrature                900 MHz, quadrature
+Locking range                    180 to 380 MHz at 60 GHz                    51.75 MHz at ss_hot, 69.4 MHz at tt
+Phase noise at 1 MHz             -96 dBc/Hz (measured)                       -122.5 dBc/Hz (estimate, reference + 9.54 dB)
+Power                            72 mW (137 mW with calibration running)     6.83 mW, analog blocks, tt, 1.8 V
+Voltage and temperature          tracked by calibration                      tracked by calibration in idle gaps
+Calibration                      counter, SAR, one-step tracking             counter, SAR, one-LSB tracking with hold
+===============================  ==========================================  ==========================================
 
 Not built
 ---------

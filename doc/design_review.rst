@@ -40,8 +40,8 @@ covers each finding in this tree today. Where nothing does yet, it says so.
        within one transient.
      - ``typ`` at tt measured 105 time points per second at a 50 ps step and 180 to 185 at the 20 ps
        step that every testbench now uses (README). Trims and searches run in one transient each
-       through ``appiqo/session.py``. The whole signoff run takes about 45 minutes on 8 cores, over the
-       30-minute aim, and the CI log gives each bench's time.
+       through ``appiqo/session.py``. The whole ``.ci/run`` of commit 52591ac took 31 minutes and 195
+       CPU-minutes on 8 cores, and the README gives each bench's share.
    * - R4
      - Extraction moves code 64 off centre by about 25 MHz.
      - serious

@@ -304,3 +304,14 @@ What we found:
 With these changes the ring swings 0.79 to 1.03 of the replica, k spans 0.936 to 1.090, and f follows
 the tail current to within 5% of a straight line through zero. The figures are in the design note on the
 regulated-swing ring. The ring is not yet in ``qlo_top``.
+
+Lock judged while the bias still settled
+----------------------------------------
+
+With the model's calibration in ``corners``, the whole run of commit 9790bde read ss_cold, 1.62 V as
+unlocked at code 106. The ring took the reference within one period of enabling the injection, and both
+ends of the resting band locked later in the same run, but the locked phase then drifted from 23 to 15
+degrees over 150 ns as the bias settled after the pulses began, and the 30 periods judged before the
+reference step, from 50 ns after enabling, moved by 4.8 degrees against 2. The lock runs now acquire for
+200 ns, where the drift over the judged window was 1.3 degrees in the same case. The product relocks in
+the 2.6 us left of each idle gap, so the wait stands for time the loop has.

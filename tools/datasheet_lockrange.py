@@ -7,6 +7,7 @@ each corner. Each transistor point is given on the command line with the run tha
 
 import argparse
 import os
+import sys
 from pathlib import Path
 
 import matplotlib
@@ -15,6 +16,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from appiqo import model  # noqa: E402
 
 STRENGTHS = np.linspace(0.25, 1.5, 26)
@@ -24,6 +26,7 @@ def fitted(run_folder, temperature, vdig, work):
     os.environ["SIGNOFF_HEADER"] = str(run_folder / "header.spice")
     os.environ["SIGNOFF_NETLIST"] = str(run_folder / "cells.spice")
     os.environ["SIGNOFF_VDIG"] = str(vdig)
+    work = work.resolve()
     work.mkdir(parents=True, exist_ok=True)
     return model.block_fit(model.signoff_deck(work, "qlo model block run"), work, temperature)
 

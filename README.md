@@ -28,42 +28,41 @@ from 60 GHz to 900 MHz.
 
 ## Results
 
-The table gives the figures of the whole `.ci/run` on a fresh clone of commit 6bf4149 (the parent of the
-commit that brought this table), on the schematic netlists: `ring_core` is drawn and signed off in its
-own configuration, but the `qlo` benches do not run on the extracted core yet. That run shared its
-8 cores with other simulations, and 7 of the 30 mismatch samples hit the 20-minute limit of that commit,
-so the three mismatch rows below are taken from the 23 samples that finished, by the same statistic.
-Its `corners` checked the resting band 8 MHz each way about the resting ring, which ff_cold at 1.98 V
-missed on the lower side. The band now sits about the loop's target (design failures), and single trials
-at ff_cold, 1.98 V lock at both of its ends, but no whole run has judged it yet. Every row that is
-missed, or whose testbench is not built yet, stands in `signoff/pending`. Only SIGNOFF PASS is signed
-off.
+The table gives the figures of the whole `.ci/run` of commit 52591ac on a fresh clone, on the schematic
+netlists. `ring_core` is drawn and signed off in its own configuration, but the `qlo` benches do not run
+on the extracted core yet. Every row that is missed, or whose testbench is not built yet, stands in
+`signoff/pending`, and `doc/datasheet.rst` has the rest of the figures. Only SIGNOFF PASS is signed off;
+that run ended in SIGNOFF OPEN for `qlo` and SIGNOFF PASS for `ring_core`.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | Locks at 900 MHz with code 64, whole circuit at typical | locked | locked, 901.50 MHz after the step | tt | met |
-| Locks at three times the reference with the calibrated code, every corner and supply | locked | locked everywhere, codes 29 to 108 | all 8 | met (code from the calibration algorithm, not the model yet) |
-| I/Q error, mean plus and minus three sigma over mismatch | -4 to 4 deg | -1.39 to 2.40 deg | tt, 23 of 30 samples | met on the samples that finished |
-| Total locking range at ss_hot | at least 20 MHz | 51.75 MHz (-10.15 to +41.6 about the trimmed ring) | ss_hot | met |
-| Largest DAC step | at most 6 MHz | 5.67 MHz | ff_cold | met |
+| Locks with the model's calibrated code, every corner and supply | locked | locked everywhere, codes 29 to 107 | all 8 | met |
+| Locks at both ends of the resting band, 8 MHz each way | locked | locked at both ends | all 8 | met |
+| I/Q error, mean plus and minus three sigma over mismatch | -4 to 4 deg | -2.05 to 2.88 deg | tt, 30 samples | met |
+| Total locking range at ss_hot | at least 20 MHz | 51.75 MHz (-10.2 to +41.55 about the trimmed ring) | ss_hot | met |
+| Largest DAC step | at most 6 MHz | 5.48 MHz | ff_cold | met |
 | DAC monotonic | 1 | 1 | all | met |
+| Largest major DAC step over mismatch, mean plus three sigma | at most 6 MHz | 5.77 MHz | tt, 30 samples | met |
+| Smallest major DAC step over mismatch, mean minus three sigma | at least 0 | 1.42 MHz | tt, 30 samples | met |
 | f(0), every corner and supply | at most 840 MHz | 749.4 MHz | ff_cold, 1.98 V | met |
 | f(127), every corner and supply | at least 960 MHz | 934.5 MHz | ss_hot, 1.62 V | missed (also ss_cold, 1.62 V: 944.7) |
 | Power, locked at typical | at most 9 mW | 6.83 mW | tt | met |
 | Ring at full swing after the supply ramp | at most 200 ns | 79.2 ns | ff_cold, code 0 | met |
 | Prescaler divides by 8 from power-up | 7.99 to 8.01 | 8 | all | met |
-| Replica-bias loop phase margin | at least 60 deg | not built | | open |
-| Model, calibration logic, flow rows | | not built | | open |
-| I/Q error at typical, no mismatch (stretch) | -1.5 to 1.5 deg | 0.49 deg | tt | met |
+| Replica-bias loop phase margin | at least 60 deg | not in the IP | | open |
+| Model locking range against the transistors | at most 15% | 5.8% (65.4 against 69.4 MHz) | tt | met |
+| Calibration logic testbench failures and unknown outputs after reset | 0 | 0 and 0 | Icarus | met |
+| Setup and hold slack of the logic, slow and fast, 5% derate | at least 0 | 1.22 and 0.15 ns | sky130hd | met |
+| Routing and antenna violations of the logic | 0 | 0 | sky130hd | met |
+| Model range holds the resting band (project row) | at least 0 | 7.82 MHz | ss_hot, model | met |
+| Model range less its asymmetry (project row) | at least 16 MHz | 20.39 MHz | ss_hot, model | met |
+| I/Q error at typical, no mismatch (stretch) | -1.5 to 1.5 deg | 0.50 deg | tt | met |
 | Locking range at ss_hot (stretch) | at least 30 MHz | 51.75 MHz | ss_hot | met |
-| Resting band, both ends | locked | unlocked 8 MHz below the ring | ff_cold, 1.98 V | missed in that run, band since moved |
-| Largest major DAC step over mismatch, mean plus three sigma | at most 6 MHz | 5.74 MHz | tt, 23 of 30 samples | met on the samples that finished |
-| Smallest major DAC step over mismatch, mean minus three sigma | at least 0 | 1.40 MHz | tt, 23 of 30 samples | met on the samples that finished |
 
-The `dac` sweep integrates with Gear's method, which reads 0.1 to 0.3% low against the trapezoidal rule
-(design failures), and it reads f(64) at tt as 891.9 MHz where a trapezoidal run reads 894.2 MHz. The
-loop's target count is 477, 894.4 MHz. The drawn core passes DRC, LVS and extraction with SIGNOFF PASS
-in `signoff/ring_core.toml`, and its ring alone runs at 941 MHz extracted against 1104 MHz on the
+The three planted faults (`inj_en_held_low`, `inj_switch_halved`, `qlo_cal_gray_bit_swap`) were caught,
+and so was the layout fault of `ring_core`. The `dac` sweep reads f(64) at tt as 894.27 MHz against the
+target count's 894.375 MHz. The drawn core's ring alone runs at 941 MHz extracted against 1104 MHz on the
 schematic at tt.
 
 ## Use
@@ -114,7 +113,8 @@ R3). On this machine (8 cores, ngspice 45, one thread a run) the whole circuit r
 | `typ` deck for 200 ns, alone | 20 ps | 11,078 | 62 s | 180 |
 | session deck for 200 ns with its first reference source, alone | 20 ps | 11,420 | 96 s | 119 |
 
-The plan assumed 1,650 points per second, so every run was sized again from these figures. A 50 ps step
+Since the DAC's bits became one device each (`tools/gen_dac7.py`), `typ` at tt takes 59 s for its 460 ns
+instead of 97 s. The plan assumed 1,650 points per second, so every run was sized again from these figures. A 50 ps step
 left 0.9 degrees of numerical phase noise from one reference period to the next, so every testbench runs
 at 20 ps. The session deck (`appiqo/session.py`) drives one transient step by step for trims and searches,
 and is slower per point than a plain deck, but it saves a ring start-up for every code. Solver options were
@@ -123,27 +123,45 @@ and saved 10 to 12% of CPU time, so none was taken.
 
 ## CI time
 
-The whole `.ci/run` of the commit before this table took 122 minutes and 618 CPU-minutes (user time of
-every process) on 8 cores, and ended in SIGNOFF FAIL because of the mismatch time-outs. Each run's own
-time, summed per bench from its run folder, is below. The machine ran up to 16 simulations at once,
-because other work ran beside it, so these times run up to twice what the same runs take alone.
+The whole `.ci/run` of commit 52591ac on a fresh clone, with an empty HOME and nothing else running on
+8 cores, took 31 minutes and 195 CPU-minutes (193.5 user and 1.8 system, every process). Each bench's
+runs, summed from their folders by `tools/ci_times.py` (session runs from their first command to their
+last, deck runs by ngspice's analysis time), are below. These are wall times of runs that shared the
+cores, with up to 12 simulations at once while `lockrange` ran its trials, so they add up to a little
+more than the CPU time.
 
-| Bench | Runs | Minutes, summed over runs | Wall minutes |
-|---|---|---|---|
-| `typ` | 1 | 5.0 | 5.0 |
-| `tune` | 8 | 34.3 | 14.3 |
-| `startup` | 8 | 52.7 | 22.0 |
-| `corners` | 8 | 114.2 | 22.5 |
-| `mismatch` | 31 | 447.3 (7 runs stopped at the 20-minute limit) | 99.0 |
-| `lockrange` | 18 trials and a trim | 250.6 | 54.1 |
-| `dac` | 4 | 161.4 | 45.9 |
+| Bench | Runs | Minutes, summed over runs |
+|---|---|---|
+| `typ` | 1 | 1.2 |
+| `tune` | 8 | 5.9 |
+| `startup` | 8 | 7.9 |
+| `dac` | 4 | 24.7 |
+| `corners` | 8 | 36.1 |
+| `mismatch` | 31 | 84.3 |
+| `lockrange` | trim and 8 trials | 26.9 |
+| `model` | block run, trim and 6 trials | 15.0 |
+| `model_fit` | 1 | 2.1 |
+| `cal_tb` | 1 | 1.5 |
+| `cal_flow` | 1 | 3.8 |
+| three planted faults | 3 | 4.3 |
 
-This is far over the 200 CPU-minutes that a 2-core machine allows in 120 minutes, and the cost is listed
-in `signoff/pending`. The settled free-running reads made `mismatch` and `corners` dearer, even with SAR
-trials settled only to 0.3 MHz and lock runs that acquire and settle for 50 ns instead of 120 and 100 ns
-(a mismatch run at tt shows the phase settled within 20 ns of enabling and 30 ns of the reference step).
-The lock-range search needed four rounds on its upper edge because its first estimate was 1 MHz low.
-Since that run the estimate is that run's own edge, and the mismatch limit is 40 minutes a sample.
+The cost came down from the 618 CPU-minutes of the run before in these steps:
+
+- The DAC's bits are one device each with `mult` = `m` = 2**bit, which draws the same mismatch as
+  separate units (`make dacunits`). `typ` at tt runs in 59 s instead of 97 s with the same figures.
+- The `dac` sweep drives its code pins through the same 1 kohm and 50 fF as every other whole-circuit
+  testbench, and then runs on the trapezoidal rule at every corner, so Gear's method and its third more
+  CPU time are gone.
+- A mismatch sample starts up on its first code, reads the three major transitions in an order that ends
+  next to the target, and trims by one-LSB moves from the codes it has read (about 800 ns a sample).
+- Each lock-range edge is bracketed 0.3 MHz about its estimate, and a split takes only as many trials as
+  reach 0.2 MHz, so the search takes 8 trials.
+- The stop of each session step is `time >` the target, after an equality stop was once passed over
+  and the run went on toward its 20 us stop time.
+
+The lock runs acquire for 200 ns before their first judged window, where 50 ns served at tt, because the
+locked phase at ss_cold, 1.62 V still drifted 5.8 degrees in the first 100 ns (design failures). That
+costs about 30 CPU-minutes of the total. A 2-core machine needs about 100 minutes for the same run.
 
 ## Tree
 
