@@ -141,8 +141,11 @@ Revision after the first circuit
        the fixed share is set.
      - The block runs of the first regulated-swing ring, recorded in the failure notes, measured k from
        0.83 to 1.29 at code 64 over every corner and both supplies, so the window is closed. The ring ran
-       in partial swing and its spread came from the ring, not from the reference. The IP keeps its diode
-       loads, and ``tune_high`` stays open.
+       in partial swing and its spread came from the ring, not from the reference. The second build
+       (``make regulated``, ``doc/results/regulated_ring.rst``) takes its swing from a resistor divider of
+       ``vdd``, which cancels the sheet's spread, and reads k from 0.936 to 1.090, which opens the window
+       (a = 3.95 MHz, b = 154 units), at block level only. The IP keeps its diode loads until that ring
+       is in ``qlo_top``, and ``tune_high`` stays open.
    * - V2
      - Re-centring code 64 with fixed units after extraction raises b and shrinks the relative range.
      - serious
