@@ -46,18 +46,18 @@ tenth of the reference (section II and III.D of the same paper).
 Ports
 -----
 
-================================  =====  ==============================================  ==========================================
-Port                              Dir    Level                                           Function
-================================  =====  ==============================================  ==========================================
-``vdd``, ``vss``                  supply 1.62 to 1.98 V                                  analog supply
-``ref``                           in     0 to vdd square, 150 ps edges, through 50 ohm   300 MHz reference
-``ibias``                         in     20 uA into the pin                              bias current
-``inj_en``                        in     vdig logic                                      injection enable, low while the loop counts
-``code[6:0]``                     in     vdig logic                                      DAC code, 64 at mid-range
-``lo_ip``, ``lo_in``              out    rail to rail                                    I, into the mixer switch load
-``lo_qp``, ``lo_qn``              out    rail to rail                                    Q, lags I by 90 degrees
-``div_out``                       out    rail to rail                                    LO divided by 8, to ``qlo_cal``
-================================  =====  ==============================================  ==========================================
+================================  ======  ==============================================  ==========================================
+Port                              Dir     Level                                           Function
+================================  ======  ==============================================  ==========================================
+``vdd``, ``vss``                  supply  1.62 to 1.98 V                                  analog supply
+``ref``                           in      0 to vdd square, 150 ps edges, through 50 ohm   300 MHz reference
+``ibias``                         in      20 uA into the pin                              bias current
+``inj_en``                        in      vdig logic                                      injection enable, low while the loop counts
+``code[6:0]``                     in      vdig logic                                      DAC code, 64 at mid-range
+``lo_ip``, ``lo_in``              out     rail to rail                                    I, into the mixer switch load
+``lo_qp``, ``lo_qn``              out     rail to rail                                    Q, lags I by 90 degrees
+``div_out``                       out     rail to rail                                    LO divided by 8, to ``qlo_cal``
+================================  ======  ==============================================  ==========================================
 
 The calibration logic ``qlo_cal`` takes ``clk`` (30 MHz), ``rst_n``, ``start``, ``idle`` and
 ``div_clk`` (from ``div_out``), and drives ``code[6:0]``, ``inj_en``, ``done``, ``busy`` and
