@@ -171,8 +171,10 @@ Runs outside CI
   above Vdsat at ss_cold and ss_hot with low res and cap, as at the locked slow corners.
 - DAC units as one device of ``mult`` 64 against 64 separate devices over 100 seeds
   (``make dacunits``): 0.123 and 0.129 uA sigma on 62.6 uA.
-- The 200-sample mismatch run for the I/Q error has not been made. At about 2 CPU-minutes a sample it
-  needs about 400 CPU-minutes.
+- 200 mismatch samples at tt (``make mismatch SAMPLES=200``, ``doc/results/mismatch_200.rst``, 530
+  CPU-minutes): every sample locked and trimmed within half a step, and the I/Q error's mean plus and minus
+  three sigma is -1.55 to +2.44 deg with a sigma of 0.665 deg. The major DAC steps give 5.48 MHz for mean
+  plus three sigma of the largest and 1.52 MHz for mean minus three sigma of the smallest.
 
 Phase noise
 -----------

@@ -96,8 +96,11 @@ covers each finding in this tree today. Where nothing does yet, it says so.
      - Mean plus three sigma from 30 samples misses a 0.5 degree margin about one time in eight.
      - moderate
      - Sigma budget of 0.9 degrees.
-     - ``mismatch`` in CI, 30 samples: the I/Q error has a sigma of 0.70 degrees and mean plus and
-       minus three sigma of -2.0 to +2.2 degrees. The recorded run of 200 samples is not made yet.
+     - ``mismatch`` in CI, 30 samples: in the whole run of commit 52591ac the I/Q error has a sigma of
+       0.82 degrees and mean plus and minus three sigma of -2.05 to +2.88 degrees. The recorded run of 200
+       samples of the same commit (``make mismatch SAMPLES=200``, ``doc/results/mismatch_200.rst``) gives a
+       sigma of 0.665 degrees and -1.55 to +2.44 degrees, with every sample locked and trimmed within half
+       a step.
    * - R11
      - A free-running ring within 55 kHz of 900 MHz passes a drift test.
      - moderate

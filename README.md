@@ -82,7 +82,8 @@ extraction and one row on the extracted core). `make blocks` runs the block test
 runs them at the crossed corners, each writing its tables to `doc/results/`. `make regulated` runs the
 block testbenches of the regulated-swing ring, which is not in the IP yet (`doc/blocks_regulated_ring.rst`).
 `make cal` runs the Icarus testbench of the calibration logic and then its OpenROAD flow
-(`doc/calibration_logic.rst`). `make holdcheck` repeats the lock-range search at ss_hot with twice the hold.
+(`doc/calibration_logic.rst`). `make holdcheck` repeats the lock-range search at ss_hot with twice the hold. `make mismatch SAMPLES=200` is the
+recorded 200-sample run (`doc/results/mismatch_200.rst`).
 `make model` fits the Python
 model (`appiqo/model.py`, `doc/model.rst`) from schematic block runs at every corner and both supplies and
 writes each corner's calibrated code and the calibration through a temperature ramp, both run on the model,
