@@ -35,6 +35,29 @@ class TrimResult(NamedTuple):
     tried: list
 
 
+class _Readings:
+    """f(code) read once a code through freq_of_code, with the order in which codes were tried."""
+
+    def __init__(self, freq_of_code):
+        self.freq_of_code = freq_of_code
+        self.measured = {}
+        self.tried = []
+
+    def __call__(self, code):
+        if code not in self.measured:
+            self.measured[code] = float(self.freq_of_code(code))
+            self.tried.append(code)
+        return self.measured[code]
+
+    def result(self, chosen, pair, target_hz):
+        """TrimResult of the chosen code, its residual in steps of the two codes of pair."""
+        first, second = pair
+        step = abs(self(second) - self(first))
+        if step == 0.0:
+            raise ValueError(f"codes {first} and {second} give the same frequency, DAC step is zero")
+        return TrimResult(chosen, self.measured[chosen], (self.measured[chosen] - target_hz) / step, self.tried)
+
+
 class TrackResult(NamedTuple):
     codes: list                     # code after the SAR, then after every gap
     changes_after_convergence: int
@@ -80,23 +103,15 @@ def trim_nearest(freq_of_code, target=None, sar_frequency=None):
     """
     target = _target(target)
     target_hz = target_frequency(target)
-    measured = {}
-    tried = []
-
-    def frequency_at(code):
-        if code not in measured:
-            measured[code] = float(freq_of_code(code))
-            tried.append(code)
-        return measured[code]
-
+    frequency_at = _Readings(freq_of_code)
     coarse = {}
 
     def sar_frequency_at(code):
-        if code in measured or sar_frequency is None:
+        if code in frequency_at.measured or sar_frequency is None:
             return frequency_at(code)
         if code not in coarse:
             coarse[code] = float(sar_frequency(code))
-            tried.append(code)
+            frequency_at.tried.append(code)
         return coarse[code]
 
     code = sar_search(lambda trial: lo_count(sar_frequency_at(trial)), target)
@@ -109,12 +124,7 @@ def trim_nearest(freq_of_code, target=None, sar_frequency=None):
     else:
         chosen = code
         neighbour = code + 1 if code == 0 else code - 1
-
-    step = abs(frequency_at(neighbour) - f_code)
-    if step == 0.0:
-        raise ValueError(f"codes {code} and {neighbour} give the same frequency, DAC step is zero")
-    residual = (measured[chosen] - target_hz) / step
-    return TrimResult(chosen, measured[chosen], residual, tried)
+    return frequency_at.result(chosen, (code, neighbour), target_hz)
 
 
 def trim_walk(freq_of_code, start, target=None):
@@ -126,14 +136,8 @@ def trim_walk(freq_of_code, start, target=None):
     short of it, so a start far from the target costs a few large moves rather than one read a code.
     """
     target_hz = target_frequency(target)
-    measured = {}
-    tried = []
-
-    def frequency_at(code):
-        if code not in measured:
-            measured[code] = float(freq_of_code(code))
-            tried.append(code)
-        return measured[code]
+    frequency_at = _Readings(freq_of_code)
+    measured = frequency_at.measured
 
     code = int(start)
     if not 0 <= code <= CODE_MAX:
@@ -156,10 +160,7 @@ def trim_walk(freq_of_code, start, target=None):
         jump = codes_left - 1 if codes_left > WALK_BEFORE_JUMP else 0
         code = min(CODE_MAX, max(0, following + direction * jump))
 
-    step = abs(frequency_at(neighbour) - measured[chosen])
-    if step == 0.0:
-        raise ValueError(f"codes {chosen} and {neighbour} give the same frequency, DAC step is zero")
-    return TrimResult(chosen, measured[chosen], (measured[chosen] - target_hz) / step, tried)
+    return frequency_at.result(chosen, (chosen, neighbour), target_hz)
 
 
 def track(count, gaps, dead_band=DEAD_BAND, hold_band=HOLD_BAND, target=None):
