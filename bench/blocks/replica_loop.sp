@@ -5,7 +5,6 @@ Replica bias loop gain, opened at the replica's load gate
 vdd vdd 0 {vdd}
 iibias vdd ibias 20u
 xbias ibias vtail vunit vdd 0 bias
-xfixed vtail vunit vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=88
 xdac code0 code1 code2 code3 code4 code5 code6 vtail vunit vdd 0 dac7
 vcode0 code0 0 {vdig*(floor(code/1) - 2*floor(code/2))}
 vcode1 code1 0 {vdig*(floor(code/2) - 2*floor(code/4))}
@@ -21,7 +20,7 @@ vcode6 code6 0 {vdig*(floor(code/64) - 2*floor(code/128))}
 * DC and open at AC.
 xamp rep vbp vtail vdd 0 replica_amp
 xhalf vtail gate rep vdd 0 replica_half
-xring 0 vtail vbp n1p n1n n2p n2n n3p n3n n4p n4n vdd 0 regulated_ring
+xring 0 vtail vbp n1p n1n n2p n2n n3p n3n n4p n4n vdd 0 ring_core
 xpre1 n1p n1n b1p b1n vtail vbp vdd 0 tap_preamp
 xpre2 n2p n2n b2p b2n vtail vbp vdd 0 tap_preamp
 xpre3 n3p n3n b3p b3n vtail vbp vdd 0 tap_preamp

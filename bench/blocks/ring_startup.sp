@@ -6,7 +6,6 @@ Regulated ring and replica bias start-up from a 10 ns supply ramp
 vdd vdd 0 pwl(0 0 10n {vdd})
 iibias vdd ibias 20u
 xbias ibias vtail vunit vdd 0 bias
-xfixed vtail vunit vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=88
 xdac code0 code1 code2 code3 code4 code5 code6 vtail vunit vdd 0 dac7
 vcode0 code0 0 pwl(0 0 10n {vdig*(floor(code/1) - 2*floor(code/2))})
 vcode1 code1 0 pwl(0 0 10n {vdig*(floor(code/2) - 2*floor(code/4))})
@@ -18,7 +17,7 @@ vcode6 code6 0 pwl(0 0 10n {vdig*(floor(code/64) - 2*floor(code/128))})
 
 * RING, REPLICA AND TAPS
 xrep vtail vbp vdd 0 replica_bias
-xring 0 vtail vbp n1p n1n n2p n2n n3p n3n n4p n4n vdd 0 regulated_ring
+xring 0 vtail vbp n1p n1n n2p n2n n3p n3n n4p n4n vdd 0 ring_core
 cw1p n1p 0 3f
 cw1n n1n 0 3f
 cw2p n2p 0 3f

@@ -8,10 +8,8 @@ vbias vbias 0 {vdd}
 vdd vdd 0 {vdd}
 
 * BIAS AND TUNING
-* The extra 88 units raise the fixed share from the bias block's 72 units to 160.
 iibias vbias ibias 20u
 xbias ibias vtail vunit vbias 0 bias
-xfixed vtail vunit vbias vbias sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=88
 xdac code0 code1 code2 code3 code4 code5 code6 vtail vunit vbias 0 dac7
 vcode0 code0 0 {vdig*(floor(code/1) - 2*floor(code/2))}
 vcode1 code1 0 {vdig*(floor(code/2) - 2*floor(code/4))}
@@ -23,7 +21,7 @@ vcode6 code6 0 {vdig*(floor(code/64) - 2*floor(code/128))}
 
 * RING AND REPLICA
 xrep vtail vbp vring 0 replica_bias
-xring 0 vtail vbp n1p n1n n2p n2n n3p n3n n4p n4n vring 0 regulated_ring
+xring 0 vtail vbp n1p n1n n2p n2n n3p n3n n4p n4n vring 0 ring_core
 cw1p n1p 0 3f
 cw1n n1n 0 3f
 cw2p n2p 0 3f

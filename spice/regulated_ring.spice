@@ -1,15 +1,0 @@
-.subckt regulated_ring pulse vtail vbp n1p n1n n2p n2n n3p n3n n4p n4n vdd vss
-
-* STAGES
-x1 n4n n4p n1p n1n vtail vbp vdd vss regulated_cell
-x2 n1p n1n n2p n2n vtail vbp vdd vss regulated_cell
-x3 n2p n2n n3p n3n vtail vbp vdd vss regulated_cell
-x4 n3p n3n n4p n4n vtail vbp vdd vss regulated_cell
-
-* INJECTION
-xinj n1p n1n pulse vss inj_pair
-xdummy2 n2p n2n vss vss inj_pair
-xdummy3 n3p n3n vss vss inj_pair
-xdummy4 n4p n4n vss vss inj_pair
-
-.ends regulated_ring
