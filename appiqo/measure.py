@@ -276,6 +276,28 @@ def sliding_peak_to_peak(t, v, window_s):
     return result
 
 
+def sliding_mean(t, v, window_s):
+    """Time-weighted mean of v over the trailing window [t_i - window_s, t_i] at every sample t_i,
+    by the trapezoidal rule with v interpolated at the window's start. Near the start of the record
+    the window is shorter."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.ndim != 1 or t.size < 2:
+        raise MeasureError("t and v must be 1-D arrays of the same length, two samples or more")
+    if not window_s > 0:
+        raise MeasureError(f"window must be positive, not {window_s}")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("t must increase")
+    area = np.concatenate([[0.0], np.cumsum(np.diff(t) * (v[1:] + v[:-1]) / 2)])
+    start = np.maximum(t - window_s, t[0])
+    area_start = np.interp(start, t, area)
+    span = t - start
+    result = v.copy()
+    inside = span > 0
+    result[inside] = (area[inside] - area_start[inside]) / span[inside]
+    return result
+
+
 # FREE-RUNNING FREQUENCY AFTER A CODE CHANGE
 # A code change settles through the bias RC (about 12 ns) and the DAC's glitch recovery, and the unit
 # reference's slow tail (about 30 ns). A settled ring near three times the reference still beats with

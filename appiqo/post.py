@@ -16,6 +16,7 @@ JUDGE_AFTER_STEP_S = 100e-9
 RING_TAP = "x.n2"
 # Start-up swing is the peak-to-peak of the ring node over this trailing window, several ring periods.
 ENVELOPE_S = 5e-9
+VBP_SETTLED_V = 0.01
 FINAL_SWING_S = 20e-9       # the final swing is the median envelope over the end of the record
 IQ_NOT_LOCKED = "I/Q error: does not apply, the ring is not locked"
 
@@ -112,13 +113,16 @@ def locked_figures(data, t_step, t_judge):
 
 
 def startup_figures(data):
-    """Time from the start of the supply ramp to 90% of the final ring swing, and the divide ratio.
+    """Time from the start of the supply ramp to 90% of the final ring swing with vbp settled, and the
+    divide ratio.
 
     The swing is the peak-to-peak of the differential ring node over a trailing window of ENVELOPE_S,
     so a ring latched at a DC differential has no swing. The final swing is the median of that
     envelope over the last FINAL_SWING_S, and the start-up time is when the envelope last rises
     through 90% of it, after which it stays above. The ratio counts ring edges between the first and
     last prescaler edges of the last 120 ns, so a ring still settling in frequency does not bias it.
+    vbp counts as settled once its trailing mean over ENVELOPE_S stays within VBP_SETTLED_V of its
+    mean over the last FINAL_SWING_S, and the start-up time is the later of the two.
     """
     time = data["time"]
     vdiff = differential(data, RING_TAP)
@@ -137,6 +141,7 @@ def startup_figures(data):
         # interpolate the last rise through the threshold
         k = below[-1]
         t_start = float(np.interp(threshold, envelope[k:k + 2], time[k:k + 2]))
+    t_vbp = vbp_settled(time, data["v(x.vbp)"])
     vdd = float(np.max(data["v(vdd)"]))
     ring_edges = measure.crossings(time, differential(data, RING_TAP))
     divider_edges = measure.crossings(time, data["v(div_out)"] - vdd / 2)
@@ -144,7 +149,19 @@ def startup_figures(data):
     if len(divider_edges) < 3:
         raise measure.MeasureError("the prescaler output does not toggle")
     counted = np.count_nonzero((ring_edges >= divider_edges[0]) & (ring_edges < divider_edges[-1]))
-    return {"t_start_ns": t_start * 1e9, "div_ratio": counted / (len(divider_edges) - 1)}
+    return {"t_start_ns": max(t_start, t_vbp) * 1e9, "t_swing_ns": t_start * 1e9, "t_vbp_ns": t_vbp * 1e9,
+            "div_ratio": counted / (len(divider_edges) - 1)}
+
+
+def vbp_settled(time, vbp):
+    mean = measure.sliding_mean(time, vbp, ENVELOPE_S)
+    final = float(np.mean(vbp[time >= time[-1] - FINAL_SWING_S]))
+    outside = np.flatnonzero(np.abs(mean - final) > VBP_SETTLED_V)
+    if outside.size == 0:
+        return float(time[0])
+    if outside[-1] == time.size - 1:
+        raise measure.MeasureError("vbp is not settled at the end of the record")
+    return float(time[outside[-1] + 1])
 
 
 def write_curve(freq, path):

@@ -30,6 +30,6 @@ vcode6 code6 0 pwl(0 0 {tramp} {vdig*(floor(code/64) - 2*floor(code/128))})
 .control
 set num_threads=1
 tran 20p 320n
-write startup.raw v(x.n2p) v(x.n2n) v(div_out) v(vdd)
+write startup.raw v(x.n2p) v(x.n2n) v(x.vbp) v(div_out) v(vdd)
 .endc
 .end

@@ -20,7 +20,7 @@ vcode6 code6 0 pwl(0 0 {tswitch} 0 {tswitch+100p} {vdig})
 
 .control
 set num_threads=1
-tran 20p 150n
+tran 20p 230n
 write tune.raw v(x.n2p) v(x.n2n) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 .endc
 .end

@@ -2,33 +2,3 @@
 xhalf vtail vbp rep vdd vss replica_half
 xamp rep vbp vtail vdd vss replica_amp
 .ends replica_bias
-
-.subckt replica_half vtail vbp rep vdd vss
-* A quarter of the low side of delay_cell, which carries both of its tails. The input is held at vdd,
-* the ring's high level.
-xin rep vdd tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xr rep vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.25 l=0.35 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
-xdl rep rep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtl tail vtail vss vss sky130_fd_pr__nfet_01v8 w=3.9 l=0.5 ad=1.131 as=1.131 pd=8.38 ps=8.38
-.ends replica_half
-
-.subckt replica_amp rep vbp vtail vdd vss
-
-* SWING REFERENCE
-* The divider puts ref at 0.7 vdd, so the swing is 0.3 vdd and the resistor spread drops out of it.
-xres1 vdd ref vss sky130_fd_pr__res_high_po w=0.35 l=32
-xres2 ref vss vss sky130_fd_pr__res_high_po w=0.35 l=75
-
-* AMPLIFIER
-* Low-threshold mirror at L = 1 um, because a standard pfet_01v8 mirror rails vbp at ff_cold. The pair is
-* long, so that the tail can be large for a fast slew of vbp at start-up without raising the loop's bandwidth.
-xa1 mirror rep common vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xa2 vbp ref common vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xa3 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xa4 vbp mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xat common vtail vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=13.58 ps=13.58
-
-* dominant pole on vbp
-xcomp vbp vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ about 2.9 pF
-
-.ends replica_amp

@@ -7,7 +7,7 @@ from scipy.integrate import solve_ivp
 from appiqo.measure import (
     COUNT_LSB_HZ, F_LO_HZ, F_REF_HZ, MeasureError, RawFileError, check_iq_edges, crossings, frequency,
     fundamental, iq_error_deg, lo_count, lock_check, lock_check_step, power_w, read_raw,
-    settled_reading, sliding_peak_to_peak,
+    settled_reading, sliding_mean, sliding_peak_to_peak,
 )
 
 
@@ -658,3 +658,19 @@ def test_sliding_peak_to_peak_of_a_sine_and_a_dc_level():
         sliding_peak_to_peak(t, v[:-1], 5e-9)
     with pytest.raises(MeasureError):
         sliding_peak_to_peak(t, v, 0.0)
+
+
+# SLIDING MEAN
+def test_sliding_mean_of_a_sine_over_whole_periods_is_its_offset():
+    t = np.linspace(0, 100e-9, 20001)
+    v = 0.8 + 0.1 * np.sin(2 * np.pi * 1e9 * t)
+    mean = sliding_mean(t, v, 5e-9)
+    assert np.allclose(mean[t >= 5e-9], 0.8, atol=1e-4)
+
+
+def test_sliding_mean_follows_a_ramp_half_a_window_behind():
+    t = np.linspace(0, 50e-9, 501)
+    v = t * 1e9
+    mean = sliding_mean(t, v, 10e-9)
+    assert mean[-1] == pytest.approx(45.0, abs=1e-9)
+    assert mean[0] == 0.0

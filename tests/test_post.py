@@ -193,10 +193,38 @@ def test_startup_time_and_divide_ratio():
     amplitude = np.clip((time - 20e-9) / 60e-9, 0, 1)
     data = {"time": time, **ring(time, np.full_like(time, 900e6), amplitude)}
     data["v(vdd)"] = np.full_like(time, 1.8)
+    data["v(x.vbp)"] = np.full_like(time, 1.0)
     data["v(div_out)"] = 0.9 + 0.9 * np.sign(np.sin(2 * np.pi * 112.5e6 * time) + 1e-9)
     figures = post.startup_figures(data)
     assert figures["div_ratio"] == pytest.approx(8.0, abs=0.01)
     assert figures["t_start_ns"] == pytest.approx(74.0, abs=1.0)
+    assert figures["t_swing_ns"] == pytest.approx(74.0, abs=1.0)
+
+
+def test_startup_waits_for_vbp():
+    # vbp falls from vdd with a 20 ns time constant from 10 ns, and ends 0.8 V lower
+    time = np.arange(0, 320e-9, 5e-12)
+    amplitude = np.clip((time - 20e-9) / 60e-9, 0, 1)
+    data = {"time": time, **ring(time, np.full_like(time, 900e6), amplitude)}
+    data["v(vdd)"] = np.full_like(time, 1.8)
+    data["v(x.vbp)"] = 1.0 + 0.8 * np.exp(-np.clip(time - 10e-9, 0, None) / 20e-9)
+    data["v(div_out)"] = 0.9 + 0.9 * np.sign(np.sin(2 * np.pi * 112.5e6 * time) + 1e-9)
+    figures = post.startup_figures(data)
+    # the trailing 5 ns mean is within 10 mV once 0.8 exp(-(t - 10 ns) / 20 ns) sinks below about 8.8 mV
+    expected = 10 + 20 * np.log(0.8 / 0.01) + 20 * np.log((np.exp(5 / 20) - 1) / (5 / 20))
+    assert figures["t_vbp_ns"] == pytest.approx(expected, abs=0.5)
+    assert figures["t_start_ns"] == pytest.approx(figures["t_vbp_ns"])
+    assert figures["t_swing_ns"] == pytest.approx(74.0, abs=1.0)
+
+
+def test_startup_refuses_vbp_moving_at_the_end():
+    time = np.arange(0, 320e-9, 5e-12)
+    data = {"time": time, **ring(time, np.full_like(time, 900e6), np.ones_like(time))}
+    data["v(vdd)"] = np.full_like(time, 1.8)
+    data["v(x.vbp)"] = 1.0 + 2e6 * time   # 2 mV a ns to the end
+    data["v(div_out)"] = 0.9 + 0.9 * np.sign(np.sin(2 * np.pi * 112.5e6 * time) + 1e-9)
+    with pytest.raises(measure.MeasureError, match="vbp"):
+        post.startup_figures(data)
 
 
 def latched_startup(t_latch=10e-9, t_oscillate=290e-9, dc=0.8, amplitude=0.5):
@@ -206,7 +234,7 @@ def latched_startup(t_latch=10e-9, t_oscillate=290e-9, dc=0.8, amplitude=0.5):
     swing = amplitude * np.sin(2 * np.pi * 900e6 * (time - t_oscillate))
     vdiff = np.where(time < t_oscillate, level, swing)
     return {"time": time, "v(x.n2p)": 1.4 + vdiff / 2, "v(x.n2n)": 1.4 - vdiff / 2,
-            "v(vdd)": np.full_like(time, 1.8),
+            "v(vdd)": np.full_like(time, 1.8), "v(x.vbp)": np.full_like(time, 1.0),
             "v(div_out)": 0.9 + 0.9 * np.sign(np.sin(2 * np.pi * 112.5e6 * time) + 1e-9)}
 
 
@@ -234,6 +262,7 @@ def test_startup_fails_when_the_ring_never_starts():
     time = np.arange(0, 320e-9, 5e-12)
     data = {"time": time, **ring(time, np.full_like(time, 900e6), 0.0)}
     data["v(vdd)"] = np.full_like(time, 1.8)
+    data["v(x.vbp)"] = np.full_like(time, 1.0)
     data["v(div_out)"] = np.zeros_like(time)
     with pytest.raises(measure.MeasureError):
         post.startup_figures(data)
@@ -286,6 +315,7 @@ def test_startup_catches_a_wrong_divide_ratio(ratio):
     time = np.arange(0, 320e-9, 5e-12)
     data = {"time": time, **ring(time, np.full_like(time, 900e6))}
     data["v(vdd)"] = np.full_like(time, 1.8)
+    data["v(x.vbp)"] = np.full_like(time, 1.0)
     data["v(div_out)"] = 0.9 + 0.9 * np.sign(np.sin(2 * np.pi * 900e6 / ratio * time) + 1e-9)
     assert post.startup_figures(data)["div_ratio"] == pytest.approx(ratio, abs=0.02)
 
