@@ -315,3 +315,17 @@ degrees over 150 ns as the bias settled after the pulses began, and the 30 perio
 reference step, from 50 ns after enabling, moved by 4.8 degrees against 2. The lock runs now acquire for
 200 ns, where the drift over the judged window was 1.3 degrees in the same case. The product relocks in
 the 2.6 us left of each idle gap, so the wait stands for time the loop has.
+
+Code changes read before the replica loop settled
+-------------------------------------------------
+
+With the regulated ring in ``qlo_top``, the ``dac`` sweep at tt, holding each code 12 ns and reading it
+from 4 ns on, gave a largest step of 6.39 MHz at 64-65 and 0.91 MHz at 63-64, against a mean step of
+3.95 MHz. A run stepping once from 63 to 64 and saving ``vbp`` showed why. The glitch of the major
+transition pulled the ring 7 MHz low, and ``vbp`` took about 30 ns to return, because the replica
+loop's unity-gain frequency was 14 to 19 MHz at tt with 2.9 pF on ``vbp``. The loop was not faster
+because the 2/2 um amplifier pair loaded the replica's output with a pole near 200 MHz, so a smaller
+capacitor alone left 49 degrees of phase margin at ss_cold. The pair is now 2/1 um and the capacitor
+about 1.9 pF, which gives 64 degrees or more at every corner, supply and code in the ``stability``
+testbench, and the same step settles within about 15 ns at tt. The ``dac`` sweep now holds each code
+30 ns and reads its last 12 ns.
