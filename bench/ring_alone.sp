@@ -1,13 +1,15 @@
-drawn ring_core alone: free-running frequency with a bench tail mirror
+drawn ring_core alone: free-running frequency with a bench tail mirror and the replica bias
+.include spice/replica_bias.spice
 
-* The tail reference copies the one in spice/bias.spice, a 19/0.5 um diode that each 80/0.5 um stage tail
-* mirrors 4.21 times. It takes 136 uA (the fixed 72 units and code 64's 64 units of 1 uA) at every corner.
+* The tail reference is the bias block's 19/0.5 um diode, fed 224 uA at every corner: the fixed share of
+* 160 units and code 64's 64 units of 1 uA. The schematic replica_bias sets vbp from the same vtail.
 * The pulse input is held low, so the injection switch stays off.
-.param iref=136u
+.param iref=224u
 vdd vdd 0 {vdd}
 iref vdd vtail {iref}
-xdiode vtail vtail 0 0 sky130_fd_pr__nfet_01v8 w=19 l=0.5
-xring 0 vtail n1p n1n n2p n2n n3p n3n n4p n4n vdd 0 ring_core
+xdiode vtail vtail 0 0 sky130_fd_pr__nfet_01v8 w=19 l=0.5 ad=5.51 as=5.51 pd=38.58 ps=38.58
+xrep vtail vbp vdd 0 replica_bias
+xring 0 vtail vbp n1p n1n n2p n2n n3p n3n n4p n4n vdd 0 ring_core
 
 * one side of stage 1 starts high, so the ring leaves its balanced point at once
 .ic v(n1p)={vdd} v(n1n)=0
