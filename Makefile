@@ -102,7 +102,7 @@ layout: $(GDS)
 	klayout -zz -r tools/ring_core_png.py
 	$(SIGNOFF) run -j $(JOBS) signoff/ring_core.toml
 
-$(GDS): tools/draw_ring_core.py spice/delay_cell.spice spice/inj_pair.spice
+$(GDS): tools/draw_ring_core.py spice/ring_core.spice spice/delay_cell.spice spice/inj_pair.spice
 	$${PYTHON_EXE:-python3} tools/draw_ring_core.py
 
 # CROSSED CORNERS

@@ -12,7 +12,7 @@ from appiqo.post import RING_TAP, differential, lo_edges
 
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "bench/session_fixture.spice"
-INCLUDES = ["spice/ring_core.spice", "spice/qlo_top.spice", "bench/mixer_load.spice"]
+INCLUDES = ["spice/qlo_top.spice", "bench/mixer_load.spice"]
 MARK = "@@appiqo@@"
 PROMPT = re.compile(r"^ngspice \d+ -> ")
 RING_SAVED = [f"v({RING_TAP}p)", f"v({RING_TAP}n)"]

@@ -1,5 +1,7 @@
 drawn ring_core alone: free-running frequency with a bench tail mirror and the replica bias
 .include spice/replica_bias.spice
+.include spice/replica_half.spice
+.include spice/replica_amp.spice
 
 * The tail reference is the bias block's 19/0.5 um diode, fed 224 uA at every corner: the fixed share of
 * 160 units and code 64's 64 units of 1 uA. The schematic replica_bias sets vbp from the same vtail.

@@ -12,7 +12,7 @@ xp_unit vunit vunit vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 
 * fixed tail share, 160 units: b of the tuning budget's window for the regulated ring (a = 3.95 MHz a code)
 xp_fixed vtail vunit vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=160 m=160
 
-* tail reference diode, a ring tail over 4.21, which puts code 64 at tt on the loop's target
-xn_tail vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=19 l=0.5 ad=5.51 as=5.51 pd=38.58 ps=38.58
+* tail reference diode; its width against the stage tails puts code 64 at tt on the loop's target
+xn_tail vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=16.5 l=0.5 ad=4.785 as=4.785 pd=33.58 ps=33.58
 
 .ends bias

@@ -10,16 +10,6 @@ xrep vtail vbp vdd vss replica_bias
 xpulse ref inj_en vtail pulse vdd vss pulse_gen
 xring pulse vtail vbp n1p n1n n2p n2n n3p n3n n4p n4n vdd vss ring_core
 
-* estimated wire load, stage to stage and to its tap
-cw1p n1p vss 3f
-cw1n n1n vss 3f
-cw2p n2p vss 3f
-cw2n n2n vss 3f
-cw3p n3p vss 3f
-cw3n n3n vss 3f
-cw4p n4p vss 3f
-cw4n n4n vss 3f
-
 * TAPS
 * A preamplifier on vbp and vtail keeps each tap buffer's Miller load off the ring node.
 * Stage 1's tap is a dummy, so the ring sees four equal loads.
