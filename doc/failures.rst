@@ -329,3 +329,15 @@ capacitor alone left 49 degrees of phase margin at ss_cold. The pair is now 2/1 
 about 1.9 pF, which gives 64 degrees or more at every corner, supply and code in the ``stability``
 testbench, and the same step settles within about 15 ns at tt. The ``dac`` sweep now holds each code
 30 ns and reads its last 12 ns.
+
+Prescaler still at ss_cold on the extracted ring
+------------------------------------------------
+
+With the drawn core in the ``qlo`` benches, ``startup`` at ss_cold, 1.62 V read no prescaler edges at
+codes 0 and 127. The extracted ring swings 0.29 V there against the replica's 0.49 V, because the 11 fF
+of wiring on each node, and the 2.5 fF between the two sides of a stage, leave each transition short
+of the replica's level. The preamplifier passed about 0.35 V on, and the tap buffer's self-biased
+inverter of standard devices, biased near 0.63 V with little overdrive, had a gain of about one at
+750 MHz. The first inverter of each side is now a low-threshold pair at half the width (8/0.35 and
+2/0.3 um), whose output swings 0.06 to 1.58 V in the same case, and the prescaler divides by 8 at every
+corner. The inverters cost 1.2 mW at tt, where the whole IP now takes 6.4 mW.
