@@ -4,11 +4,13 @@ qlo free-running frequency at every code
 .include bench/mixer_load.spice
 .include bench/fixture.spice
 
-* Each code is held 30 ns and read over its last 12 ns, because vbp takes about 15 ns at tt, and more at
+* Each code is held 20 ns and read over its last 8 ns, because vbp takes about 12 ns at tt, and more at
 * ss_hot, to recover from the glitch of a major transition.
 * The code pins count up from 0, one code every tcode, after tstart for the ring to start. Each pin is
-* driven through 1 kohm and 50 fF, as the logic's pins are in the session fixture.
-.param tstart=150n tcode=30n tedge=100p
+* driven through 1 kohm and 50 fF, as the logic's pins are in the session fixture. The run stops as code
+* 127 ends, because the pins' breakpoints where the count wraps stopped the transient with too small a
+* timestep.
+.param tstart=150n tcode=20n tedge=100p
 
 vref refsrc 0 pulse(0 {vdd} 0 150p 150p 1.517n 3.333n)
 rref refsrc ref 50
@@ -39,7 +41,7 @@ ccode6 code6 0 50f
 
 .control
 set num_threads=1
-tran 20p 4020n
+tran 20p 2710n
 write dac.raw v(x.n2p) v(x.n2n) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 .endc
 .end

@@ -13,10 +13,13 @@ from 60 GHz to 900 MHz.
  ref (50 ohm) --> pulse_gen --pulse--> inj_pair (native NMOS) across stage 1
                     ^ inj_en
  ibias --> bias --> dac7 <-- code[6:0]
-                     | tail current
-           +---------v-----------------------------+
-           | delay_cell x4 (ring_core)             |
-           +--n1------n2------n3------n4-----------+
+             |        | tail current (vtail)
+             |        +-----------> replica_bias --vbp (swing 0.3 vdd)--+
+           +-v--------v-------------------------------------------------v--+
+           | delay_cell x4 (ring_core, drawn)                              |
+           +--n1------n2------n3------n4-----------------------------------+
+              |       |       |       |
+          tap_preamp x4 on vbp and vtail
               |       |       |       |
           tap_buffer x4 (equal load on every stage)
               |       |       |       |
