@@ -4,109 +4,134 @@ Injection path
 Design
 ------
 
-The ring is locked by shorting the two outputs of stage 1 for about 200 ps on
-every rising edge of the 300 MHz reference. The short forces a zero crossing of
-stage 1 once every third ring period. Two blocks do this:
+The ring is locked by shorting the two outputs of stage 1 on every rising edge of the 300 MHz reference,
+for about one stage delay. Two blocks do this:
 
-* ``inj_pair`` is the switch across stage 1. The same subcircuit with its gate
-  held off is placed across stages 2 to 4 as a dummy, so every stage sees the
-  same load.
-* ``pulse_gen`` turns each rising reference edge into one active-low pulse on
-  the switch gates while ``inj_en`` is asserted.
+* ``inj_pair`` is the switch, two native 3.3 V NMOS in series across stage 1 with their gates on
+  ``pulse``. The same subcircuit with its gates at vss is placed on stages 2 to 4 as a dummy, so every
+  stage sees the same load.
+* ``pulse_gen`` turns each rising reference edge into one active-high pulse on the switch gates while
+  ``inj_en`` is asserted.
+
+The width comes from a copy of the ring's ``delay_cell`` on the ring's own ``vtail`` and ``vbp``, so it
+follows the stage delay over process, supply, temperature and code. A delay starved from ``vtail`` alone
+would scale as vdd/Vsw once the swing is regulated, and an inverter chain spreads 2.5 to 1 over the
+corners.
 
 Block diagram::
 
-    ref --inv--inv-- early --+--inv(min)--inv-- lead ----+
-                             |                           |
-                             +--starved inv-- ramp       NAND3 -- gate --inv--inv-- pulse_n
-                                (tail from vtail)        |                          |
-                                 ramp --inv--inv-- late -+                     inj_pair gates
-    inj_en --inv--inv-- en ---------------------------------+
+    ref --inv-- refb --inv-- early
+    early, refb --[delay_cell xlevel]-- lp, ln --[delay_cell xdelay]-- dp, dn
 
-    a ---[P]--- mid ---[P]--- b      (gates on pulse_n, bodies at vdd)
+    lp --AC-coupled inverter--inv-- lead -------------+
+    dp --AC-coupled inverter--inv--inv-- late_b ------ NAND3 -- gate --inv--inv--inv-- pulse
+    inj_en --inv--inv-- en ---------------------------+
 
-The switch is PMOS. We first tried the NMOS LVT pair that was planned. Its gate
-drive is only vdd minus the ring output level (about 0.45 V), less a body effect
-at 1.2 V of source bias, so it is in weak inversion at every corner. The
-``ron_nlvt_ohm`` column below shows the same size of NMOS LVT pair at 0.5 to
-200 Mohm. A PMOS with its gate at 0 V gets the whole ring level (1.0 to 1.5 V)
-as gate drive. Because of this the pulse is active low (``pulse_n``) and the
-dummies tie ``pulse_n`` to vdd.
+    a ---[N]--- mid ---[N]--- b      (native NMOS, gates on pulse)
+
+The first copy, ``xlevel``, only brings the rail-to-rail edge down to the ring's swing, and its delay is
+common to both paths. The second copy, ``xdelay``, is driven by a ring-level edge and loaded with MOS
+gates, so its delay is a stage delay. Its input and output each go through the same converter, an
+AC-coupled low-threshold inverter held at its own switching point, so the converter's delay drops out of
+the width. The inverter after each converter trips low, so that with the reference stopped ``lead``
+rests low and the switch stays off. The extra inverter on the late path makes up for most of the width
+that the pulse's edges lose below vdd - 0.1 V, where the native switch stops conducting fully.
+
+The copies switch on every reference edge, injection on or off. Each bias reaches them through about
+30 kohm and a local 340 fF capacitor, because the starved generator before them kicked ``vtail`` by 17 mV
+and pulled the free-running ring 7 MHz low.
 
 Ports
 -----
 
-=========  =========  =====  =================================================
-Block      Port       Dir    Function
-=========  =========  =====  =================================================
-inj_pair   a, b       inout  Stage outputs to be shorted
-inj_pair   pulse_n    in     Switch gates, low is on, tie to vdd for a dummy
-inj_pair   vdd        in     PMOS bodies
-pulse_gen  ref        in     300 MHz reference, 0 to vdd
-pulse_gen  inj_en     in     Enable from the vdig logic, high injects
-pulse_gen  vtail      in     Tail reference gate from the ring bias
-pulse_gen  pulse_n    out    Active-low pulse to the inj_pair gates
-pulse_gen  vdd, vss   in     Supply
-=========  =========  =====  =================================================
+=========  ========  =====  ==================================================
+Block      Port      Dir    Function
+=========  ========  =====  ==================================================
+inj_pair   a, b      inout  Stage outputs to be shorted
+inj_pair   pulse     in     Switch gates, high is on, tie to vss for a dummy
+inj_pair   vss       in     Bodies
+pulse_gen  ref       in     300 MHz reference, 0 to vdd
+pulse_gen  inj_en    in     Enable from the vdig logic, high injects
+pulse_gen  vtail     in     Tail bias of the ring, from the bias block and DAC
+pulse_gen  vbp       in     Load bias of the ring, from ``replica_bias``
+pulse_gen  pulse     out    Active-high pulse to the ``inj_pair`` gates
+pulse_gen  vdd, vss  in     Supply
+=========  ========  =====  ==================================================
 
 Sizes
 -----
 
-* Switches: two ``pfet_01v8_lvt`` W=24 L=0.35 in series. The low threshold
-  matters at ss_cold, 1.62 V, where an earlier ``inj_ron`` run of a
-  ``pfet_01v8`` W=30 L=0.15 pair measured
-  1.4 kohm at vdd-0.45 and 14 kohm at vdd-0.6. The width gives a few hundred ohms
-  against the stage's 2 kohm differential output. The lock range at ss_hot sets
-  its final width.
-* Starved stage: an ``nfet_01v8`` W=20 L=0.5 whose gate follows vtail, so its
-  current is 1.09 times the tail reference, (72 + code) uA. It is placed next to the
-  ramp node and the W=4 switch sits below it. With the switch on top, charge
-  sharing with the discharged middle node gave a corner-dependent step on the
-  ramp. There is no explicit capacitor, because the parasitics alone set about
-  150 ps at code 64.
-* The starving gate is fed from vtail through a 30 kohm channel (``nfet_01v8``
-  W=0.42 L=2, gate on vdd) and held by a 340 fF PMOS capacitor. Without it the
-  ramp kicked vtail through Cgd on every reference edge, by 17 mV, and pulled the
-  free-running ring 7 MHz low even with the injection off.
-* The first squaring inverter is ratioed (P=4, N=0.42) so it trips high on the
-  falling ramp and adds little delay.
-* The early path to the NAND has a minimum first inverter and a 2/1 second one.
-  Its delay balances the two inverters after the ramp and the NAND's slower rise,
-  so the width is the starved ramp time and spreads little over corners.
-* NAND3: PMOS W=6, NMOS W=6 in a stack of three, close to balanced edges.
-* Driver: 8/4 then 28/10 into the two switch gates.
-* The enable is rebuffered in the vdd domain so that a 1.6 V high on a 1.98 V
-  supply never leaves the NAND's PMOS half on.
+==================  ====================================  ===============  ===========================================
+Part                Device                                W/L (um)         Note
+==================  ====================================  ===============  ===========================================
+Switch              ``nfet_03v3_nvt``, two in series      16/0.5
+Bias isolation      ``res_high_po``, ``cap_mim_m3_1``     0.35/32, 13x13   about 30 kohm and 340 fF
+Stage copies        ``delay_cell``, two                   as in the ring
+Stage loads         ``nfet_01v8_lvt`` gates               13/0.15          each ring-level node, 8/0.15 more on ln, dn
+Converter coupling  ``cap_mim_m3_1``, ``res_high_po``     10x10, 0.35/150  about 200 fF and 140 kohm
+Converter inverter  ``pfet_01v8_lvt``, ``nfet_01v8_lvt``  3/0.35, 1/0.15
+NAND3               ``pfet_01v8``, ``nfet_01v8``          6/0.15, 6/0.15   NMOS three in series
+Driver              ``pfet_01v8``, ``nfet_01v8``          4/2, 8/4, 28/10  P/N widths, L = 0.15
+==================  ====================================  ===============  ===========================================
+
+The stage loads are MOS gates because MIM capacitors follow the capacitance corner and not the devices.
+In 40 ns runs of an earlier sizing at codes 0 and 127, MIM loads gave 0.97 to 1.21 stage delays and MOS
+gates 0.89 to 1.07.
+
+The switch stays at 16/0.5 um. Near the codes where the ring sits at 894 MHz at ss_hot, the width is
+149 ps at 1.62 V and 152 ps at 1.98 V. A run of the starved generator in an 80 ns version of this
+testbench at ss_hot gave about 154 and 135 ps at those codes. The model's fit at ss_hot (``signoff sim
+signoff/qlo.toml model_fit --corner ss_hot``, schematic) reads a locking range of 48.0 MHz, 36.4 MHz less
+its asymmetry, at code 70. The same run on commit a982bc6, with the starved generator, reads 42.0 and
+30.5 MHz, so the injection at ss_hot is no weaker than before.
 
 Results
 -------
 
-The tables are generated by ``make injection`` and ``make pulse`` on the schematic netlists, with every
-corner at both supplies, and are kept in ``doc/results/inj_ron.rst`` and ``doc/results/pulse_width.rst``.
+``make pulse`` runs ``bench/blocks/pulse_width.sp`` on the schematic netlists at every corner, both
+supplies and codes 0, 64 and 127, with two jobs. It writes ``doc/results/pulse_width.rst``. The
+generator is loaded by one ``inj_pair`` whose channel sits at 0.85 vdd through 2 kohm, and ``vtail``
+and ``vbp`` come from the bias block, the DAC and ``replica_bias``. The run lasts 100 ns because the
+converters' bias settles over the first few tens of ns, and the last pulse is read at about 97 ns.
 
-``inj_ron`` holds the switch's gate on and sweeps its channel from 0.9 to 1.6 V. ``ron_ohm`` is at vdd-0.45,
-the ring's crossing level, ``ron_worst_ohm`` the worst level from vdd-0.6 to vdd-0.3, and ``ron_nlvt_ohm``
-the same-size low-threshold NMOS pair for comparison. The PMOS pair measures 316 to 747 ohm at the
-crossing level and at most 1,074 ohm over the ring's swing. The NMOS pair measures 0.48 to 200 Mohm.
+Width at the switch gate within 0.1 V of vdd (ps):
 
-``pulse_width`` drives the reference through 50 ohm with 150 ps edges, loads the generator with one
-``inj_pair`` whose channel sits at vdd-0.45 through 2 kohm, and makes ``vtail`` with a copy of the tail
-reference diode carrying (72 + code) uA. The run lasts 80 ns because the starving bias settles through
-its isolation channel with a time constant of about 15 ns. The last pulse gives:
+======== ===== ======== ======== ========
+corner   vdd   code 0   code 64  code 127
+======== ===== ======== ======== ========
+tt       1.62  223.4    154.3    118.4
+tt       1.98  253.1    172.6    129.1
+ss_hot   1.62  217.1    152.3    119.1
+ss_hot   1.98  241.5    166.6    126.3
+ss_cold  1.62  261.8    178.8    134.9
+ss_cold  1.98  274.7    189.8    141.0
+ff_cold  1.62  235.4    162.1    122.8
+ff_cold  1.98  266.8    182.1    136.0
+======== ===== ======== ======== ========
 
-- width at code 64 from 169 ps (ff_cold, 1.62 V) to 286 ps (ss_cold, 1.62 V), outside the 150 to 250 ps
-  window at ss_cold on both supplies;
-- width at code 0 from 331 to 466 ps and at code 127 from 109 to 233 ps;
-- edges at the switch gates from 18 to 38 ps (20 to 80%);
-- at most 0.35 mV of ``pulse_n`` dip while ``inj_en`` is low;
-- supply current from 125 to 184 uA, most of it charging the switch gates.
+- The width runs from 118 to 275 ps, under a quarter of the 900 MHz period (278 ps) everywhere. At each
+  code it spreads 1.19 to 1.27 to 1 over the corners and supplies.
+- Against one eighth of the ring's free-running period at the same corner, supply and code (the
+  ``regulated_ring`` results, schematic), the width is 1.02 to 1.31 stage delays.
+- At the code that puts the ring at 894 MHz, interpolated from the same ring results, the width is 149
+  to 186 ps.
+- Edges at the switch gate are 12 to 23 ps rising and 13 to 25 ps falling (20 to 80%). The pulse starts
+  431 to 928 ps after the reference edge.
+- ``pulse`` stays below 0.04 mV while ``inj_en`` is low and after each falling reference edge, and a
+  second generator with its reference held low keeps its switch gate below 0.001 mV.
+- The ripple on ``vtail`` is at most 0.035 mV and on ``vbp`` 0.022 mV. The starved generator read 0.5 to
+  1.2 mV on ``vtail`` in the 80 ns version of this testbench at tt and ss_hot.
+- The generator draws 374 to 762 uA, most of it the tails of the two copies.
+- In the whole circuit, ``signoff sim signoff/qlo.toml typ --corner tt --at code=64`` (schematic) reads
+  locked with this generator, and the power reads 5.88 mW against 5.10 mW on commit a982bc6 with the
+  starved generator.
 
 Open points
 -----------
 
-* The width scales with 1/(72 + code). It misses 250 ps at ss_cold at code 64, but the slow corners
-  calibrate to high codes, where it is 187 to 233 ps. The fast corners calibrate to codes near 40 to 50,
-  between their code-0 widths (331 to 339 ps) and their code-64 widths (169 to 206 ps). The ``corners``
-  testbench locks at each corner's calibrated code with this generator.
-* The starved ramp follows the tail current, whereas the ring's stage delay at 900 MHz does not depend
-  on the code, so the width at lock moves with process.
+* The ring's stages turn back short of the replica's level (0.79 to 1.03 of its swing), while the copy
+  settles fully between reference edges. The copy is therefore slow against the ring by an amount that
+  changes with the corner, and we take this to be most of the spread of 1.02 to 1.31 stage delays.
+* The transistor-level lock range at ss_hot (``lockrange``) has not been run with this generator, only
+  the model's fit above.
+* Mismatch of the copies and the converters has not been run.

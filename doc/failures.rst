@@ -315,3 +315,26 @@ degrees over 150 ns as the bias settled after the pulses began, and the 30 perio
 reference step, from 50 ns after enabling, moved by 4.8 degrees against 2. The lock runs now acquire for
 200 ns, where the drift over the judged window was 1.3 degrees in the same case. The product relocks in
 the 2.6 us left of each idle gap, so the wait stands for time the loop has.
+
+Pulse generator on a copy of the delay cell
+-------------------------------------------
+
+The generator was rebuilt so that its width comes from a ``delay_cell`` on ``vtail`` and ``vbp``, and
+four things went wrong on the way. All figures are from schematic runs of ``bench/blocks/pulse_width.sp``.
+
+- The first copy was loaded only by one converter input and delayed 85 ps at tt, 1.8 V, code 64, about
+  0.6 of the ring's stage delay. The pulse was 28 ps wide within 0.1 V of vdd. Each ring-level node of
+  the generator now carries a 13/0.15 um low-threshold MOS gate. MIM capacitors did the same job but
+  followed the capacitance corner. In 40 ns runs at codes 0 and 127 the width spread from 0.97 to 1.21
+  stage delays with MIM loads and from 0.89 to 1.07 with MOS gates.
+- The first converters were self-biased standard-threshold inverters (2/0.15 and 1/0.15 um). At ss_cold,
+  1.62 V they sat near both thresholds at their switching point and their output took about 600 ps to
+  fall. At code 127 the two slow edges reached the NAND about 100 ps apart, and the pulse peaked at
+  0.45 V. Low-threshold devices (3/0.35 and 1/0.15 um) give a pulse at every corner, supply and code.
+- The inverters after the converters were skewed to trip low, so that a stopped reference leaves the
+  switch off. The early one then drove the NAND's 12 um of gate and the late one a 6 um inverter, and
+  the width at ss_hot, 1.62 V, code 127 read 104 ps. The late path's inverter is now 6/6 um, the same
+  load as the NAND input, and the same point reads 119 ps.
+- The AC-coupled converters settle their bias with a time constant of about 30 ns. Read at 34 ns, the
+  width at ss_cold, 1.62 V, code 0 was 233 ps, against 262 ps at 97 ns. The testbench now runs for
+  100 ns and reads the last pulse.

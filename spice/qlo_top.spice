@@ -7,7 +7,7 @@ xdac code0 code1 code2 code3 code4 code5 code6 vtail vunit vdd vss dac7
 xrep vtail vbp vdd vss replica_bias
 
 * RING AND INJECTION
-xpulse ref inj_en vtail pulse vdd vss pulse_gen
+xpulse ref inj_en vtail vbp pulse vdd vss pulse_gen
 xring pulse vtail vbp n1p n1n n2p n2n n3p n3n n4p n4n vdd vss ring_core
 
 * estimated wire load, stage to stage and to its tap
