@@ -299,11 +299,13 @@ def sliding_mean(t, v, window_s):
 
 
 # FREE-RUNNING FREQUENCY AFTER A CODE CHANGE
-# A code change settles through the bias RC (about 12 ns) and the DAC's glitch recovery, and the unit
-# reference's slow tail (about 30 ns). A settled ring near three times the reference still beats with
-# it, which moves 10 ns readings by about 0.1 MHz at the beat, 13 to 100 MHz away. Readings are
-# therefore judged by a line over the last six windows, not by pairs, which a beat of 40 ns or more
-# can keep apart for ever, and the reading is their mean.
+# A one-LSB step, a major transition's glitch too, settles within about 14 ns at tt as the replica loop
+# brings vbp back, and a jump of 60 codes to within 0.3 MHz in about 40 ns, with a slower 0.2 MHz tail
+# over the next 60 ns. A settled ring near three times the reference still beats with it, which moves
+# 10 ns readings by about 0.1 MHz at the beat, 13 to 100 MHz away. Readings after a jump are therefore
+# judged by a line over the last six windows, not by pairs, which a beat of 40 ns or more can keep
+# apart for ever, and the reading is their mean.
+STEP_SETTLE_NS = 14.0
 SETTLE_TOLERANCE_HZ = 0.05e6
 SETTLE_WINDOW_NS = 10.0
 SETTLE_SPAN = 6

@@ -27,6 +27,7 @@ BRACKET_HZ = 0.3e6       # first bracket about each edge's estimate
 EDGE_ESTIMATE_HZ = {+1: 41.7e6, -1: 10.2e6}  # ss_hot, about the trimmed ring, from the last whole run
 MAJOR_TRANSITIONS = [(31, 32), (95, 96), (63, 64)]  # the last ends next to the trimmed code
 SAR_TOLERANCE_HZ = 0.3e6  # settling of a SAR trial, a sixth of a count
+STEP_IN_NS = 48.0         # hold on the code below a major transition after a jump, within 0.15 MHz at tt
 
 
 class SampleError(RuntimeError):
@@ -163,8 +164,9 @@ def sample_failure(verdict, trim):
 def mismatch():
     """One mismatch sample: the DAC's major transitions, the trim, then lock and I/Q error.
 
-    The run starts up on the first code read, so start-up is its settling. The last transition read
-    is 63-64, next to the target, so the trim walks from 64 on codes mostly read already
+    The run starts up on the code below the first transition, and reads it until it settles. The code
+    below each later transition is held for STEP_IN_NS and not read, because only the steps count.
+    The last transition read is 63-64, next to the target, so the trim walks from 64 on codes mostly read already
     (calibration.trim_walk) and the lock run starts a code or two from the last reading. A sample that
     is not locked, or whose trim is more than half a DAC step from its target, raises SampleError,
     so the command exits non-zero and prints no figures.
@@ -174,8 +176,12 @@ def mismatch():
     session = open_session(folder, "qlo mismatch sample", code=order[0])
     try:
         ring = FreeRunning(session)
-        for code in order:
-            ring(code)
+        ring(order[0])
+        for index, code in enumerate(order[1:], start=1):
+            if index % 3 == 0:
+                session.step_in(code, STEP_IN_NS)
+            else:
+                ring(code)
         steps = [(ring.measured[upper] - ring.measured[lower]) / 1e6 for lower, upper in MAJOR_TRANSITIONS]
         trim = calibration.trim_walk(ring, start=order[-1], target=calibration.TARGET_COUNT)
         data, verdict = lock_at(session, trim.code)

@@ -114,6 +114,13 @@ class Session:
         for bit in range(7):
             self.command(f"alter vcode{bit} dc = {self.vdig if (int(code) >> bit) & 1 else 0}")
 
+    def step_in(self, code, hold_ns):
+        """Moves to code and holds it for hold_ns without reading it, so that the next reading, one
+        LSB away, counts as a step from a settled code."""
+        self.set_code(code)
+        self.advance(hold_ns)
+        self.settled = True
+
     def set_injection(self, enabled):
         self.settled = False
         self.command(f"alter vinj dc = {self.vdig if enabled else 0}")
@@ -132,7 +139,7 @@ class Session:
         self.command(f"write {name} " + " ".join(vectors))
         return measure.read_raw(self.folder / name)
 
-    def free_running(self, code, settle_ns=4.0, window_ns=measure.SETTLE_WINDOW_NS,
+    def free_running(self, code, settle_ns=measure.STEP_SETTLE_NS, window_ns=measure.SETTLE_WINDOW_NS,
                      max_windows=measure.SETTLE_MAX_WINDOWS, tolerance_hz=measure.SETTLE_TOLERANCE_HZ):
         """Free-running frequency in Hz at this code; the injection must be off.
 

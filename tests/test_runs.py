@@ -50,6 +50,10 @@ class FakeSession:
     def set_injection(self, enabled):
         self.injection = enabled
 
+    def step_in(self, code, hold_ns):
+        self.set_code(code)
+        self.advance(hold_ns)
+
     def set_reference(self, frequency_hz):
         if frequency_hz != self.reference[-1][1]:
             self.reference.append((self.now_ns, float(frequency_hz)))
@@ -188,8 +192,10 @@ def test_mismatch_sample_figures(sample, capsys):
                           iq_lag_deg=87.0)
     assert sample("mismatch", session) == 0
     figures = figures_of(capsys.readouterr().out)
-    # each major step read from its lower neighbour, then the trim, which reuses the codes read there
-    assert session.read[:9] == [30, 31, 32, 94, 95, 96, 62, 63, 64]
+    # each major step read from its lower neighbour, held unread after a jump, then the trim, which
+    # reuses the codes read there
+    assert session.read[:7] == [30, 31, 32, 95, 96, 63, 64]
+    assert session.codes[:9] == [30, 31, 32, 94, 95, 96, 62, 63, 64]
     assert len(set(session.read)) == len(session.read)
     assert figures["dac_step_major_max_mhz"] == pytest.approx(6.0)
     assert figures["dac_step_major_min_mhz"] == pytest.approx(3.0)

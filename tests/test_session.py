@@ -80,16 +80,26 @@ def ring_session(tmp_path, monkeypatch):
 def test_free_running_waits_for_the_code_to_settle(ring_session):
     # The ring runs at 0.8 GHz + 1 MHz a code and reaches a new code through a 12 ns RC. A 100 MHz
     # jump is read in 10 ns windows until a line over six of them is flat to 0.05 MHz. A
-    # neighbouring code is read over two windows 4 ns after the step, as the tracking loop steps.
+    # neighbouring code is read over two windows 14 ns after the step, as the tracking loop steps.
     ring_session.advance(10)
     assert ring_session.free_running(100) == pytest.approx(900e6, abs=0.05e6)
     # each stop comes at the first point past its target, a few ps late
-    windows = (ring_session.now_ns - 14) / 10
+    windows = (ring_session.now_ns - 24) / 10
     assert windows == pytest.approx(round(windows), abs=0.01) and 8 <= round(windows) <= 24
     start = ring_session.now_ns
     assert ring_session.free_running(101) == pytest.approx(901e6, abs=0.5e6)
-    assert ring_session.now_ns - start == pytest.approx(4 + 2 * 10, abs=0.1)
+    assert ring_session.now_ns - start == pytest.approx(14 + 2 * 10, abs=0.1)
     assert ring_session.free_running(30) == pytest.approx(830e6, abs=0.05e6)
+
+
+def test_step_in_holds_a_code_unread_and_counts_it_settled(ring_session):
+    ring_session.advance(10)
+    ring_session.free_running(100)
+    ring_session.step_in(40, 80)
+    start = ring_session.now_ns
+    # the neighbour reads as one step, 14 ns after it, where the deck's 12 ns RC still leaves 0.15 MHz
+    assert ring_session.free_running(41) == pytest.approx(841e6, abs=0.2e6)
+    assert ring_session.now_ns - start == pytest.approx(14 + 2 * 10, abs=0.1)
 
 
 def test_free_running_that_never_settles_raises(ring_session):
