@@ -5,10 +5,10 @@ from .measure import COUNT_LSB_HZ, lo_count
 
 CODE_BITS = 7
 CODE_MAX = (1 << CODE_BITS) - 1
-# The locking range at ss_hot spans -10.2 to +41.7 MHz about the free-running ring, so the loop rests the
-# ring 3 counts (5.6 MHz) below 900 MHz. That keeps the resting band about 8 MHz inside the lower edge and
-# no further, because every MHz of detuning adds to the I/Q error.
-TARGET_COUNT = 477
+# The locking range at ss_hot spans -19.8 to +27.0 MHz about the free-running ring, so the loop rests the
+# ring 2 counts (3.75 MHz) below 900 MHz, the whole count nearest its centre. The resting band of 8 MHz
+# each way then keeps 15.5 MHz from either edge.
+TARGET_COUNT = 478
 DEAD_BAND = 1           # no move within TARGET_COUNT +/- 1
 HOLD_BAND = 3           # an undo needs a count outside TARGET_COUNT +/- 3
 WALK_BEFORE_JUMP = 4    # trim_walk steps up to this many codes before it jumps

@@ -14,7 +14,7 @@ from appiqo.session import Session, judge_lock, new_folder, signoff_deck
 START_NS = 90.0          # bias settling and ring start-up at code 64
 # After injection is enabled the locked phase still drifts while the bias settles: at ss_cold, 1.62 V,
 # code 106 it moved 5.8 degrees over the first 100 ns and 1.1 degrees over 100 ns from 210 ns on.
-ACQUIRE_NS = 200.0       # injection on, reference at 300 MHz
+ACQUIRE_NS = 100.0       # injection on, reference at 300 MHz
 STEP_HZ = 0.5e6          # reference step, 1.5 MHz at the LO, that a free-running ring cannot follow
 SETTLE_NS = 50.0         # after the step, before judging
 JUDGE_NS = 110.0         # 30 reference periods and a margin
@@ -24,7 +24,7 @@ HOLD_NS = float(os.environ.get("APPIQO_HOLD_NS", 600.0))  # lock-range trial, fr
 RESOLUTION_HZ = 0.2e6    # lock-range edges, at the LO
 SEARCH_HZ = 60e6         # widest offset tried, each side
 BRACKET_HZ = 0.3e6       # first bracket about each edge's estimate
-EDGE_ESTIMATE_HZ = {+1: 41.7e6, -1: 10.2e6}  # ss_hot, about the trimmed ring, from the last whole run
+EDGE_ESTIMATE_HZ = {+1: 27.0e6, -1: 19.8e6}  # ss_hot, about the trimmed ring, from a run of the bench
 MAJOR_TRANSITIONS = [(31, 32), (95, 96), (63, 64)]  # the last ends next to the trimmed code
 SAR_TOLERANCE_HZ = 0.3e6  # settling of a SAR trial, a sixth of a count
 STEP_IN_NS = 48.0         # hold on the code below a major transition after a jump, within 0.15 MHz at tt

@@ -7,7 +7,7 @@ Design
 ``qlo_cal`` (``rtl/qlo_cal.sv``) sets the DAC code of the ring from a count of its prescaled output.
 It runs on ``clk`` at a tenth of the reference (30 MHz) and counts ``div_clk``, the ring divided by 8, over a window of 128 ``clk`` cycles with injection off.
 One count stands for 1.875 MHz at the LO, and 900 MHz reads 480.
-The loop aims at ``TARGET_COUNT`` (477 by default, the value of ``appiqo.calibration``), which sits three counts below 900 MHz in the locking range.
+The loop aims at ``TARGET_COUNT`` (478 by default, the value of ``appiqo.calibration``), which sits two counts below 900 MHz in the locking range.
 
 We run the same algorithm as ``sar_search`` and ``track`` in ``appiqo.calibration``:
 

@@ -1,6 +1,6 @@
 // Frequency calibration of the LO ring, with a SAR at start-up and one-LSB tracking in idle gaps.
 module qlo_cal #(
-    parameter int TARGET_COUNT = 477
+    parameter int TARGET_COUNT = 478
 ) (
     input  logic       clk,
     input  logic       rst_n,

@@ -179,8 +179,8 @@ def test_track_follows_drift(drift, direction):
 # TARGET COUNT
 
 def test_target_count_and_its_frequency():
-    assert PRODUCT_TARGET == 477
-    assert target_frequency(PRODUCT_TARGET) == 894.375e6
+    assert PRODUCT_TARGET == 478
+    assert target_frequency(PRODUCT_TARGET) == 896.25e6
     assert target_frequency() == 900e6
     assert target_frequency(476) == 892.5e6
     assert target_frequency(483) == 905.625e6

@@ -199,9 +199,9 @@ def test_mismatch_sample_figures(sample, capsys):
     assert len(set(session.read)) == len(session.read)
     assert figures["dac_step_major_max_mhz"] == pytest.approx(6.0)
     assert figures["dac_step_major_min_mhz"] == pytest.approx(3.0)
-    # the target count, 477, stands for 894.375 MHz, nearest to code 63 (895 MHz, 4.4 MHz above 62)
+    # the target count, 478, stands for 896.25 MHz, nearest to code 63 (895 MHz, 6 MHz below 64)
     assert figures["code"] == 63 and figures["locked"] == 1
-    assert figures["detune_lsb"] == pytest.approx(0.625 / 4.4, rel=1e-5)
+    assert figures["detune_lsb"] == pytest.approx(-1.25 / 6.0, rel=1e-5)
     assert figures["iq_error_deg"] == pytest.approx(-3.0, abs=0.05)
     assert session.closed
 

@@ -34,7 +34,7 @@ class Case:
 # drift_mhz is reached in a straight ramp over the case's gaps. The last three cases pin the code at
 # either end of the DAC, and end every gap before a tracking step can finish.
 CASES = [
-    Case("design", 4.2, 894.0, 1.5, 1000),
+    Case("design", 3.4, 896.0, 1.5, 1000),
     Case("step_4p4", 4.4, 861.0, -1.5, 1000),
     Case("step_4p83", 4.83, 931.0, 1.5, 1000),
     Case("step_6", 6.0, 867.4, -1.5, 1000),

@@ -1,13 +1,13 @@
 // Written by tools/cal_cases.py from appiqo.calibration; do not edit.
-localparam int EXPECTED_TARGET = 477;
+localparam int EXPECTED_TARGET = 478;
 localparam int CASE_COUNT = 7;
 
 task automatic load_case(input int index);
     case (index)
         0: begin
             case_name = "design";
-            case_f0_mhz = 625.200000;
-            case_step_mhz = 4.200000;
+            case_f0_mhz = 678.400000;
+            case_step_mhz = 3.400000;
             case_drift_mhz = 1.500000;
             case_gaps = 1000;
             case_gap_ns = 7200.0;
@@ -23,7 +23,7 @@ task automatic load_case(input int index);
             case_gaps = 1000;
             case_gap_ns = 7200.0;
             case_band = 1;
-            case_sar_low = 71;
+            case_sar_low = 72;
             case_sar_high = 72;
         end
         2: begin
@@ -35,7 +35,7 @@ task automatic load_case(input int index);
             case_gap_ns = 7200.0;
             case_band = 1;
             case_sar_low = 56;
-            case_sar_high = 56;
+            case_sar_high = 57;
         end
         3: begin
             case_name = "step_6";
@@ -46,7 +46,7 @@ task automatic load_case(input int index);
             case_gap_ns = 7200.0;
             case_band = 1;
             case_sar_low = 68;
-            case_sar_high = 68;
+            case_sar_high = 69;
         end
         4: begin
             case_name = "slow_ring";
