@@ -85,10 +85,10 @@ In the table below, the drift is reached in a straight ramp over the case's gaps
 =============  ==========  ===========  =================  =====  ==============  =====  =======  ==========
 Case           Step (MHz)  f(64) (MHz)  Drift (MHz)        Gaps   SAR (Python)    Held   Changes  Last count
 =============  ==========  ===========  =================  =====  ==============  =====  =======  ==========
-design         4.2         894.0        +1.5               1000   64 (64)         0      0        478
-step_4p4       4.4         861.0        -1.5               1000   71 (71 to 72)   0      1        477
-step_4p83      4.83        931.0        +1.5               1000   56 (56)         854    1        479
-step_6         6.0         867.4        -1.5               1000   68 (68)         241    0        477
+design         3.4         896.0        +1.5               1000   64 (64)         0      0        478
+step_4p4       4.4         861.0        -1.5               1000   72 (72)         0      0        478
+step_4p83      4.83        931.0        +1.5               1000   57 (56 to 57)   138    1        476
+step_6         6.0         867.4        -1.5               1000   68 (68 to 69)   0      0        478
 slow_ring      4.2         606.7        0                  50     127 (127)       0      0        465
 fast_ring      4.2         1190.5       0                  50     0 (0)           0      0        491
 short_gaps     4.2         894.0        0                  50     64 (64)         0      0        none
@@ -96,8 +96,8 @@ short_gaps     4.2         894.0        0                  50     64 (64)       
 
 ``slow_ring`` and ``fast_ring`` pin the code at 127 and 0, where every move is dropped, and ``short_gaps`` ends every gap after 2 us, before a step can finish.
 They have no resting-band check.
-The table is from a run of ``signoff sim signoff/qlo.toml cal_tb`` on the sources of the commit that adds it, in Icarus 13.0 around the behavioural ring.
-That run checked 4,151 counting windows and printed ``failures = 0`` and ``unknown_outputs = 0`` in 1.8 CPU-minutes.
+The table is from a run of ``signoff sim signoff/qlo.toml cal_tb`` with the target count of 478, in Icarus 13.0 around the behavioural ring.
+That run checked 4,151 counting windows and printed ``failures = 0`` and ``unknown_outputs = 0``.
 
 The planted fault ``qlo_cal_gray_bit_swap`` (``tests/faults/qlo_cal_gray_bit_swap.patch``) swaps the two lowest bits of the Gray decode.
 On a patched copy, ``tb/run_cal_tb.sh`` printed ``failures = 1862``, with wrong counts from the first window on.
