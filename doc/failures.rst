@@ -315,3 +315,51 @@ degrees over 150 ns as the bias settled after the pulses began, and the 30 perio
 reference step, from 50 ns after enabling, moved by 4.8 degrees against 2. The lock runs now acquire for
 200 ns, where the drift over the judged window was 1.3 degrees in the same case. The product relocks in
 the 2.6 us left of each idle gap, so the wait stands for time the loop has.
+
+Tap buffer behind the preamplifier
+----------------------------------
+
+The tap testbenches were moved to drive a ``tap_preamp`` on the real ``vbp`` and ``vtail`` from a source
+at the regulated ring's level, as in ``qlo_top``. With the tap buffer as it was (a 16/0.3 um PMOS and
+4/0.3 um NMOS first inverter ahead of a 5/0.15 and 2/0.15 um second one), the mixer lines never
+switched at ss_cold, 1.62 V, 0.9 and 1.35 GHz, or at ff_cold, 1.62 V, 1.35 GHz. The preamplifier
+swings about 0.3 V at the buffer input, where the old testbenches drove the buffer with 0.77 V. In DC
+sweeps the first inverter's trip point, which its feedback holds, sat 80 to 110 mV below the second
+inverter's at every corner and supply, and at ss_cold, 1.62 V, 0.9 GHz the first inverter's output
+(0.45 to 0.84 V) only pulled the second one down to 1.12 V. Where the chain did switch, it took up to
+887 ps (ss_cold, 1.62 V, 0.55 GHz) and the duty cycle reached 62%. At tt, 1.8 V, 0.9 GHz over 20
+mismatch seeds the rising edges had a delay sigma of 2.8 to 3.8 ps a path and 2.9 to 4.2 ps between
+two chains.
+
+The first inverter is now 10/0.15 um PMOS and 4/0.15 um NMOS, a double-width copy of the second with
+the same length and ratio, so both trip at the level that the feedback holds. Every case of
+``tap_chain`` and ``prescaler`` passes at the locked and crossed corners, the delay is 159 to 466 ps,
+the duty cycle 49.7 to 53.5%, and the fundamental of the differential LO lines differs between two
+chains by a sigma of 1.17 ps. The cost is current, up to 545 uA a buffer at the locked corners and 829
+uA at ff_hot, 1.98 V, against 69 to 259 uA before.
+
+The testbenches also read their window from 50 ns on. At the fifth input period, where they read
+before, the buffer's AC coupling was still settling from the operating point behind the preamplifier,
+and the delays read up to 48 ps long.
+
+Replica loop margin at the low capacitor corner
+-----------------------------------------------
+
+The replica loop, opened at the replica's load gate with the ring's and the preamplifiers' load gates
+on ``vbp``, reads 63.8 degrees of phase margin at ss_cold, 1.62 V, code 0, the least of the locked
+corners. At the crossed corner ss_cold with low resistors and capacitors it reads 59.5 degrees against
+the 60 that the stability row asks, because the MIM capacitor on ``vbp`` is smaller there and the
+unity-gain frequency rises from 72 to 87 MHz. The amplifier is unchanged so far. In a trial copy of the
+amplifier run through ``replica_loop`` at that corner, the capacitor at 32 x 32 um (about 2.2 pF) gave
+62.2 degrees and at 34 x 34 um (about 2.4 pF) 64.6 degrees. A larger capacitor slows ``vbp``, so
+``ring_startup``, ``dac`` and the code-change settling must be run again with it.
+
+Tuning range read while vbp slewed
+----------------------------------
+
+The first run of ``make crossed`` on the regulated ring read f(127) of 692 to 1033 MHz from
+``tune_range``, where ``ring_swing`` read 1020 MHz or more at the same corners. The testbench read code
+127 from 4 to 40 ns after the code change, and the replica loop slews ``vbp`` for about 30 ns after a
+change from code 0 to 127 (1.43 to 1.22 V at ff_hot, 1.98 V, high passives). Code 127 is now read from
+50 to 90 ns after the change. In a longer run at that corner, 10 ns readings from there on stayed within
+0.7 MHz of the settled 1046 MHz, and the crossed corners now read f(127) of 1019 to 1226 MHz.

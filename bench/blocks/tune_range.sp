@@ -30,11 +30,12 @@ vcode6 code6 0 pwl(0 0 {tswitch} 0 {tswitch+100p} {vdig})
 
 .control
 set num_threads=1
-tran 20p 150n
+tran 20p 200n
 let ring = v(x.n2p) - v(x.n2n)
 
-* The windows are those of the tune testbench: start-up until 80 ns, and 4 ns of settling after the
-* code change. Each frequency counts whole periods between the first and last rising crossings.
+* Code 0 is read from 80 ns, after start-up. After the change to code 127 the replica loop slews vbp
+* for about 30 ns at ff_hot, 1.98 V, so code 127 is read from 160 ns. Each frequency counts whole
+* periods between the first and last rising crossings.
 
 * CODE 0
 meas tran a_first when ring=0 rise=1 from=80n to=110n
@@ -44,9 +45,9 @@ let a_periods = floor((a_last - a_first) / (a_second - a_first) + 0.5)
 let f_min_mhz = a_periods / (a_last - a_first) / 1e6
 
 * CODE 127
-meas tran b_first when ring=0 rise=1 from=114n to=150n
-meas tran b_second when ring=0 rise=2 from=114n to=150n
-meas tran b_last when ring=0 rise=last from=114n to=150n
+meas tran b_first when ring=0 rise=1 from=160n to=200n
+meas tran b_second when ring=0 rise=2 from=160n to=200n
+meas tran b_last when ring=0 rise=last from=160n to=200n
 let b_periods = floor((b_last - b_first) / (b_second - b_first) + 0.5)
 let f_max_mhz = b_periods / (b_last - b_first) / 1e6
 

@@ -1,0 +1,168 @@
+Regulated-swing ring
+====================
+
+Each stage of the ring (``delay_cell``) is an NMOS pair with triode loads on a bias line ``vbp``, small
+diode loads beside them and an NMOS latch on a tail of its own. A quarter-scale replica of the stage's
+low side and an amplifier (``replica_bias``) set ``vbp`` so that the replica's low level sits 0.3
+``vdd`` below ``vdd``. Both tails of every stage are on ``vtail`` from the bias block, with its fixed
+share of 160 units, and the DAC. The DAC sets the current and the replica the swing, so the stage delay
+is close to C Vsw / I and f follows the tail current.
+
+``ring_core`` holds the four stages, the injection pair across stage 1 and the dummies that are held off
+on stages 2 to 4. In ``qlo_top`` each ring node carries 3 fF of estimated wire and a ``tap_preamp`` on
+``vbp`` and ``vtail``, which drives its ``tap_buffer`` (see the note on the ring taps).
+
+Ports
+-----
+
+==============  =============================================  ==========================================
+Block           Ports                                          Function
+==============  =============================================  ==========================================
+delay_cell      inp inn outp outn vtail vbp vdd vss            one differential stage
+ring_core       pulse vtail vbp n1p n1n ... n4p n4n vdd vss    four stages, injection pair and dummies
+replica_bias    vtail vbp vdd vss                              drives ``vbp``
+replica_half    vtail vbp rep vdd vss                          quarter-scale low side of a stage
+replica_amp     rep vbp vtail vdd vss                          swing reference and amplifier
+==============  =============================================  ==========================================
+
+``replica_bias`` is ``replica_half`` and ``replica_amp`` wired together, so that the loop testbench can
+open the loop between them.
+
+Devices
+-------
+
+==============  ==========================  ====================  ====================================
+Block           Device                      W/L (um)              Note
+==============  ==========================  ====================  ====================================
+delay_cell      pair, nfet_01v8_lvt         8/0.15
+delay_cell      latch, nfet_01v8_lvt        4/0.15                on its own tail
+delay_cell      triode load, pfet_01v8_lvt  9/0.35                gate on ``vbp``
+delay_cell      diode load, pfet_01v8_lvt   2/0.35
+delay_cell      pair tail, nfet_01v8        10.4/0.5              on the bias block's 19/0.5 reference
+delay_cell      latch tail, nfet_01v8       5.2/0.5
+replica_half    pair, loads, tail           3, 2.25, 0.5 and 3.9  a quarter of the cell's low side
+replica_amp     divider, res_high_po        0.35/32 and 0.35/75   about 30 and 70 kohm
+replica_amp     pair, nfet_01v8_lvt         2/1
+replica_amp     mirror, pfet_01v8_lvt       4/1
+replica_amp     tail, nfet_01v8             6/0.5                 on ``vtail``
+replica_amp     cap_mim_m3_1 on ``vbp``     30 x 30               about 1.9 pF, the dominant pole
+==============  ==========================  ====================  ====================================
+
+The amplifier pair is 1 um long because at 2 um its gates on the replica node set a pole near 200 MHz,
+and the shorter pair lets the loop settle a code change within about 15 ns at tt.
+
+We chose a swing of a fixed fraction of ``vdd`` over a share of ``ibias`` through a resistor, because
+the resistor's spread and temperature coefficient then drop out. The cost is the supply, because f at tt
+falls by 10% from 1.62 to 1.98 V.
+
+Results
+-------
+
+All figures are schematic figures from the block testbenches ``ring_swing``, ``headroom``,
+``replica_loop`` and ``ring_startup`` in ``bench/blocks``, run by ``make ring`` and ``make headroom``
+with two jobs at every locked corner and both supplies. The tables are in the results folder under the
+same names. The ring testbenches carry the bias block, the DAC, the replica, 3 fF of wire on each node,
+the preamplifiers, the four tap buffers, the LO drivers into mixer loads and the prescaler, as in
+``qlo_top``, with the injection pair held off.
+
+Free-running frequency at code 64 (MHz), with k against the mean of the two tt runs (870.1 MHz):
+
+======== ============== ============== ============== ==============
+vdd      tt             ss_hot         ss_cold        ff_cold
+======== ============== ============== ============== ==============
+1.62 V   917.2 (1.054)  874.6 (1.005)  908.9 (1.045)  946.5 (1.088)
+1.98 V   823.0 (0.946)  813.6 (0.935)  833.8 (0.958)  812.9 (0.934)
+======== ============== ============== ============== ==============
+
+Against tt at the same supply, k spans 0.954 to 1.032.
+
+Frequency against code at tt (MHz):
+
+======== ======== ======== ========
+vdd      code 0   code 64  code 127
+======== ======== ======== ========
+1.62 V   649.2    917.2    1149
+1.98 V   559.6    823.0    1062
+======== ======== ======== ========
+
+The tail carries 160, 224 and 287 units at these codes, so f per unit is 4.00 to 4.10 MHz at 1.62 V and
+3.50 to 3.70 MHz at 1.98 V. A straight line through the mean of the two tt rows gives a = 3.95 MHz a
+code and b = 154 units.
+
+Swing:
+
+- The replica's swing is within 6 mV of 0.3 ``vdd``, and within 10 mV of its divider reference, at
+  every corner, supply and code.
+- The ring's swing is 0.39 to 0.61 V, 0.79 to 1.03 of the replica's. The ratio is lowest at code 127
+  (0.79 to 0.87) and highest at code 0 (0.83 to 1.03).
+- The high level is within 5 mV of ``vdd``.
+
+Headroom, loop and start-up:
+
+- At the ring's balanced point, the pair tail's Vds minus Vdsat is 0.47 V at ss_hot, 1.62 V, code 127,
+  and 0.52 V at ss_cold, 1.62 V, code 127. The latch tail has 0.47 V or more.
+- The replica loop, opened at the replica's load gate with the load gates of the ring and the
+  preamplifiers on ``vbp``, has a phase margin of 63.8 degrees at ss_cold, 1.62 V, code 0, and 66 degrees
+  or more everywhere else. Its unity-gain frequency is 18.7 to 80.2 MHz and its DC gain 27.8 to 47.8 dB.
+  The loop was read at the ring's balanced point, not while it oscillates.
+- From a 10 ns supply ramp, ``vbp`` is within 10 mV of its final value after 125 to 145 ns and the ring
+  reaches 90% of its final swing after 92 to 112 ns, at codes 0 and 127. The swing from 190 to 200 ns is
+  within 0.2% of the final one.
+
+Current from the supply (ring, preamplifiers and replica):
+
+====== ==============
+code   mA
+====== ==============
+0      0.79 to 0.90
+64     1.10 to 1.24
+127    1.40 to 1.58
+====== ==============
+
+The bias block and the DAC draw 0.38 to 0.41 mA more, and the taps, LO drivers and prescaler 0.60 to
+2.74 mA.
+
+Tuning window
+-------------
+
+With k from 0.934 to 1.088 against the tt mean, the budget holds at a = 3.95 MHz and b = 154 units:
+
+- k_max a b = 662 MHz against 840 MHz,
+- k_min a (b + 127) = 1037 MHz against 960 MHz,
+- k_max a = 4.29 MHz against 5.6 MHz.
+
+The measured figures agree. f(0) is at most 649 MHz (tt, 1.62 V), f(127) at least 1020 MHz (ss_hot,
+1.98 V), and the mean step at most 4.61 MHz (ff_cold, 1.62 V). The largest single step was not measured
+here.
+
+Crossed corners
+---------------
+
+``make crossed`` runs the same testbenches, with ``tune_range`` on the whole of ``qlo_top``, at five
+crossings of process, temperature and passives (ss_cold and ss_hot with low resistors and capacitors,
+ff_hot with high and with low ones, ff_cold with high ones), each at 1.62 and 1.98 V, with two jobs.
+The tables are the ``crossed_`` files in the results folder.
+
+One row fails:
+
+- The replica loop has a phase margin of 59.5 degrees at ss_cold with low passives, 1.62 V, code 0,
+  against 60 degrees. The low capacitor corner shrinks the 1.9 pF on ``vbp``, and the unity-gain
+  frequency rises from 72 to 87 MHz. The same corner at 1.98 V reads 62.4 degrees. See the failure
+  notes.
+
+Everything else holds at the crossed corners:
+
+- f(0) is at most 658.5 MHz (ff_hot, 1.62 V), f(127) at least 1019 MHz (ss_hot, low passives, 1.98 V),
+  and the mean step at most 4.63 MHz (ff_cold, high passives, 1.62 V), in both ``ring_swing`` and
+  ``tune_range``.
+- The ring swings 0.79 to 1.03 of the replica, its high level is within 9 mV of ``vdd``, and the
+  replica is within 8 mV of 0.3 ``vdd``.
+- The tail keeps 0.47 V above Vdsat. Resistors and capacitors do not reach the tail, so the slow
+  crossings read as the locked slow corners.
+- From the supply ramp the ring is up after 89 to 119 ns and ``vbp`` is settled after 114 to 143 ns.
+
+Not run
+-------
+
+Mismatch, locking with injection, the largest DAC step, the extracted layout and the whole-circuit
+signoff testbenches were not run for this note.
