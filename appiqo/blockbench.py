@@ -121,6 +121,12 @@ def run_one(deck, corner, vdd, params, folder):
     return figures
 
 
+def output_root():
+    """Run folders go under signoff's folder for a signoff bench, else under build/blocks."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    return Path(folder) if folder else ROOT / "build/blocks"
+
+
 def sweep(name, corner_names, supplies, params, jobs):
     deck = ROOT / "bench/blocks" / f"{name}.sp"
     if not deck.exists():
@@ -134,7 +140,7 @@ def sweep(name, corner_names, supplies, params, jobs):
                 point = dict(zip(keys, values))
                 point["vdig"] = corner["params"]["vdig"]
                 label = "_".join([corner_name, f"{vdd}V"] + [f"{k}{v}" for k, v in zip(keys, values)])
-                cases.append((corner, vdd, point, ROOT / "build/blocks" / name / label))
+                cases.append((corner, vdd, point, output_root() / name / label))
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         results = list(pool.map(lambda case: attempt(deck, case), cases))
     return [(case[0]["name"], case[1], case[2], figures, error)
@@ -149,6 +155,26 @@ def attempt(deck, case):
         return {}, str(error)
 
 
+def print_figures(rows, names):
+    """One line a run and figure, so that signoff judges every run. A failed run, or one that did not
+    print a figure asked for, fails the command."""
+    problems = []
+    for corner, vdd, point, figures, error in rows:
+        label = " ".join([corner, f"{vdd:g} V"] + [f"{key}={value}" for key, value in sorted(point.items())])
+        if error:
+            problems.append(f"{label}: {error}")
+            continue
+        for name in names:
+            if name not in figures:
+                problems.append(f"{label}: no {name}")
+                continue
+            print(label, file=sys.stderr)
+            print(f"{name} = {figures[name]:.6g}")
+    if problems:
+        raise BenchError("; ".join(problems))
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench")
@@ -158,6 +184,8 @@ def main(argv=None):
     parser.add_argument("--seeds", type=int, default=0, help="mismatch runs with seeds 1..N")
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--rst", help="write the results as an RST table here")
+    parser.add_argument("--figures", default="",
+                        help="print only these figures, one 'name = value' line a run, for signoff")
     args = parser.parse_args(argv)
 
     supplies = [float(v) for v in args.vdd.split(",") if v]
@@ -168,6 +196,8 @@ def main(argv=None):
     if args.seeds:
         params["seed"] = list(range(1, args.seeds + 1))
     rows = sweep(args.bench, args.corners.split(","), supplies, params, args.jobs)
+    if args.figures:
+        return print_figures(rows, args.figures.split(","))
 
     names = sorted({key for _, _, _, figures, _ in rows for key in figures}) or ["figures"]
     heading = ["corner", "vdd"] + sorted(params) + names

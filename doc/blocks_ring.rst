@@ -9,8 +9,10 @@ share of 160 units, and the DAC. The DAC sets the current and the replica the sw
 is close to C Vsw / I and f follows the tail current.
 
 ``ring_core`` holds the four stages, the injection pair across stage 1 and the dummies that are held off
-on stages 2 to 4. In ``qlo_top`` each ring node carries 3 fF of estimated wire and a ``tap_preamp`` on
-``vbp`` and ``vtail``, which drives its ``tap_buffer`` (see the note on the ring taps).
+on stages 2 to 4. In ``qlo_top`` each ring node carries a ``tap_preamp`` on ``vbp`` and ``vtail``, which
+drives its ``tap_buffer`` (see the note on the ring taps). The whole-circuit testbenches simulate the
+drawn core, whose extraction puts 11 fF of wiring on each ring node and 2.5 fF between the two sides of
+each stage (see the layout note).
 
 Ports
 -----
@@ -45,7 +47,7 @@ replica_amp     divider, res_high_po        0.35/32 and 0.35/75   about 30 and 7
 replica_amp     pair, nfet_01v8_lvt         2/1
 replica_amp     mirror, pfet_01v8_lvt       4/1
 replica_amp     tail, nfet_01v8             6/0.5                 on ``vtail``
-replica_amp     cap_mim_m3_1 on ``vbp``     30 x 30               about 1.9 pF, the dominant pole
+replica_amp     cap_mim_m3_1 on ``vbp``     32 x 32               about 2.2 pF, the dominant pole
 ==============  ==========================  ====================  ====================================
 
 The amplifier pair is 1 um long because at 2 um its gates on the replica node set a pole near 200 MHz,
@@ -57,6 +59,13 @@ falls by 10% from 1.62 to 1.98 V.
 
 Results
 -------
+
+These block runs are of commit fa37de1, whose tail reference diode was 19 um wide, whose capacitor on
+``vbp`` was 1.9 pF and whose testbenches put an estimated 3 fF of wire on each ring node. The IP has
+since moved to a 16.43 um diode, which re-centres code 64 on the drawn core, and to 2.2 pF, which the
+crossed corners asked for below, and the testbenches now carry the extracted 11 fF. The block runs were
+not repeated after these changes. The whole-circuit figures in the README come from the final netlist
+and the drawn core.
 
 All figures are schematic figures from the block testbenches ``ring_swing``, ``headroom``,
 ``replica_loop`` and ``ring_startup`` in ``bench/blocks``, run by ``make ring`` and ``make headroom``
@@ -143,12 +152,13 @@ crossings of process, temperature and passives (ss_cold and ss_hot with low resi
 ff_hot with high and with low ones, ff_cold with high ones), each at 1.62 and 1.98 V, with two jobs.
 The tables are the ``crossed_`` files in the results folder.
 
-One row fails:
+One row failed:
 
-- The replica loop has a phase margin of 59.5 degrees at ss_cold with low passives, 1.62 V, code 0,
+- The replica loop had a phase margin of 59.5 degrees at ss_cold with low passives, 1.62 V, code 0,
   against 60 degrees. The low capacitor corner shrinks the 1.9 pF on ``vbp``, and the unity-gain
-  frequency rises from 72 to 87 MHz. The same corner at 1.98 V reads 62.4 degrees. See the failure
-  notes.
+  frequency rose from 72 to 87 MHz. The same corner at 1.98 V read 62.4 degrees. The capacitor is now
+  2.2 pF, and the project row ``replica_stability_crossed`` runs the same testbench at every crossed
+  corner in CI (``stability_crossed``). See the failure notes.
 
 Everything else holds at the crossed corners:
 

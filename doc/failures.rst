@@ -337,10 +337,12 @@ With the drawn core in the ``qlo`` benches, ``startup`` at ss_cold, 1.62 V read 
 codes 0 and 127. The extracted ring swings 0.29 V there against the replica's 0.49 V, because the 11 fF
 of wiring on each node, and the 2.5 fF between the two sides of a stage, leave each transition short
 of the replica's level. The preamplifier passed about 0.35 V on, and the tap buffer's self-biased
-inverter of standard devices, biased near 0.63 V with little overdrive, had a gain of about one at
-750 MHz. The first inverter of each side is now a low-threshold pair at half the width (8/0.35 and
-2/0.3 um), whose output swings 0.06 to 1.58 V in the same case, and the prescaler divides by 8 at every
-corner. The inverters cost 1.2 mW at tt, where the whole IP now takes 6.4 mW.
+first inverter of 16/0.3 and 4/0.3 um, biased near 0.63 V with little overdrive, had a gain of about one
+at 750 MHz. A first inverter on low-threshold devices (8/0.35 and 2/0.3 um) made the prescaler divide
+at every corner, but its trip point sat apart from the second inverter's and the LO duty cycle fell to
+43.6% (``tap_chain``, ff_cold, 1.62 V, 1.35 GHz). The buffer now takes the fix of the note on the tap buffer
+behind the preamplifier, a first inverter that copies the second, which divides by 8 at ss_cold in ``startup`` on the drawn
+core as well and takes 6.9 mW for the whole IP at tt against 7.3 mW with the low-threshold pair.
 
 Pulse generator on a copy of the delay cell
 -------------------------------------------
@@ -400,8 +402,10 @@ corners. At the crossed corner ss_cold with low resistors and capacitors it read
 the 60 that the stability row asks, because the MIM capacitor on ``vbp`` is smaller there and the
 unity-gain frequency rises from 72 to 87 MHz. The amplifier is unchanged so far. In a trial copy of the
 amplifier run through ``replica_loop`` at that corner, the capacitor at 32 x 32 um (about 2.2 pF) gave
-62.2 degrees and at 34 x 34 um (about 2.4 pF) 64.6 degrees. A larger capacitor slows ``vbp``, so
-``ring_startup``, ``dac`` and the code-change settling must be run again with it.
+62.2 degrees and at 34 x 34 um (about 2.4 pF) 64.6 degrees. The capacitor is now 32 x 32 um, the
+smaller of the two, because a larger one slows ``vbp`` after every code change and at start-up. The row
+``replica_stability_crossed`` runs this testbench at every crossed corner, both supplies and codes 0 and
+127 in CI.
 
 Tuning range read while vbp slewed
 ----------------------------------

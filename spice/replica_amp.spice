@@ -16,6 +16,6 @@ xa4 vbp mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.
 xat common vtail vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=13.58 ps=13.58
 
 * dominant pole on vbp
-xcomp vbp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1.9 pF, 64 degrees at ss_cold, 1.62 V, code 127
+xcomp vbp vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ about 2.2 pF, 62 degrees at ss_cold with low passives, 1.62 V, code 0
 
 .ends replica_amp

@@ -19,22 +19,21 @@ xn2 nmid sup bn 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.
 .option num_threads=1
 .control
 set num_threads=1
-dc vlevel 0.9 1.6 0.01
+dc vlevel 0.9 1.9 0.01
 let supply = v(sup)[0]
 let ron = 5m / abs(i(va))
 let roff = 5m / abs(i(voa))
 let ron_nmos = 5m / abs(i(van))
 
-* ring crossing level
-let target = supply - 0.45
+* ring crossing level, half the replica's swing of 0.3 vdd below vdd
+let target = 0.85 * supply
 meas dc ron_ohm find ron at=$&target
 meas dc ron_nlvt_ohm find ron_nmos at=$&target
 meas dc roff_ohm find roff at=$&target
 
-* worst level from vdd-0.6 to vdd-0.3, the ring swing around its common mode
-* The sweep runs to 1.6 V so that vdd-0.45 is inside it at 1.98 V.
-let low = supply - 0.6
-let band = (v(level) ge low) * (v(level) le supply - 0.3)
+* worst level within 0.1 vdd of the crossing, where the stage-1 outputs sit while a pulse is on
+let low = 0.75 * supply
+let band = (v(level) ge low) * (v(level) le 0.95 * supply)
 let ron_worst_ohm = vecmax(ron * band)
 echo "ron_ohm = $&ron_ohm"
 echo "ron_worst_ohm = $&ron_worst_ohm"
