@@ -4,7 +4,8 @@ Appiqo quadrature LO
 Appiqo turns a 300 MHz reference into differential I and Q at 900 MHz for the mixer of a sub-GHz
 receiver on SKY130. A four-stage differential ring oscillator is locked to the third harmonic of the
 reference by narrow pulses that short the outputs of its first stage. A 7-bit current DAC sets the
-ring's free-running frequency, and a calibration loop in logic keeps it in the locking range from
+ring's free-running frequency, a replica-bias loop holds each stage's swing at 0.3 vdd, so the
+frequency follows the tail current, and a calibration loop in logic keeps it in the locking range from
 1.62 to 1.98 V and -40 to 85 C.
 
 ::
@@ -12,10 +13,13 @@ ring's free-running frequency, and a calibration loop in logic keeps it in the l
    ref (50 ohm) --> pulse_gen --pulse--> inj_pair (native NMOS) across stage 1
                       ^ inj_en
    ibias --> bias --> dac7 <-- code[6:0]
-                       | tail current
-             +---------v-----------------------------+
-             | delay_cell x4 (ring_core)             |
-             +--n1------n2------n3------n4-----------+
+               |        | tail current (vtail)
+               |        +-----------> replica_bias --vbp (swing 0.3 vdd)--+
+             +-v--------v-------------------------------------------------v--+
+             | delay_cell x4 (ring_core, drawn)                              |
+             +--n1------n2------n3------n4-----------------------------------+
+                |       |       |       |
+            tap_preamp x4 on vbp and vtail
                 |       |       |       |
             tap_buffer x4 (equal load on every stage)
                 |       |       |       |
@@ -209,8 +213,4 @@ Calibration                      counter, SAR, one-step tracking             cou
 Not built
 ---------
 
-- The regulated-swing ring works at block level (``doc/blocks_regulated_ring.rst``) but is not in the IP,
-  so ``tune_high`` is missed at the slow corners and the replica's stability row is open.
-- The benches run on the schematic core. The drawn core passes DRC, LVS and extraction on its own
-  (``signoff/ring_core.toml``), and its wiring adds 25 to 26 fF a ring node.
 - Stored per-channel codes and a second tuning range are for a later release.

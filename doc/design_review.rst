@@ -21,11 +21,11 @@ covers each finding in this tree today. Where nothing does yet, it says so.
      - serious
      - Low-threshold pair and loads, 100 mV to spare at ss_cold, 1.62 V, code 127, or replica-biased
        triode loads.
-     - ``make headroom`` (``bench/blocks/headroom.sp``) prints the tail's Vds minus Vdsat at ss_cold and
-       ff_cold, both supplies, codes 0, 64 and 127, in ``doc/results/headroom.rst``. It fails: at ss_cold,
-       1.62 V the margin is +0.004 V at code 64 and -0.044 V at code 127 against 0.1 V, after three
-       sizings (see the failure notes).
-       ``tune``, ``dac`` and ``startup`` run at ss_cold in the signoff configuration.
+     - The regulated-swing ring (replica-biased triode loads). ``make headroom``
+       (``bench/blocks/headroom.sp``) prints each tail's Vds minus Vdsat at the ring's balanced point at
+       every corner, both supplies, codes 0 and 127 (``doc/results/headroom.rst``): at least 0.47 V for the
+       pair tails and more for the latch tails, at the crossed corners too (block runs of commit fa37de1).
+       ``tune``, ``dac``, ``startup`` and ``corners`` run at ss_cold in the signoff configuration.
    * - R2
      - A detector that compares single crossings reads a locked ring near its edge as unlocked.
      - serious
@@ -47,10 +47,11 @@ covers each finding in this tree today. Where nothing does yet, it says so.
      - serious
      - Set the fixed tail share from the extracted ``dac`` sweep and copy the extracted ring-node
        capacitance into the schematic's wire loads.
-     - Not covered yet. ``make layout`` draws ``ring_core`` and signs it off (``signoff/ring_core.toml``),
-       and its extraction gives 25 to 26 fF of wiring on each ring node, so the case holds with room to
-       spare. The ``qlo`` benches still run on the schematic core, and code 64 has not been re-centred from
-       an extracted ``dac`` sweep.
+     - Every ``qlo`` testbench simulates the drawn core (``ring_core`` has its layout key in
+       ``signoff/qlo.toml``). Its extraction puts 11.0 to 11.4 fF of wiring on each ring node
+       (``doc/blocks_layout.rst``), which moved f(64) at tt from 893 to 795 MHz, and code 64 was centred
+       again from ``dac`` sweeps on the drawn core through the tail reference diode (see V2). The block
+       testbenches of the ring now carry 11 fF a node in place of the 3 fF estimate.
    * - R5
      - The injection switch's channel sits at the ring's level, so a standard NMOS is nearly off.
      - moderate
@@ -63,10 +64,11 @@ covers each finding in this tree today. Where nothing does yet, it says so.
      - A pulse width set by an inverter chain spreads 2.5 to 1 over corners.
      - moderate
      - The width is set by a delay current-starved from ``vtail``.
-     - ``make pulse`` (``bench/blocks/pulse_width.sp``), every corner and supply, codes 0, 64 and 127,
-       in ``doc/results/pulse_width.rst``. At code 64 the width is 169 to 286 ps, over 250 ps at ss_cold
-       on both supplies, and edges are 18 to 38 ps. ``corners`` locks at each corner's calibrated code.
-       The width at the native switch's gate is now counted within 0.1 V of vdd as well (V4).
+     - The width now comes from a copy of the delay cell (V4). ``make pulse`` (``bench/blocks/pulse_width.sp``)
+       at every corner and supply, codes 0, 64 and 127, measured at the switch gate within 0.1 V of vdd:
+       217 to 275 ps at code 0, 152 to 190 ps at code 64 and 118 to 141 ps at code 127, a spread of 1.19
+       to 1.27 over corners and supplies at each code (``doc/results/pulse_width.rst``, block runs with
+       the 19 um tail reference). ``corners`` locks at each corner's calibrated code.
    * - R7
      - The tracking loop toggles between two codes at a large DAC step.
      - moderate
@@ -91,7 +93,8 @@ covers each finding in this tree today. Where nothing does yet, it says so.
      - pytest: an Adler trajectory 0.1 MHz inside the edge reads locked at 600 ns. ``lockrange`` holds
        600 ns. ``make holdcheck`` reran the search at ss_hot with a 1200 ns hold and read the same edges,
        -10.2 and +41.55 MHz about the trimmed ring, as the 600 ns search of the same commit
-       (``doc/results/lockrange_hold.rst``, schematic).
+       (``doc/results/lockrange_hold.rst``, schematic). That run was of the diode-load ring and was not
+       repeated on the regulated ring.
    * - R10
      - Mean plus three sigma from 30 samples misses a 0.5 degree margin about one time in eight.
      - moderate
@@ -100,7 +103,8 @@ covers each finding in this tree today. Where nothing does yet, it says so.
        0.82 degrees and mean plus and minus three sigma of -2.05 to +2.88 degrees. The recorded run of 200
        samples of the same commit (``make mismatch SAMPLES=200``, ``doc/results/mismatch_200.rst``) gives a
        sigma of 0.665 degrees and -1.55 to +2.44 degrees, with every sample locked and trimmed within half
-       a step.
+       a step. Both runs were of the diode-load ring. The 30 samples of CI run on the regulated ring and
+       the drawn core, and the 200-sample run was not repeated on it.
    * - R11
      - A free-running ring within 55 kHz of 900 MHz passes a drift test.
      - moderate
@@ -114,7 +118,7 @@ covers each finding in this tree today. Where nothing does yet, it says so.
      - serious
      - Lock with the reference moved to both ends of the resting band.
      - ``corners`` moves the reference 8 MHz each way (7.5 MHz of band and 0.5 MHz of drift between
-       gaps) from where the loop's target puts it, 5.6 MHz above the resting ring, and prints
+       gaps) from where the loop's target puts it, 3.75 MHz above the resting ring, and prints
        ``locked_band``. The row ``lock_resting_band`` holds it at every corner and supply.
    * - C2
      - The DAC rows see only matched cells, where a binary DAC is monotonic by construction.
@@ -142,37 +146,39 @@ Revision after the first circuit
      - serious
      - Choose the swing reference for a small spread and measure k with the replica in place before
        the fixed share is set.
-     - The block runs of the first regulated-swing ring, recorded in the failure notes, measured k from
-       0.83 to 1.29 at code 64 over every corner and both supplies, so the window is closed. The ring ran
-       in partial swing and its spread came from the ring, not from the reference. The second build
-       (``make regulated``, ``doc/results/regulated_ring.rst``) takes its swing from a resistor divider of
-       ``vdd``, which cancels the sheet's spread, and reads k from 0.936 to 1.090, which opens the window
-       (a = 3.95 MHz, b = 154 units), at block level only. The IP keeps its diode loads until that ring
-       is in ``qlo_top``, and ``tune_high`` stays open.
+     - The swing reference is a divider of ``vdd`` (0.3 ``vdd``), which cancels the sheet's spread. The
+       block runs of the ring (``make ring``, ``doc/blocks_ring.rst``) read k from 0.934 to 1.088 at code
+       64, which opens the window. In the IP, on the drawn core, ``tune`` reads f(0) at 840 MHz or less and
+       f(127) at 960 MHz or more at every corner and supply (figures in the README).
    * - V2
      - Re-centring code 64 with fixed units after extraction raises b and shrinks the relative range.
      - serious
      - Re-centre through the tail mirror ratio, which keeps b.
-     - Code 64 is re-centred through the tail reference diode in ``bias`` (see V3). The benches do not run
-       on the extracted core yet, so the extracted re-centring is not covered.
+     - Code 64 is re-centred through the tail reference diode in ``bias``, from 19 to 16.43 um, with the
+       fixed share held at 160 units. ``dac`` sweeps at tt on the drawn core read f(64) at 795.1 MHz with
+       19 um, 893.0 MHz with 16.5 um and 895.7 MHz with 16.43 um (``signoff sim``, schematic around the
+       extracted core).
    * - V3
      - The target at the centre of the locking range was not carried through, so ``lock_typ`` and the
        loop's resting point sit near an edge.
      - serious
      - f(64) within half a step of 900 MHz less the offset, and one target count for the trims and the
        tracking.
-     - ``calibration.TARGET_COUNT`` is used by the SAR, the trim and the tracking, and is set from the
-       edges that ``lockrange`` measures (477, from -10.2 and +41.7 MHz at ss_hot). ``corners`` locked at
-       the resting code at every corner and supply in the last whole run, and moves the reference 8 MHz
-       each way about the target's place for ``lock_resting_band``. The ``dac`` sweep at tt reads f(64)
-       at 894.27 MHz against the target's 894.375 MHz (schematic, trapezoidal rule).
+     - ``calibration.TARGET_COUNT`` is used by the SAR, the trim, the tracking and ``qlo_cal``'s
+       parameter, and is set from the edges that ``lockrange`` measures: 478, the whole count nearest the
+       centre of -19.8 and +27.0 MHz about the trimmed ring at ss_hot. ``corners`` locks at the resting
+       code at every corner and supply and moves the reference 8 MHz each way about the target's place for
+       ``lock_resting_band``. The ``dac`` sweep at tt reads f(64) at 895.74 MHz against the target's
+       896.25 MHz, within half of the 3.4 MHz step.
    * - V4
      - The native switch conducts only within about 0.1 V of vdd, so its pulse is narrower than the
        50% width, and a delay starved from ``vtail`` alone spreads with the swing.
      - moderate
      - Count the width within 0.1 V of vdd and set it with a copy of the delay cell.
-     - ``make pulse`` prints ``width_full_ps`` at the switch gate at every corner and supply. The copy of
-       the delay cell needs the regulated ring's ``vbp`` and is not built.
+     - ``pulse_gen`` takes its width from a copy of ``delay_cell`` on ``vbp`` and ``vtail``, each bias
+       reaching it through about 30 kohm and a local capacitor. ``make pulse`` prints ``width_full_ps`` at
+       the switch gate at every corner and supply: 118 to 275 ps over codes 0 to 127 (see R6). The switch
+       stays at 16/0.5 um, whose locking range at ss_hot is 46.8 MHz on the transistors.
    * - V5
      - Trimming the mismatch samples to 900 MHz hides the systematic I/Q error of a loop that aims at
        the centre of the range.
@@ -186,8 +192,9 @@ Revision after the first circuit
      - Run edges side by side and bracket them narrowly around a first estimate.
      - ``lockrange`` brackets each edge 0.3 MHz either side of its recorded estimate with three trials a
        side, then splits the bracket with as few trials as reach 0.2 MHz, eight trials in all when the
-       estimate holds (pytest ``test_edge_search_near_a_good_estimate_takes_two_rounds``). The README
-       gives each bench's time from the last whole run.
+       estimate holds (pytest ``test_edge_search_near_a_good_estimate_takes_two_rounds``). The estimate is
+       that of a search of this ring with a 2 MHz bracket, which took 16 trials. The README gives each
+       bench's time from the last whole run.
 
 Measurement code
 ----------------
@@ -246,9 +253,12 @@ Measurement code
        a line over the last six moves less than 0.05 MHz in two windows. Pairs of windows were
        compared first, and a mismatch sample whose ring beat with the reference at about 40 ns never
        settled by that rule (design failures).
-     - ``measure.settled_reading`` in every session read; ``mismatch`` steps 30, 31, 32 and likewise for
-       the other transitions. pytest on a 12 ns exponential, on slow beats of 20 to 120 ns, on a
-       settling ring that beats, on readings that never settle, and on an ngspice deck with a 12 ns RC.
+     - ``measure.settled_reading`` after every larger move. A one-LSB step is read over two windows
+       from 14 ns after the change, which a run stepping 63 to 64 showed settled to about 0.1 MHz at tt
+       (failure notes). ``mismatch`` holds 30, 94 and 62 before the transitions above them, the last two
+       unread for 48 ns after the jump, so 31, 32 and the others are read as one-LSB steps. pytest on a
+       12 ns exponential, on slow beats of 20 to 120 ns, on a settling ring that beats, on readings that
+       never settle, and on an ngspice deck with a 12 ns RC, with and without a held code.
    * - B1
      - ``make typ CODE=200`` ran code 72 and printed an I/Q error for an unlocked ring.
      - moderate

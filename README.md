@@ -78,19 +78,20 @@ make test            # pytest, then signoff run on every configuration in signof
 ```
 
 `make typ` refuses a code that is not a whole number from 0 to 127, and an unlocked run prints no I/Q
-error. `make corners`, `make mismatch`, `make lockrange`, `make dac`, `make tune` and `make startup` run
-one signoff testbench at all of its corners. `make layout` draws `ring_core` with `tools/draw_ring_core.py`,
-writes `doc/ring_core_layout.png` and signs the drawn core off in `signoff/ring_core.toml` (DRC, LVS,
-extraction and one row on the extracted core). `make blocks` runs the block testbenches and `make crossed`
-runs them at the crossed corners, each writing its tables to `doc/results/`. `make regulated` runs the
-block testbenches of the regulated-swing ring, which is not in the IP yet (`doc/blocks_regulated_ring.rst`).
-`make cal` runs the Icarus testbench of the calibration logic and then its OpenROAD flow
-(`doc/calibration_logic.rst`). `make holdcheck` repeats the lock-range search at ss_hot with twice the hold. `make mismatch SAMPLES=200` is the
-recorded 200-sample run (`doc/results/mismatch_200.rst`).
-`make model` fits the Python
-model (`appiqo/model.py`, `doc/model.rst`) from schematic block runs at every corner and both supplies and
-writes each corner's calibrated code and the calibration through a temperature ramp, both run on the model,
-to `doc/results/model_codes.rst` and `doc/model_ramp.png`.
+error. `make corners`, `make mismatch`, `make lockrange`, `make dac`, `make tune`, `make startup` and
+`make stability` run one signoff testbench at all of its corners. Every `qlo` testbench simulates the
+drawn `ring_core`: `make layout` draws it with `tools/draw_ring_core.py`, writes
+`doc/ring_core_layout.png` and signs it off in `signoff/ring_core.toml` (DRC, LVS, extraction and one row
+on the extracted core), and the whole-circuit targets first extract it with `signoff extract` and merge
+its parallel fingers (`tools/merge_fingers.py`), which runs the benches about twice as fast with the same
+figures. `make blocks` runs the block testbenches (`make ring` those of the ring and its replica bias,
+`doc/blocks_ring.rst`) and `make crossed` runs them at the crossed corners, each writing its tables to
+`doc/results/`. `make cal` runs the Icarus testbench of the calibration logic and then its OpenROAD flow
+(`doc/calibration_logic.rst`). `make holdcheck` repeats the lock-range search at ss_hot with twice the
+hold. `make mismatch SAMPLES=200` is the recorded 200-sample run (`doc/results/mismatch_200.rst`).
+`make model` fits the Python model (`appiqo/model.py`, `doc/model.rst`) from schematic block runs at
+every corner and both supplies and writes each corner's calibrated code and the calibration through a
+temperature ramp, both run on the model, to `doc/results/model_codes.rst` and `doc/model_ramp.png`.
 
 ## Tools
 
