@@ -120,9 +120,13 @@ which ended in SIGNOFF PASS:
 - the planted fault ``crossed_ring_wires``, which lands n2p and n2n on stage 3's inn and inp and was
   refused by LVS.
 
+Since then the benches of ``signoff/qlo.toml`` simulate this core. They take Magic's extraction with
+the parallel fingers of each device merged into one device of ``mult`` and ``m`` (``tools/merge_fingers.py``,
+136 fingers as 52 devices), which ran ``typ`` at tt in 79 s instead of 148 s, locked in both, with an I/Q
+error of 0.541 against 0.542 degrees and 7.318 mW in both. ``dac`` sweeps on the drawn core set the tail
+reference diode to 16.43 um (design review V2).
+
 Not run
 -------
 
-- The benches of ``signoff/qlo.toml``, which still simulate the schematic core.
-- The extracted ``dac`` sweep that re-centres code 64 through the tail mirror ratio after a layout change.
-- Mismatch, resistance extraction, antenna and density rules.
+- Mismatch on the core alone, resistance extraction, antenna and density rules.

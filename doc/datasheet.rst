@@ -141,9 +141,9 @@ Curves
 
 .. figure:: datasheet_lockrange.png
 
-   Locking range against injection strength on the model fitted at tt and at ss_hot, with the
-   transistor ranges of the same run (``model`` at tt and ``lockrange`` at ss_hot, schematic, commit
-   52591ac). ``tools/datasheet_lockrange.py`` fits the model again from a block run on that run's netlists,
+   Of the diode-load ring, not drawn again for the regulated one: locking range against injection
+   strength on the model fitted at tt and at ss_hot, with the transistor ranges of the same run
+   (``model`` at tt and ``lockrange`` at ss_hot, schematic, commit 52591ac). ``tools/datasheet_lockrange.py`` fits the model again from a block run on that run's netlists,
    which gives 64.9 and 48.6 MHz at strength 1 against the 65.4 and 49.3 MHz of the run's own benches.
 
 .. figure:: datasheet_iq.png
@@ -153,7 +153,8 @@ Curves
 
 .. figure:: model_ramp.png
 
-   Calibration through a temperature ramp from -40 to 85 C at tt, on the model (``make model``).
+   Of the diode-load ring, not run again for the regulated one: calibration through a temperature ramp
+   from -40 to 85 C at tt, on the model (``make model``).
 
 .. figure:: ring_core_layout.png
 
@@ -165,20 +166,19 @@ Curves
 Runs outside CI
 ---------------
 
-- Lock-range search at ss_hot with twice the 600 ns hold (``make holdcheck``, run while the lock runs
-  still acquired for 50 ns): the same edges, -10.2 and +41.55 MHz about the trimmed ring, as the 600 ns
-  search (``doc/results/lockrange_hold.rst``).
+- The block testbenches of the ring and its replica bias (``make ring`` and ``make headroom``,
+  ``doc/blocks_ring.rst``), of the pulse generator (``make pulse``, ``doc/blocks_injection.rst``) and of
+  the taps (``make taps``, ``make tapmismatch``, ``make prescaler``, ``doc/blocks_taps.rst``), and the
+  crossed corners (``make crossed``, ``doc/results/crossed_*.rst``). The ring's block runs are of commit
+  fa37de1, before the tail reference and the capacitor on ``vbp`` took their final values.
+- Lock-range search at ss_hot with twice the 600 ns hold (``make holdcheck``) and 200 mismatch samples
+  (``make mismatch SAMPLES=200``): both were run on the diode-load ring (``doc/results/lockrange_hold.rst``,
+  ``doc/results/mismatch_200.rst``) and not again on this one.
 - Calibration on the model through a temperature ramp and the model's code at every corner and supply
-  (``make model``, ``doc/results/model_codes.rst``).
-- The regulated-swing ring at block level (``make regulated``, ``doc/blocks_regulated_ring.rst``).
-- Crossed corners (``make crossed``): ``doc/results/crossed_*.rst``. The tail leaves less than 0.1 V
-  above Vdsat at ss_cold and ss_hot with low res and cap, as at the locked slow corners.
+  (``make model``, ``doc/results/model_codes.rst``, ``doc/model_ramp.png``): also of the diode-load ring,
+  not run again.
 - DAC units as one device of ``mult`` 64 against 64 separate devices over 100 seeds
   (``make dacunits``): 0.123 and 0.129 uA sigma on 62.6 uA.
-- 200 mismatch samples at tt (``make mismatch SAMPLES=200``, ``doc/results/mismatch_200.rst``, 530
-  CPU-minutes): every sample locked and trimmed within half a step, and the I/Q error's mean plus and minus
-  three sigma is -1.55 to +2.44 deg with a sigma of 0.665 deg. The major DAC steps give 5.48 MHz for mean
-  plus three sigma of the largest and 1.52 MHz for mean minus three sigma of the smallest.
 
 Phase noise
 -----------

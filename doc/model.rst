@@ -35,11 +35,11 @@ temperature only, and the model refuses any other.
 
 We read the frequencies on the whole circuit (``appiqo.session`` with the
 fixture of ``bench/session_fixture.spice``), not on a smaller deck. No smaller
-deck was run for the model. The ring alone with a bench tail mirror
-(``bench/ring_alone.sp``) has no tap buffers, no wire loads and no pulse
-generator on ``vtail``, and its last schematic run at tt read 1104 MHz (README)
-where the whole circuit reads 894 MHz at code 64, so a smaller deck would move
-the very figure that calibration needs.
+deck was run for the model. The drawn ring alone on a bench tail mirror
+(``bench/ring_alone.sp``) has no preamplifiers, tap buffers or pulse generator,
+and at tt on 224 uA it reads 884.6 MHz (layout note) where the whole circuit
+reads 895.7 MHz at code 64 with its own bias, so a smaller deck would move the
+very figure that calibration needs.
 
 Phase response
 ~~~~~~~~~~~~~~
@@ -81,9 +81,9 @@ sinusoidal response of amplitude K gives Adler's range of
 first-order view of a different switch: a halved switch does not halve the
 measured step (see the fault below).
 
-The loop's target sits ``480 - 477`` counts (5.6 MHz) below the LO. Between
+The loop's target sits ``480 - 478`` counts (3.75 MHz) below the LO. Between
 gaps the ring rests within 8 MHz of the target, so the resting band margin is
-the smaller of ``edge_high - (5.625 + 8) MHz`` and ``(5.625 - 8) MHz -
+the smaller of ``edge_high - (3.75 + 8) MHz`` and ``(3.75 - 8) MHz -
 edge_low``. The model also gives the target count that would centre the range.
 
 I/Q error
@@ -207,19 +207,18 @@ Planted fault
 -------------
 
 ``tests/faults/inj_switch_halved.patch`` halves both native switches of
-``inj_pair``. It moves the model and the transistors together, so
-``model_lock_range`` alone would not see it. At ss_hot it moves the model's
-edges from -10.10 and +38.83 MHz to -3.95 and +26.73 MHz. The resting band
-about the loop's target still fits (margin 1.57 MHz against 7.73), so
-``model_resting_band`` does not catch it. The project row
-``model_range_symmetric`` asks for 16 MHz of range beyond its asymmetry, which
-is both edges at least 8 MHz from the free-running ring, so the loop's band
-holds without leaning on the target's offset. The drawn switch gives 20.2 MHz
-and the halved one 7.9 MHz, so that row catches the fault. Both figures come
-from ``signoff sim signoff/qlo.toml model_fit --corner ss_hot``, the second on a
-copy of the project with the patch applied. Signoff's own ``faults`` check has
-not run it yet, because that check first runs every row clean, which only a
-whole run does.
+``inj_pair``. The switch lies inside the drawn core, so the fault's build draws
+and extracts the core again. The slip moves the model and the transistors
+together, so ``model_lock_range`` alone would not see it. On the diode-load ring
+the row ``model_range_symmetric`` caught it (20.2 MHz of range beyond the
+asymmetry fell to 7.9 MHz against the 16 MHz asked). On the regulated ring the
+injection is stronger: ``model_fit`` at ss_hot reads 38.5 MHz with the drawn
+switch and 26.2 MHz with the halved one, so the row still holds and the fault is
+not caught. Both figures come from ``signoff sim signoff/qlo.toml model_fit`` at
+ss_hot on commit 3721604, the second on a copy with the patch applied and the core
+drawn and extracted again. The fault stays in the configuration and in
+``signoff/pending`` until a circuit slip that a model row catches is planted
+beside it.
 
 Calibration on the model
 ------------------------

@@ -83,8 +83,8 @@ error. `make corners`, `make mismatch`, `make lockrange`, `make dac`, `make tune
 drawn `ring_core`: `make layout` draws it with `tools/draw_ring_core.py`, writes
 `doc/ring_core_layout.png` and signs it off in `signoff/ring_core.toml` (DRC, LVS, extraction and one row
 on the extracted core), and the whole-circuit targets first extract it with `signoff extract` and merge
-its parallel fingers (`tools/merge_fingers.py`), which runs the benches about twice as fast with the same
-figures. `make blocks` runs the block testbenches (`make ring` those of the ring and its replica bias,
+its parallel fingers (`tools/merge_fingers.py`), which runs `typ` at tt in 79 s instead of 148 s with the
+same lock, I/Q error to 0.001 degree and power. `make blocks` runs the block testbenches (`make ring` those of the ring and its replica bias,
 `doc/blocks_ring.rst`) and `make crossed` runs them at the crossed corners, each writing its tables to
 `doc/results/`. `make cal` runs the Icarus testbench of the calibration logic and then its OpenROAD flow
 (`doc/calibration_logic.rst`). `make holdcheck` repeats the lock-range search at ss_hot with twice the
@@ -125,6 +125,11 @@ at 20 ps. The session deck (`appiqo/session.py`) drives one transient step by st
 and is slower per point than a plain deck, but it saves a ring start-up for every code. Solver options were
 measured on `tune` at tt: a 40 ps step or `reltol` of 2e-3 and 5e-3 moved f(0) and f(127) by up to 0.1%
 and saved 10 to 12% of CPU time, so none was taken.
+
+The regulated ring and the drawn core made each time point dearer. `typ` at tt on the drawn core takes
+24,236 time points at 4.6 Newton iterations each, in 79 s with the core's parallel fingers merged and in
+148 s with Magic's 136 fingers as drawn, with two other runs on the machine. Under the eight runs of a
+whole signoff run the same deck took 108 s.
 
 ## CI time
 
