@@ -93,51 +93,52 @@ gives injection back about 4.6 us after the gap opens, and the ring relocks in t
 Results
 -------
 
-Every figure below comes from the whole ``.ci/run`` of commit 52591ac on a fresh clone, on the
-schematic netlists, unless it says model. The benches do not run on the extracted core yet. A row
-that is missed stands in ``signoff/pending``.
+Every figure below comes from the whole ``.ci/run`` of commit 2a0d9c0 on a fresh clone, on the
+schematic netlists around the extracted ``ring_core``, unless it says model. A row that is missed
+stands in ``signoff/pending``.
 
 ===========================================  ======================  ==============================  ==============
 Row                                          Limit                   Worst (where)                   Status
 ===========================================  ======================  ==============================  ==============
-Lock at 900 MHz, code 64, typical            locked                  locked, 901.50 MHz (tt)         met
-Lock with the model's code, every corner     locked                  locked, codes 29 to 107         met
+Lock at 900 MHz, code 64, typical            locked                  locked, 901.49 MHz (tt)         met
+Lock with the model's code, every corner     locked                  locked, codes 39 to 91          met
 Resting band, 8 MHz each way                 locked at both ends     locked at both ends (all 8)     met
-I/Q error, mean +/- 3 sigma, 30 samples      -4 to 4 deg             -2.05 to +2.88 deg (tt)         met
-I/Q error at typical (stretch)               -1.5 to 1.5 deg         0.50 deg                        met
-Locking range at ss_hot                      20 MHz or more          51.75 MHz (-10.2, +41.55)       met
-Largest DAC step                             6 MHz or less           5.48 MHz (ff_cold)              met
-Largest major DAC step, mean + 3 sigma       6 MHz or less           5.77 MHz (tt, 30 samples)       met
-Smallest major DAC step, mean - 3 sigma      0 or more               1.42 MHz (tt, 30 samples)       met
-f(0), every corner and supply                840 MHz or less         749.4 MHz (ff_cold, 1.98 V)     met
-f(127), every corner and supply              960 MHz or more         934.5 MHz (ss_hot, 1.62 V)      missed
-Power, locked, typical, 1.8 V                9 mW or less            6.83 mW                         met
-Start-up to full swing, codes 0 and 127      200 ns or less          79.2 ns (ff_cold, code 0)       met
+I/Q error, mean +/- 3 sigma, 30 samples      -4 to 4 deg             -1.80 to +3.17 deg (tt)         met
+I/Q error at typical (stretch)               -1.5 to 1.5 deg         0.45 deg                        met
+Locking range at ss_hot                      20 MHz or more          46.95 MHz (-19.95, +27.0)       met
+Largest DAC step                             6 MHz or less           4.28 MHz (ff_cold)              met
+Largest major DAC step, mean + 3 sigma       6 MHz or less           4.89 MHz (tt, 30 samples)       met
+Smallest major DAC step, mean - 3 sigma      0 or more               1.32 MHz (tt, 30 samples)       met
+f(0), every corner and supply                840 MHz or less         745.4 MHz (ss_cold, 1.62 V)     met
+f(127), every corner and supply              960 MHz or more         993.3 MHz (ss_hot, 1.98 V)      met
+Power, locked, typical, 1.8 V                9 mW or less            6.90 mW                         met
+Start-up to full swing, codes 0 and 127      200 ns or less          156.4 ns (ss_hot, code 127)     met
 Prescaler ratio from power-up                8                       8 (all)                         met
-Replica loop phase margin                    60 deg or more          not in the IP                   open
-Model locking range against transistors      15% or less             5.8% (tt)                       met
+Replica loop phase margin                    60 deg or more          69.1 deg (ss_cold, 1.62 V)      met
+Replica loop margin, crossed corners         60 deg or more          64.9 deg                        met
+Model locking range against transistors      15% or less             7.5% (tt)                       met
 Calibration logic testbench failures         0                       0                               met
 Unknown outputs after reset                  0                       0                               met
-Setup slack, slow and fast, 5% derate        0 or more               1.22 ns                         met
+Setup slack, slow and fast, 5% derate        0 or more               1.17 ns                         met
 Hold slack, slow and fast, 5% derate         0 or more               0.15 ns                         met
 Routing and antenna violations               0                       0                               met
 ===========================================  ======================  ==============================  ==============
 
-The calibrated codes at 1.62 and 1.98 V are 67 and 64 at tt, 107 and 99 at ss_hot, 106 and 83 at
-ss_cold, and 36 and 29 at ff_cold. The resting rings sit from 892.3 to 897.1 MHz, against the target
-count's 894.4 MHz. The 30 mismatch samples have an I/Q error of 0.41 deg mean and 0.82 deg sigma, and
-their trims leave at most 0.50 steps of detuning. At tt the model's locking range is 65.4 MHz
-(-10.6 to +54.8 MHz about the ring) and the transistors' 69.4 MHz, each transistor edge taken as the
-middle of a 2 MHz bracket. At ss_hot the model gives 49.3 MHz against the transistors' 51.75 MHz.
-The whole run took 31 minutes and 195 CPU-minutes on 8 cores.
+The calibrated codes at 1.62 and 1.98 V are 59 and 73 at tt, 80 and 91 at ss_hot, 42 and 44 at
+ss_cold, and 39 and 57 at ff_cold. The resting rings sit from 895.1 to 897.1 MHz, against the target
+count's 896.25 MHz. The 30 mismatch samples have an I/Q error of 0.69 deg mean, and their trims leave
+at most 0.48 steps of detuning. At tt the model's locking range is 49.5 MHz (-19.8 to +29.7 MHz about
+the ring) and the transistors' 53.5 MHz, each transistor edge taken as the middle of a 2 MHz bracket.
+At ss_hot the model gives 43.9 MHz against the transistors' 46.95 MHz. f(64) at tt reads 893.89 MHz,
+2.36 MHz below the target (``code64_centre`` in the pending list).
 
 Curves
 ------
 
 .. figure:: datasheet_tuning.png
 
-   Free-running frequency against code at the four corners, each at its own supply (``dac``, schematic,
-   commit 52591ac). The dashed lines are the 840 and 960 MHz that codes 0 and 127 must pass.
+   Free-running frequency against code at the four corners, each at its own supply (``dac``, schematic
+   around the extracted core, commit 2a0d9c0). The dashed lines are the 840 and 960 MHz that codes 0 and 127 must pass.
 
 .. figure:: datasheet_lockrange.png
 
@@ -149,7 +150,7 @@ Curves
 .. figure:: datasheet_iq.png
 
    I/Q error of the 30 mismatch samples at tt, each trimmed to within half a step of the target
-   (``mismatch``, schematic, commit 52591ac).
+   (``mismatch``, schematic around the extracted core, commit 2a0d9c0).
 
 .. figure:: model_ramp.png
 
@@ -203,9 +204,9 @@ Process                          65 nm CMOS                                  SKY
 Oscillator                       LC quadrature, sub-harmonic injection       four-stage ring, third-harmonic injection
 Reference                        20 GHz PLL (24 MHz crystal reference)       300 MHz, from the system
 Output                           58.1 to 65.0 GHz, quadrature                900 MHz, quadrature
-Locking range                    180 to 380 MHz at 60 GHz                    51.75 MHz at ss_hot, 69.4 MHz at tt
+Locking range                    180 to 380 MHz at 60 GHz                    46.95 MHz at ss_hot, 53.5 MHz at tt
 Phase noise at 1 MHz             -96 dBc/Hz (measured)                       -122.5 dBc/Hz (estimate, reference + 9.54 dB)
-Power                            72 mW (137 mW with calibration running)     6.83 mW, analog blocks, tt, 1.8 V
+Power                            72 mW (137 mW with calibration running)     6.90 mW, analog blocks, tt, 1.8 V
 Voltage and temperature          tracked by calibration                      tracked by calibration in idle gaps
 Calibration                      counter, SAR, one-step tracking             counter, SAR, one-LSB tracking with hold
 ===============================  ==========================================  ==========================================

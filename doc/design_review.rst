@@ -41,7 +41,9 @@ covers each finding in this tree today. Where nothing does yet, it says so.
      - ``typ`` at tt measured 105 time points per second at a 50 ps step and 180 to 185 at the 20 ps
        step that every testbench now uses (README). Trims and searches run in one transient each
        through ``appiqo/session.py``. The whole ``.ci/run`` of commit 52591ac took 31 minutes and 195
-       CPU-minutes on 8 cores, and the README gives each bench's share.
+       CPU-minutes on 8 cores. With the regulated ring and the drawn core, that of commit 2a0d9c0 took
+       47 minutes and 269 CPU-minutes, so the finding is open again (``ci_cost`` in the pending list).
+       The README gives each bench's share.
    * - R4
      - Extraction moves code 64 off centre by about 25 MHz.
      - serious
@@ -168,8 +170,10 @@ Revision after the first circuit
        parameter, and is set from the edges that ``lockrange`` measures: 478, the whole count nearest the
        centre of -19.8 and +27.0 MHz about the trimmed ring at ss_hot. ``corners`` locks at the resting
        code at every corner and supply and moves the reference 8 MHz each way about the target's place for
-       ``lock_resting_band``. The ``dac`` sweep at tt reads f(64) at 895.74 MHz against the target's
-       896.25 MHz, within half of the 3.4 MHz step.
+       ``lock_resting_band``. A ``dac`` sweep at tt read f(64) at 895.74 MHz against the target's
+       896.25 MHz, within half of the 3.4 MHz step, but the whole run of the final commit, with the tap
+       buffer's final first inverter, reads 893.89 MHz, 2.36 MHz low, so V3 is open again
+       (``signoff/pending``, ``code64_centre``).
    * - V4
      - The native switch conducts only within about 0.1 V of vdd, so its pulse is narrower than the
        50% width, and a delay starved from ``vtail`` alone spreads with the swing.
@@ -193,8 +197,8 @@ Revision after the first circuit
      - ``lockrange`` brackets each edge 0.3 MHz either side of its recorded estimate with three trials a
        side, then splits the bracket with as few trials as reach 0.2 MHz, eight trials in all when the
        estimate holds (pytest ``test_edge_search_near_a_good_estimate_takes_two_rounds``). The estimate is
-       that of a search of this ring with a 2 MHz bracket, which took 16 trials. The README gives each
-       bench's time from the last whole run.
+       that of a search of this ring with a 2 MHz bracket, which took 16 trials, and the whole run of
+       commit 2a0d9c0 took 8. The README gives each bench's time from that run.
 
 Measurement code
 ----------------

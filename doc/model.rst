@@ -153,55 +153,31 @@ Two command benches in ``signoff/qlo.toml`` run the model:
 Results
 -------
 
-Figures from ``signoff sim signoff/qlo.toml model --corner tt`` (schematic
-block runs, model and schematic transistors), and ``model_fit`` at ss_hot
-(model):
+Figures of the whole run of commit 2a0d9c0: ``model`` at tt (block runs on the schematic around the
+extracted core, model, and the transistors of the same netlist) and ``model_fit`` at ss_hot (model):
 
 ==================================  ==================  ==================
 Figure                              tt                  ss_hot
 ==================================  ==================  ==================
-Calibrated code (model)             64                  107
-f(code), simulated                  894.12 MHz          893.51 MHz
-Model edges                         -10.67, +55.27 MHz  -10.10, +38.83 MHz
-Model range                         65.94 MHz           48.93 MHz
-Transistor edges (schematic)        -10.67, +59.14 MHz  not run
-Transistor range (schematic)        69.81 MHz           not run
-``lr_error_pct``                    5.5 (model low)     not run
-Resting band margin (model)         8.30 MHz            7.73 MHz
-Range less asymmetry (model)        21.34 MHz           20.20 MHz
-Centred target count (model)        468                 472
-I/Q error at the target (estimate)  0.57 deg            0.57 deg
+Calibrated code (model)             64                  80
+f(code), simulated                  894.32 MHz          895.46 MHz
+Model edges                         -19.81, +29.65 MHz  -19.27, +24.61 MHz
+Model range                         49.46 MHz           43.88 MHz
+Transistor edges                    -21.81, +31.65 MHz  not run here
+Transistor range                    53.46 MHz           not run here
+``lr_error_pct``                    7.5 (model low)     not run
+Resting band margin (model)         not printed         12.86 MHz
+Range less asymmetry (model)        not printed         38.54 MHz
+Centred target count (model)        not printed         479
 ==================================  ==================  ==================
 
-The model's range against injection strength and the I/Q estimate at its
-edges, at tt and code 64, come from the phase response of one block session run
-outside signoff with the same deck (``appiqo.model.block_fit``). At strength 1
-its edges equal those of the ``model`` bench.
+The transistor edges at tt are the middles of 2 MHz brackets from 8 trials of 600 ns. The
+``lockrange`` bench of the same run found -19.95 and +27.0 MHz at ss_hot on the transistors, against
+the model's -19.27 and +24.61 MHz. The ``model`` bench took 23.6 CPU minutes, 3.5 of them in the block
+session.
 
-========  ==========  ==========  ==========  ============  ==================
-Strength  Low edge    High edge   Range       Centred       I/Q at the edges
-          (MHz)       (MHz)       (MHz)       target count  (deg, estimate)
-========  ==========  ==========  ==========  ============  ==================
-0.5       -5.33       +27.64      32.97       474           -0.53, +2.85
-0.75      -8.00       +41.45      49.46       471           -0.79, +4.35
-1         -10.67      +55.27      65.94       468           -1.05, +5.89
-1.25      -13.34      +69.09      82.43       465           -1.31, +7.48
-1.5       -16.00      +82.91      98.91       462           -1.57, +9.13
-========  ==========  ==========  ==========  ============  ==================
-
-The transistor edges at tt come from 6 trials of 600 ns. The low edge lies
-between -9.67 (locked) and -11.67 MHz, and the high edge between +58.27
-(locked) and +60.0 MHz. The model places the low edge in the middle of its
-bracket and the high edge about 4 MHz low. A likely cause is that in lock each
-pulse arrives three cycles after the last, before the ring has relaxed, where
-the model's response is measured on a relaxed ring.
-
-The ``model`` bench took 13.5 and 12.6 CPU minutes at tt in two runs with the
-same figures, 1.9 to 2.0 of them in the block session. Each transistor trial costs about 1.9 CPU minutes, and the search
-needed one round more on the high side because the model's edge was 4 MHz low.
-``calibrated_code()`` costs the tuning part of the block session, 1.2 CPU
-minutes at tt and 1.1 at ss_hot (session logs of the ``model`` and
-``model_fit`` runs, up to the start of the PRC).
+The range against injection strength and the I/Q estimate at its edges were tabled for the
+diode-load ring and were not run again for this one.
 
 Planted fault
 -------------
@@ -216,7 +192,8 @@ injection is stronger: ``model_fit`` at ss_hot reads 38.5 MHz with the drawn
 switch and 26.2 MHz with the halved one, so the row still holds and the fault is
 not caught. Both figures come from ``signoff sim signoff/qlo.toml model_fit`` at
 ss_hot on commit 3721604, the second on a copy with the patch applied and the core
-drawn and extracted again. The fault stays in the configuration and in
+drawn and extracted again, and the faults check of the whole run of commit 2a0d9c0 read the same
+26.2 MHz. The fault stays in the configuration and in
 ``signoff/pending`` until a circuit slip that a model row catches is planted
 beside it.
 

@@ -31,42 +31,43 @@ from 60 GHz to 900 MHz.
 
 ## Results
 
-The table gives the figures of the whole `.ci/run` of commit 52591ac on a fresh clone, on the schematic
-netlists. `ring_core` is drawn and signed off in its own configuration, but the `qlo` benches do not run
-on the extracted core yet. Every row that is missed, or whose testbench is not built yet, stands in
-`signoff/pending`, and `doc/datasheet.rst` has the rest of the figures. Only SIGNOFF PASS is signed off;
-that run ended in SIGNOFF OPEN for `qlo` and SIGNOFF PASS for `ring_core`.
+The table gives the figures of the whole `.ci/run` of commit 2a0d9c0 on a fresh clone. Every `qlo`
+bench simulates the schematic netlists around the extracted `ring_core` (the drawn core, with the
+parallel fingers of each device merged). Every row that is missed, or whose testbench is not built yet,
+stands in `signoff/pending`, and `doc/datasheet.rst` has the rest of the figures. Only SIGNOFF PASS is
+signed off; that run ended in SIGNOFF OPEN for `qlo` and SIGNOFF PASS for `ring_core`.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Locks at 900 MHz with code 64, whole circuit at typical | locked | locked, 901.50 MHz after the step | tt | met |
-| Locks with the model's calibrated code, every corner and supply | locked | locked everywhere, codes 29 to 107 | all 8 | met |
+| Locks at 900 MHz with code 64, whole circuit at typical | locked | locked, 901.49 MHz after the step | tt | met |
+| Locks with the model's calibrated code, every corner and supply | locked | locked everywhere, codes 39 to 91 | all 8 | met |
 | Locks at both ends of the resting band, 8 MHz each way | locked | locked at both ends | all 8 | met |
-| I/Q error, mean plus and minus three sigma over mismatch | -4 to 4 deg | -2.05 to 2.88 deg | tt, 30 samples | met |
-| Total locking range at ss_hot | at least 20 MHz | 51.75 MHz (-10.2 to +41.55 about the trimmed ring) | ss_hot | met |
-| Largest DAC step | at most 6 MHz | 5.48 MHz | ff_cold | met |
+| I/Q error, mean plus and minus three sigma over mismatch | -4 to 4 deg | -1.80 to 3.17 deg | tt, 30 samples | met |
+| Total locking range at ss_hot | at least 20 MHz | 46.95 MHz (-19.95 to +27.0 about the trimmed ring) | ss_hot | met |
+| Largest DAC step | at most 6 MHz | 4.28 MHz | ff_cold | met |
 | DAC monotonic | 1 | 1 | all | met |
-| Largest major DAC step over mismatch, mean plus three sigma | at most 6 MHz | 5.77 MHz | tt, 30 samples | met |
-| Smallest major DAC step over mismatch, mean minus three sigma | at least 0 | 1.42 MHz | tt, 30 samples | met |
-| f(0), every corner and supply | at most 840 MHz | 749.4 MHz | ff_cold, 1.98 V | met |
-| f(127), every corner and supply | at least 960 MHz | 934.5 MHz | ss_hot, 1.62 V | missed (also ss_cold, 1.62 V: 944.7) |
-| Power, locked at typical | at most 9 mW | 6.83 mW | tt | met |
-| Ring at full swing after the supply ramp | at most 200 ns | 79.2 ns | ff_cold, code 0 | met |
+| Largest major DAC step over mismatch, mean plus three sigma | at most 6 MHz | 4.89 MHz | tt, 30 samples | met |
+| Smallest major DAC step over mismatch, mean minus three sigma | at least 0 | 1.32 MHz | tt, 30 samples | met |
+| f(0), every corner and supply | at most 840 MHz | 745.4 MHz | ss_cold, 1.62 V | met |
+| f(127), every corner and supply | at least 960 MHz | 993.3 MHz | ss_hot, 1.98 V | met |
+| Power, locked at typical | at most 9 mW | 6.90 mW | tt | met |
+| Ring at full swing, `vbp` settled, after the supply ramp | at most 200 ns | 156.4 ns | ss_hot, code 127 | met |
 | Prescaler divides by 8 from power-up | 7.99 to 8.01 | 8 | all | met |
-| Replica-bias loop phase margin | at least 60 deg | not in the IP | | open |
-| Model locking range against the transistors | at most 15% | 5.8% (65.4 against 69.4 MHz) | tt | met |
+| Replica-bias loop phase margin | at least 60 deg | 69.1 deg | ss_cold, 1.62 V | met |
+| Model locking range against the transistors | at most 15% | 7.5% (49.5 against 53.5 MHz) | tt | met |
 | Calibration logic testbench failures and unknown outputs after reset | 0 | 0 and 0 | Icarus | met |
-| Setup and hold slack of the logic, slow and fast, 5% derate | at least 0 | 1.22 and 0.15 ns | sky130hd | met |
+| Setup and hold slack of the logic, slow and fast, 5% derate | at least 0 | 1.17 and 0.15 ns | sky130hd | met |
 | Routing and antenna violations of the logic | 0 | 0 | sky130hd | met |
-| Model range holds the resting band (project row) | at least 0 | 7.82 MHz | ss_hot, model | met |
-| Model range less its asymmetry (project row) | at least 16 MHz | 20.39 MHz | ss_hot, model | met |
-| I/Q error at typical, no mismatch (stretch) | -1.5 to 1.5 deg | 0.50 deg | tt | met |
-| Locking range at ss_hot (stretch) | at least 30 MHz | 51.75 MHz | ss_hot | met |
+| Replica loop phase margin at the crossed corners (project row) | at least 60 deg | 64.9 deg | crossed corners | met |
+| Model range holds the resting band (project row) | at least 0 | 12.86 MHz | ss_hot, model | met |
+| Model range less its asymmetry (project row) | at least 16 MHz | 38.5 MHz | ss_hot, model | met |
+| I/Q error at typical, no mismatch (stretch) | -1.5 to 1.5 deg | 0.45 deg | tt | met |
+| Locking range at ss_hot (stretch) | at least 30 MHz | 46.95 MHz | ss_hot | met |
 
-The three planted faults (`inj_en_held_low`, `inj_switch_halved`, `qlo_cal_gray_bit_swap`) were caught,
-and so was the layout fault of `ring_core`. The `dac` sweep reads f(64) at tt as 894.27 MHz against the
-target count's 894.375 MHz. The drawn core's ring alone runs at 941 MHz extracted against 1104 MHz on the
-schematic at tt.
+The planted faults `inj_en_held_low` and `qlo_cal_gray_bit_swap` were caught, and so was the layout
+fault of `ring_core`. `inj_switch_halved` was not: with half-width switches the model's range at ss_hot
+less its asymmetry stays above 16 MHz, and the fault stands in the pending list. The `dac` sweep reads f(64) at tt as 893.89 MHz against the target count's 896.25 MHz,
+2.36 MHz low, more than the half step that the design review asks (`code64_centre` in the pending list).
 
 ## Use
 
@@ -128,50 +129,40 @@ and saved 10 to 12% of CPU time, so none was taken.
 
 The regulated ring and the drawn core made each time point dearer. `typ` at tt on the drawn core takes
 24,236 time points at 4.6 Newton iterations each, in 79 s with the core's parallel fingers merged and in
-148 s with Magic's 136 fingers as drawn, with two other runs on the machine. Under the eight runs of a
-whole signoff run the same deck took 108 s.
+148 s with Magic's 136 fingers as drawn, with two other runs on the machine. Under the eight runs of
+the whole run of commit 2a0d9c0 the same deck took 97 s.
 
 ## CI time
 
-The whole `.ci/run` of commit 52591ac on a fresh clone, with an empty HOME and nothing else running on
-8 cores, took 31 minutes and 195 CPU-minutes (193.5 user and 1.8 system, every process). Each bench's
-runs, summed from their folders by `tools/ci_times.py` (session runs from their first command to their
-last, deck runs by ngspice's analysis time), are below. These are wall times of runs that shared the
-cores, with up to 12 simulations at once while `lockrange` ran its trials, so they add up to a little
-more than the CPU time.
+The whole `.ci/run` of commit 2a0d9c0 on a fresh clone, with an empty HOME and nothing else running on
+8 cores but one single-job block testbench for part of it, took 47 minutes and 269 CPU-minutes
+(266.5 user and 2.1 system, every process), against the about 200 CPU-minutes that a 2-core machine
+allows within CI's 120 minutes. That is listed as `ci_cost` in `signoff/pending`. Each bench's runs,
+summed from their folders by `tools/ci_times.py` (session runs from their first command to their last,
+deck runs by ngspice's analysis time), are below. These are wall times of runs that shared the cores, so
+they add up to a little more than the CPU time.
 
 | Bench | Runs | Minutes, summed over runs |
 |---|---|---|
-| `typ` | 1 | 1.2 |
-| `tune` | 8 | 5.9 |
-| `startup` | 8 | 7.9 |
-| `dac` | 4 | 24.7 |
-| `corners` | 8 | 36.1 |
-| `mismatch` | 31 | 84.3 |
-| `lockrange` | trim and 8 trials | 26.9 |
-| `model` | block run, trim and 6 trials | 15.0 |
-| `model_fit` | 1 | 2.1 |
-| `cal_tb` | 1 | 1.5 |
-| `cal_flow` | 1 | 3.8 |
-| three planted faults | 3 | 4.3 |
+| `typ` | 1 | 1.6 |
+| `tune` | 8 | 13.3 |
+| `startup` | 8 | 9.4 |
+| `stability` | 8 | 0.1 |
+| `stability_crossed` | 4 (the same 20 AC runs at each corner) | 0.9 |
+| `dac` | 4 | 49.8 |
+| `corners` | 8 | 47.7 |
+| `mismatch` | 31 | 108.3 |
+| `lockrange` | trim and 8 trials | 36.6 |
+| `model` | block run, trim and 8 trials | 23.9 |
+| `model_fit` | 1 | 3.4 |
+| `cal_tb` | 1 | 1.3 |
+| `cal_flow` | 1 | 4.2 |
 
-The cost came down from the 618 CPU-minutes of the run before in these steps:
-
-- The DAC's bits are one device each with `mult` = `m` = 2**bit, which draws the same mismatch as
-  separate units (`make dacunits`). `typ` at tt runs in 59 s instead of 97 s with the same figures.
-- The `dac` sweep drives its code pins through the same 1 kohm and 50 fF as every other whole-circuit
-  testbench, and then runs on the trapezoidal rule at every corner, so Gear's method and its third more
-  CPU time are gone.
-- A mismatch sample starts up on its first code, reads the three major transitions in an order that ends
-  next to the target, and trims by one-LSB moves from the codes it has read (about 800 ns a sample).
-- Each lock-range edge is bracketed 0.3 MHz about its estimate, and a split takes only as many trials as
-  reach 0.2 MHz, so the search takes 8 trials.
-- The stop of each session step is `time >` the target, after an equality stop was once passed over
-  and the run went on toward its 20 us stop time.
-
-The lock runs acquire for 200 ns before their first judged window, where 50 ns served at tt, because the
-locked phase at ss_cold, 1.62 V still drifted 5.8 degrees in the first 100 ns (design failures). That
-costs about 30 CPU-minutes of the total. A 2-core machine needs about 100 minutes for the same run.
+Against the run of commit 52591ac (195 CPU-minutes), each time point costs more, because of the
+preamplifiers, the delay-cell copies in `pulse_gen` and the drawn core, and `dac` holds each code 20 ns
+instead of 12 ns while the replica loop settles. Merging the drawn core's fingers (`tools/merge_fingers.py`)
+halved the cost of the drawn core. Not tried yet: fewer Newton iterations a point (4.6 now), shorter
+band holds in `corners`, fewer tuning readings for the model, and a shorter lock run in `mismatch`.
 
 ## Tree
 
