@@ -275,7 +275,7 @@ vdd      tt       ss_hot   ss_cold  ff_cold
 1.98 V   1035     960.7    1089     1118
 ======== ======== ======== ======== ========
 
-These are MHz, from schematic runs of ``bench/blocks/regulated_ring.sp``. Against the mean of the two
+These are MHz, from schematic runs of the ring testbench (now ``bench/blocks/ring_swing.sp``). Against the mean of the two
 tt runs, k spans 0.917 to 1.120. The replica held its level within 14 mV, but the ring swung 0.23 to
 0.38 V against the replica's 0.49 to 0.60 V (a ratio of 0.39 to 0.78), and its high level sat up to 205
 mV below ``vdd``. The law was sublinear, f going with the tail current to the power 0.7, and f(0) was
