@@ -166,10 +166,10 @@ def mismatch():
 
     The run starts up on the code below the first transition, and reads it until it settles. The code
     below each later transition is held for STEP_IN_NS and not read, because only the steps count.
-    The last transition read is 63-64, next to the target, so the trim walks from 64 on codes mostly read already
-    (calibration.trim_walk) and the lock run starts a code or two from the last reading. A sample that
-    is not locked, or whose trim is more than half a DAC step from its target, raises SampleError,
-    so the command exits non-zero and prints no figures.
+    The last transition read is 63-64, next to the target, so the trim walks from 64 on codes mostly
+    read already (calibration.trim_walk) and the lock run starts a code or two from the last reading.
+    A sample that is not locked, or whose trim is more than half a DAC step from its target, raises
+    SampleError, so the command exits non-zero and prints no figures.
     """
     folder = new_folder()
     order = major_step_order()
@@ -177,11 +177,11 @@ def mismatch():
     try:
         ring = FreeRunning(session)
         ring(order[0])
-        for index, code in enumerate(order[1:], start=1):
-            if index % 3 == 0:
-                session.step_in(code, STEP_IN_NS)
-            else:
-                ring(code)
+        for number, (lower, upper) in enumerate(MAJOR_TRANSITIONS):
+            if number:
+                session.step_in(lower - 1, STEP_IN_NS)
+            ring(lower)
+            ring(upper)
         steps = [(ring.measured[upper] - ring.measured[lower]) / 1e6 for lower, upper in MAJOR_TRANSITIONS]
         trim = calibration.trim_walk(ring, start=order[-1], target=calibration.TARGET_COUNT)
         data, verdict = lock_at(session, trim.code)

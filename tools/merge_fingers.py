@@ -44,7 +44,7 @@ def merge(lines):
     finger's drain net, and its ad and pd are the mean over the group of each finger's geometry on
     that net, so the junction area and perimeter on each net add up as before.
     """
-    out, groups, order = [], defaultdict(list), []
+    out, groups = [], defaultdict(list)
     for line in lines:
         if not is_device(line):
             out.append(("line", line))
@@ -52,7 +52,6 @@ def merge(lines):
         name, drain, gate, source, bulk, model, params = parse_device(line)
         key = (model, gate, bulk, frozenset((drain, source)), params["w"], params["l"])
         if key not in groups:
-            order.append(key)
             out.append(("group", key))
         groups[key].append((name, drain, source, params))
 
