@@ -8,6 +8,11 @@ xload_qp lo_qp 0 mixer_load
 xload_qn lo_qn 0 mixer_load
 cdiv div_out 0 10f
 
+* SAVED VECTORS
+* Only what appiqo.session and appiqo.model read back (session.SAVED); the figures of typ were the same
+* to the last digit with and without, and the runs no longer keep every node of a long transient.
+.save v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(refsrc) v(vdd) i(vdd) v(x.n2p) v(x.n2n)
+
 * REFERENCE
 * The phase in cycles is freq*time + phi. Each move of the reference sets a new freq and the phi
 * that keeps the phase continuous at that instant.
