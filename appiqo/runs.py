@@ -23,7 +23,8 @@ HOLD_NS = float(os.environ.get("APPIQO_HOLD_NS", 600.0))  # lock-range trial, fr
                                                           # make holdcheck doubles it once, outside CI
 RESOLUTION_HZ = 0.2e6    # lock-range edges, at the LO
 SEARCH_HZ = 60e6         # widest offset tried, each side
-BRACKET_HZ = 0.3e6       # first bracket about each edge's estimate
+BRACKET_HZ = 0.2e6       # first bracket about each edge's estimate: with three trials a side, one round
+                         # settles an edge within it to RESOLUTION_HZ
 EDGE_ESTIMATE_HZ = {+1: 27.0e6, -1: 19.8e6}  # ss_hot, about the trimmed ring, from a run of the bench
 MAJOR_TRANSITIONS = [(31, 32), (95, 96), (63, 64)]  # the last ends next to the trimmed code
 SAR_TOLERANCE_HZ = 0.3e6  # settling of a SAR trial, a sixth of a count

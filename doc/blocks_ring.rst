@@ -60,62 +60,62 @@ falls by 10% from 1.62 to 1.98 V.
 Results
 -------
 
-These block runs are of commit fa37de1, whose tail reference diode was 19 um wide, whose capacitor on
-``vbp`` was 1.9 pF and whose testbenches put an estimated 3 fF of wire on each ring node. The IP has
-since moved to a 16.43 um diode, which re-centres code 64 on the drawn core, and to 2.2 pF, which the
-crossed corners asked for below, and the testbenches now carry the extracted 11 fF. The block runs were
-not repeated after these changes. The whole-circuit figures in the README come from the final netlist
-and the drawn core.
+These block runs are of commit 1f34260, with the final sizes: the 16.39 um tail reference diode, 2.2 pF
+on ``vbp`` and the extracted 11 fF of wire on each ring node. The earlier runs of commit fa37de1 (19 um,
+1.9 pF, an estimated 3 fF) are in the history of the results folder. The whole-circuit figures in the
+README come from the drawn core in the full IP.
 
 All figures are schematic figures from the block testbenches ``ring_swing``, ``headroom``,
 ``replica_loop`` and ``ring_startup`` in ``bench/blocks``, run by ``make ring`` and ``make headroom``
-with two jobs at every locked corner and both supplies. The tables are in the results folder under the
-same names. The ring testbenches carry the bias block, the DAC, the replica, 3 fF of wire on each node,
+with three jobs at every locked corner and both supplies. The tables are in the results folder under the
+same names. The ring testbenches carry the bias block, the DAC, the replica, 11 fF of wire on each node,
 the preamplifiers, the four tap buffers, the LO drivers into mixer loads and the prescaler, as in
-``qlo_top``, with the injection pair held off.
+``qlo_top``, with the injection pair held off. They run the schematic ring, not the drawn core, and
+their f(64) at the two tt supplies averages 854 MHz, where the whole IP on the drawn core reads 895.6 MHz
+at 1.8 V.
 
-Free-running frequency at code 64 (MHz), with k against the mean of the two tt runs (870.1 MHz):
+Free-running frequency at code 64 (MHz), with k against the mean of the two tt runs (854.1 MHz):
 
 ======== ============== ============== ============== ==============
 vdd      tt             ss_hot         ss_cold        ff_cold
 ======== ============== ============== ============== ==============
-1.62 V   917.2 (1.054)  874.6 (1.005)  908.9 (1.045)  946.5 (1.088)
-1.98 V   823.0 (0.946)  813.6 (0.935)  833.8 (0.958)  812.9 (0.934)
+1.62 V   898.7 (1.052)  856.3 (1.003)  893.3 (1.046)  931.8 (1.091)
+1.98 V   809.4 (0.948)  796.8 (0.933)  819.1 (0.959)  802.1 (0.939)
 ======== ============== ============== ============== ==============
 
-Against tt at the same supply, k spans 0.954 to 1.032.
+Against tt at the same supply, k spans 0.953 to 1.037.
 
 Frequency against code at tt (MHz):
 
 ======== ======== ======== ========
 vdd      code 0   code 64  code 127
 ======== ======== ======== ========
-1.62 V   649.2    917.2    1149
-1.98 V   559.6    823.0    1062
+1.62 V   641.9    898.7    1122
+1.98 V   553.2    809.4    1036
 ======== ======== ======== ========
 
-The tail carries 160, 224 and 287 units at these codes, so f per unit is 4.00 to 4.10 MHz at 1.62 V and
-3.50 to 3.70 MHz at 1.98 V. A straight line through the mean of the two tt rows gives a = 3.95 MHz a
-code and b = 154 units.
+The tail carries 160, 224 and 287 units at these codes, so f per unit is 3.91 to 4.01 MHz at 1.62 V and
+3.46 to 3.61 MHz at 1.98 V. A straight line through the mean of the two tt rows gives a = 3.79 MHz a
+code and b = 159 units.
 
 Swing:
 
-- The replica's swing is within 6 mV of 0.3 ``vdd``, and within 10 mV of its divider reference, at
+- The replica's swing is within 8 mV of 0.3 ``vdd``, and within 12 mV of its divider reference, at
   every corner, supply and code.
-- The ring's swing is 0.39 to 0.61 V, 0.79 to 1.03 of the replica's. The ratio is lowest at code 127
-  (0.79 to 0.87) and highest at code 0 (0.83 to 1.03).
-- The high level is within 5 mV of ``vdd``.
+- The ring's swing is 0.39 to 0.59 V, 0.79 to 1.00 of the replica's. The ratio is lowest at code 127
+  (0.79 to 0.86) and highest at code 0 (0.82 to 1.00).
+- The high level is within 6 mV of ``vdd``.
 
 Headroom, loop and start-up:
 
-- At the ring's balanced point, the pair tail's Vds minus Vdsat is 0.47 V at ss_hot, 1.62 V, code 127,
-  and 0.52 V at ss_cold, 1.62 V, code 127. The latch tail has 0.47 V or more.
+- At the ring's balanced point, the pair tail's Vds minus Vdsat is 0.44 V at ss_hot, 1.62 V, code 127,
+  and 0.51 V at ss_cold, 1.62 V, code 127. The latch tail has 0.44 V or more.
 - The replica loop, opened at the replica's load gate with the load gates of the ring and the
-  preamplifiers on ``vbp``, has a phase margin of 63.8 degrees at ss_cold, 1.62 V, code 0, and 66 degrees
-  or more everywhere else. Its unity-gain frequency is 18.7 to 80.2 MHz and its DC gain 27.8 to 47.8 dB.
-  The loop was read at the ring's balanced point, not while it oscillates.
-- From a 10 ns supply ramp, ``vbp`` is within 10 mV of its final value after 125 to 145 ns and the ring
-  reaches 90% of its final swing after 92 to 112 ns, at codes 0 and 127. The swing from 190 to 200 ns is
+  preamplifiers on ``vbp``, has a phase margin of 68.8 degrees at ss_cold, 1.62 V, code 0, and 69.3
+  degrees or more everywhere else. Its unity-gain frequency is 14.7 to 70.1 MHz and its DC gain 22.4 to
+  47.2 dB. The loop was read at the ring's balanced point, not while it oscillates.
+- From a 10 ns supply ramp, ``vbp`` is within 10 mV of its final value after 126 to 149 ns and the ring
+  reaches 90% of its final swing after 91 to 111 ns, at codes 0 and 127. The swing from 190 to 200 ns is
   within 0.2% of the final one.
 
 Current from the supply (ring, preamplifiers and replica):
@@ -123,25 +123,25 @@ Current from the supply (ring, preamplifiers and replica):
 ====== ==============
 code   mA
 ====== ==============
-0      0.79 to 0.90
-64     1.10 to 1.24
-127    1.40 to 1.58
+0      0.92 to 1.04
+64     1.28 to 1.43
+127    1.62 to 1.82
 ====== ==============
 
-The bias block and the DAC draw 0.38 to 0.41 mA more, and the taps, LO drivers and prescaler 0.60 to
-2.74 mA.
+The bias block and the DAC draw 0.39 to 0.41 mA more, and the taps, LO drivers and prescaler 0.60 to
+2.64 mA.
 
 Tuning window
 -------------
 
-With k from 0.934 to 1.088 against the tt mean, the budget holds at a = 3.95 MHz and b = 154 units:
+With k from 0.933 to 1.091 against the tt mean, the budget holds at a = 3.79 MHz and b = 159 units:
 
-- k_max a b = 662 MHz against 840 MHz,
-- k_min a (b + 127) = 1037 MHz against 960 MHz,
-- k_max a = 4.29 MHz against 5.6 MHz.
+- k_max a b = 657 MHz against 840 MHz,
+- k_min a (b + 127) = 1011 MHz against 960 MHz,
+- k_max a = 4.14 MHz against 5.6 MHz.
 
-The measured figures agree. f(0) is at most 649 MHz (tt, 1.62 V), f(127) at least 1020 MHz (ss_hot,
-1.98 V), and the mean step at most 4.61 MHz (ff_cold, 1.62 V). The largest single step was not measured
+The measured figures agree. f(0) is at most 642 MHz (tt, 1.62 V), f(127) at least 994 MHz (ss_hot,
+1.98 V), and the mean step at most 4.43 MHz (ff_cold, 1.62 V). The largest single step was not measured
 here.
 
 Crossed corners

@@ -83,9 +83,9 @@ Calibration sequence
 
 After ``start`` the logic counts ``div_clk`` with ``inj_en`` low over 128 cycles of ``clk``, after
 0.2 us of settling. A count of 480 means 900 MHz, and one count is 1.875 MHz at the LO. Seven SAR
-steps set the code MSB first, keeping a bit when the count is at or below the target count (477,
-894.4 MHz), which puts the loop's resting point inside the locking range, whose upper side is the
-wider one. The SAR takes 31.7 us. In each later idle gap the loop counts once and moves the code by
+steps set the code MSB first, keeping a bit when the count is at or below the target count (478,
+896.25 MHz), which puts the loop's resting point near the centre of the locking range, whose upper side
+is the wider one. The SAR takes 31.7 us. In each later idle gap the loop counts once and moves the code by
 one LSB when the count is outside the target plus or minus 1. A move that would undo the previous one
 needs the count outside plus or minus 3, so the loop rests on one code even at a 6 MHz step. A step
 gives injection back about 4.6 us after the gap opens, and the ring relocks in the rest of the gap.

@@ -93,10 +93,10 @@ covers each finding in this tree today. Where nothing does yet, it says so.
      - moderate
      - Start locked at the centre, move the reference phase-continuously and hold 600 ns.
      - pytest: an Adler trajectory 0.1 MHz inside the edge reads locked at 600 ns. ``lockrange`` holds
-       600 ns. ``make holdcheck`` reran the search at ss_hot with a 1200 ns hold and read the same edges,
-       -10.2 and +41.55 MHz about the trimmed ring, as the 600 ns search of the same commit
-       (``doc/results/lockrange_hold.rst``, schematic). That run was of the diode-load ring and was not
-       repeated on the regulated ring.
+       600 ns. ``make holdcheck`` reran the search at ss_hot with a 1200 ns hold on the regulated ring
+       (commit 1f34260, schematic around the extracted core, ``doc/results/lockrange_hold.rst``) and read
+       -19.95 and +27.0 MHz about the trimmed ring, the edges that the 600 ns search of the whole run of
+       commit 2a0d9c0 read. On the diode-load ring it had also read the 600 ns edges.
    * - R10
      - Mean plus three sigma from 30 samples misses a 0.5 degree margin about one time in eight.
      - moderate
@@ -156,10 +156,11 @@ Revision after the first circuit
      - Re-centring code 64 with fixed units after extraction raises b and shrinks the relative range.
      - serious
      - Re-centre through the tail mirror ratio, which keeps b.
-     - Code 64 is re-centred through the tail reference diode in ``bias``, from 19 to 16.43 um, with the
+     - Code 64 is re-centred through the tail reference diode in ``bias``, from 19 to 16.39 um, with the
        fixed share held at 160 units. ``dac`` sweeps at tt on the drawn core read f(64) at 795.1 MHz with
        19 um, 893.0 MHz with 16.5 um and 895.7 MHz with 16.43 um (``signoff sim``, schematic around the
-       extracted core).
+       extracted core). After the tap buffer changed, 16.43 um read 893.89 MHz in a whole run, and
+       16.39 um reads 895.56 MHz.
    * - V3
      - The target at the centre of the locking range was not carried through, so ``lock_typ`` and the
        loop's resting point sit near an edge.

@@ -416,3 +416,16 @@ The first run of ``make crossed`` on the regulated ring read f(127) of 692 to 10
 change from code 0 to 127 (1.43 to 1.22 V at ff_hot, 1.98 V, high passives). Code 127 is now read from
 50 to 90 ns after the change. In a longer run at that corner, 10 ns readings from there on stayed within
 0.7 MHz of the settled 1046 MHz, and the crossed corners now read f(127) of 1019 to 1226 MHz.
+
+Code 64 off centre again
+------------------------
+
+The ``dac`` sweep at tt that set the tail reference diode to 16.43 um read f(64) at 895.74 MHz, within
+half a step of the target count's 896.25 MHz. After it the tap buffer took its final first inverter, a
+double-width copy of the second, and the whole run of commit 2a0d9c0 read f(64) at 893.89 MHz, 2.36
+MHz low, more than the half step that the design review asks (V3). No run separated the buffer from the
+other changes between the two sweeps. Since f follows the tail current almost in proportion,
+and the diode sets the current of every unit, the diode was narrowed by 0.24%, about the 0.26% that f was
+low, to 16.39 um. The ``dac`` sweep at tt on the drawn core (``signoff sim signoff/qlo.toml dac --corner tt``
+on commit 9542eab with that diode) reads f(64) at 895.56 MHz, 0.69 MHz below the target, against a half
+step of 1.5 to 1.7 MHz there, and its largest step is still 3.62 MHz.

@@ -179,8 +179,17 @@ session.
 The range against injection strength and the I/Q estimate at its edges were tabled for the
 diode-load ring and were not run again for this one.
 
-Planted fault
--------------
+Planted faults
+--------------
+
+``tests/faults/pulse_late_from_lead.patch`` wires the coupling capacitor of the
+late path in ``pulse_gen`` to ``lp``, the output of the level copy, instead of
+``dp``, the output of the width copy: a one-node slip in a hand-written netlist.
+Both inputs of the pulse NAND then switch together and the pulse has almost no
+width. ``model_fit`` at ss_hot on a copy with the patch (commit 9542eab with the
+16.39 um tail reference diode) read a model locking range of 0.07 MHz, 0.04 MHz
+less its asymmetry against the 16 MHz that ``model_range_symmetric`` asks, and a
+band margin of -11.7 MHz, so the row catches it.
 
 ``tests/faults/inj_switch_halved.patch`` halves both native switches of
 ``inj_pair``. The switch lies inside the drawn core, so the fault's build draws
@@ -193,9 +202,11 @@ switch and 26.2 MHz with the halved one, so the row still holds and the fault is
 not caught. Both figures come from ``signoff sim signoff/qlo.toml model_fit`` at
 ss_hot on commit 3721604, the second on a copy with the patch applied and the core
 drawn and extracted again, and the faults check of the whole run of commit 2a0d9c0 read the same
-26.2 MHz. The fault stays in the configuration and in
-``signoff/pending`` until a circuit slip that a model row catches is planted
-beside it.
+26.2 MHz. The fault stays in the configuration as a listed miss in
+``signoff/pending``. A trial copy with the pulse driver's last PMOS at a quarter
+of its width (7 um instead of 28 um), run the same way as the wiring slip, read
+25.4 MHz less the asymmetry and a band margin of 4.1 MHz: a weaker drive also
+leaves both model rows met.
 
 Calibration on the model
 ------------------------

@@ -289,13 +289,22 @@ def test_edge_search_finds_both_edges(low, high, estimate):
     assert edges[+1] <= high and edges[-1] <= -low
 
 
-def test_edge_search_near_a_good_estimate_takes_two_rounds():
+def test_edge_search_near_a_good_estimate_takes_one_round():
+    locks, asked = counting(-12.4e6, 17.6e6)
+    edges = search_edges(locks, per_side=3, estimate={+1: 17.5e6, -1: 12.5e6})
+    assert edges[+1] == pytest.approx(17.6e6, abs=0.2e6)
+    assert edges[-1] == pytest.approx(12.4e6, abs=0.2e6)
+    # three trials a side, 0.2 MHz apart, bracket each edge to the resolution at once
+    assert len(asked) == 6
+
+
+def test_edge_search_past_the_bracket_moves_out():
     locks, asked = counting(-12.3e6, 17.7e6)
     edges = search_edges(locks, per_side=3, estimate={+1: 17.5e6, -1: 12.5e6})
     assert edges[+1] == pytest.approx(17.7e6, abs=0.2e6)
     assert edges[-1] == pytest.approx(12.3e6, abs=0.2e6)
-    # three trials a side, then one a side splits the 0.3 MHz bracket under the resolution
-    assert len(asked) == 8
+    # the upper bracket's outer end still locks: three trials 0.4 MHz apart beyond it, then one split
+    assert len(asked) == 10
 
 
 def test_edge_search_refuses_a_range_wider_than_the_search():
@@ -304,9 +313,9 @@ def test_edge_search_refuses_a_range_wider_than_the_search():
 
 
 def test_edge_search_refuses_lock_that_is_not_monotonic():
-    # the first round tries 19.7, 20 and 20.3 MHz on each side, and only the middle one locks
+    # the first round tries 19.8, 20 and 20.2 MHz on each side, and only the middle one locks
     with pytest.raises(measure.MeasureError):
-        search_edges(lambda offsets: [abs(o) < 5e6 or 19.7e6 < abs(o) < 20.3e6 for o in offsets],
+        search_edges(lambda offsets: [abs(o) < 5e6 or 19.9e6 < abs(o) < 20.1e6 for o in offsets],
                      per_side=3, estimate={+1: 20e6, -1: 20e6})
 
 
