@@ -150,7 +150,9 @@ Crossed corners
 ``make crossed`` runs the same testbenches, with ``tune_range`` on the whole of ``qlo_top``, at five
 crossings of process, temperature and passives (ss_cold and ss_hot with low resistors and capacitors,
 ff_hot with high and with low ones, ff_cold with high ones), each at 1.62 and 1.98 V, with two jobs.
-The tables are the ``crossed_`` files in the results folder.
+The tables are the ``crossed_`` files in the results folder. They are of commit fa37de1 (19 um diode,
+1.9 pF, 3 fF a node) and were not run again at the final sizes; the replica loop at the crossed corners
+runs in CI on the final netlist (``stability_crossed``).
 
 One row failed:
 
