@@ -154,8 +154,8 @@ Curves
 
 .. figure:: model_ramp.png
 
-   Of the diode-load ring, not run again for the regulated one: calibration through a temperature ramp
-   from -40 to 85 C at tt, on the model (``make model``).
+   Calibration through a temperature ramp from -40 to 85 C at tt, on the model fitted from runs of the
+   whole IP around the extracted core (``make model``, commit 037f9fd).
 
 .. figure:: ring_core_layout.png
 
@@ -168,16 +168,19 @@ Runs outside CI
 ---------------
 
 - The block testbenches of the ring and its replica bias (``make ring`` and ``make headroom``,
-  ``doc/blocks_ring.rst``), of the pulse generator (``make pulse``, ``doc/blocks_injection.rst``) and of
-  the taps (``make taps``, ``make tapmismatch``, ``make prescaler``, ``doc/blocks_taps.rst``), and the
-  crossed corners (``make crossed``, ``doc/results/crossed_*.rst``). The ring's block runs are of commit
-  fa37de1, before the tail reference and the capacitor on ``vbp`` took their final values.
-- Lock-range search at ss_hot with twice the 600 ns hold (``make holdcheck``) and 200 mismatch samples
-  (``make mismatch SAMPLES=200``): both were run on the diode-load ring (``doc/results/lockrange_hold.rst``,
-  ``doc/results/mismatch_200.rst``) and not again on this one.
+  ``doc/blocks_ring.rst``, commit 1f34260, at the final sizes), of the pulse generator (``make pulse``,
+  ``doc/blocks_injection.rst``) and of the taps (``make taps``, ``make tapmismatch``, ``make prescaler``,
+  ``doc/blocks_taps.rst``), and the crossed corners (``make crossed``, ``doc/results/crossed_*.rst``, of
+  commit fa37de1, before the tail reference and the capacitor on ``vbp`` took their final values).
+- Lock-range search at ss_hot with twice the 600 ns hold (``make holdcheck``, commit 1f34260,
+  ``doc/results/lockrange_hold.rst``): -19.95 to +27.0 MHz about the trimmed ring, 46.95 MHz, the edges
+  of the 600 ns search in the whole run of commit 2a0d9c0.
+- 200 mismatch samples (``make mismatch SAMPLES=200``, ``doc/results/mismatch_200.rst``): run on the
+  diode-load ring and not again on this one. A start on commit 1f34260 was stopped after a few samples
+  to keep the cores free for the timed CI run.
 - Calibration on the model through a temperature ramp and the model's code at every corner and supply
-  (``make model``, ``doc/results/model_codes.rst``, ``doc/model_ramp.png``): also of the diode-load ring,
-  not run again.
+  (``make model``, commit 037f9fd, ``doc/results/model_codes.rst``, ``doc/model_ramp.png``): codes 38 to
+  90, and within 3.7 MHz of the target through the ramp.
 - DAC units as one device of ``mult`` 64 against 64 separate devices over 100 seeds
   (``make dacunits``): 0.123 and 0.129 uA sigma on 62.6 uA.
 

@@ -429,3 +429,14 @@ and the diode sets the current of every unit, the diode was narrowed by 0.24%, a
 low, to 16.39 um. The ``dac`` sweep at tt on the drawn core (``signoff sim signoff/qlo.toml dac --corner tt``
 on commit 9542eab with that diode) reads f(64) at 895.56 MHz, 0.69 MHz below the target, against a half
 step of 1.5 to 1.7 MHz there, and its largest step is still 3.62 MHz.
+
+Model codes fitted on a ring without its wiring
+-----------------------------------------------
+
+``make model`` builds its session decks outside signoff, from the kit and every file of ``spice/``. Since
+the drawn core took the ring-node wiring out of the schematic of ``qlo_top``, those decks simulated the
+schematic ring with no wire on its nodes, and the first run on the regulated ring read f(0) of 707 to
+828 MHz and f(127) of 1233 to 1507 MHz and calibrated codes of 11 to 39, where the signoff benches, on
+the drawn core, read f(0) of at most 745 MHz and codes of 39 to 91. The decks now take the drawn core's
+merged extraction in place of ``spice/ring_core.spice``, as the signoff benches do, and ``make model``
+stops with an error when that file is missing.

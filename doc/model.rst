@@ -212,12 +212,16 @@ Calibration on the model
 ------------------------
 
 The per-corner codes and the ramp below are written by ``make model``, which
-fits the model from schematic block sessions (one a corner and supply, and
-three temperatures a supply at tt for the ramp) and then runs the loop on the
-model. At every corner and supply the model rests the ring within 2.1 MHz of
-the target frequency. Through the ramp the ring stays within 3.5 MHz of the
-target, inside the 8 MHz resting band, with 6 moves at 1.62 V and 15 at
-1.98 V after the first gap without a move.
+fits the model from block sessions of the whole IP around the drawn core's
+extraction (one a corner and supply, and three temperatures a supply at tt for
+the ramp) and then runs the loop on the model. The run of commit 037f9fd gives
+codes 58 and 72 at tt, 1.62 and 1.98 V, the codes that ``corners`` chose on the
+transistors of commit 1f34260 at tt, and 38 to 90 over the corners. At every
+corner and supply the model rests the ring within 2.3 MHz of the target
+frequency. Through the ramp from -40 to 85 C at tt the code climbs from 38 to 75
+at 1.62 V and from 48 to 89 at 1.98 V, about one code every 3 K, and the ring
+stays within 3.7 MHz of the target, inside the 8 MHz resting band. These figures
+are of the model, fitted from schematic runs around the extracted core.
 
 .. image:: model_ramp.png
 
