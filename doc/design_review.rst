@@ -196,11 +196,12 @@ Revision after the first circuit
      - The CPU table understates ``lockrange`` and ``mismatch``.
      - moderate
      - Run edges side by side and bracket them narrowly around a first estimate.
-     - ``lockrange`` brackets each edge 0.3 MHz either side of its recorded estimate with three trials a
-       side, then splits the bracket with as few trials as reach 0.2 MHz, eight trials in all when the
-       estimate holds (pytest ``test_edge_search_near_a_good_estimate_takes_two_rounds``). The estimate is
-       that of a search of this ring with a 2 MHz bracket, which took 16 trials, and the whole run of
-       commit 2a0d9c0 took 8. The README gives each bench's time from that run.
+     - ``lockrange`` brackets each edge 0.2 MHz either side of its recorded estimate with three trials a
+       side, 0.2 MHz apart, so one round of six trials reaches the 0.2 MHz resolution when the estimate
+       holds (pytest ``test_edge_search_near_a_good_estimate_takes_one_round``), and a bracket whose outer
+       end still locks moves out (``test_edge_search_past_the_bracket_moves_out``). The estimate is that of
+       a search of this ring with a 2 MHz bracket, which took 16 trials; the whole run of commit 2a0d9c0,
+       with a 0.3 MHz bracket, took 8. The README gives each bench's time from the last whole run.
 
 Measurement code
 ----------------

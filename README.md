@@ -90,8 +90,8 @@ same lock, I/Q error to 0.001 degree and power. `make blocks` runs the block tes
 `doc/results/`. `make cal` runs the Icarus testbench of the calibration logic and then its OpenROAD flow
 (`doc/calibration_logic.rst`). `make holdcheck` repeats the lock-range search at ss_hot with twice the
 hold. `make mismatch SAMPLES=200` is the recorded 200-sample run (`doc/results/mismatch_200.rst`).
-`make model` fits the Python model (`appiqo/model.py`, `doc/model.rst`) from schematic block runs at
-every corner and both supplies and writes each corner's calibrated code and the calibration through a
+`make model` fits the Python model (`appiqo/model.py`, `doc/model.rst`) from runs of the whole IP around
+the drawn core's extraction at every corner and both supplies and writes each corner's calibrated code and the calibration through a
 temperature ramp, both run on the model, to `doc/results/model_codes.rst` and `doc/model_ramp.png`.
 
 ## Tools
