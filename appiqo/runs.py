@@ -17,7 +17,8 @@ START_NS = 90.0          # bias settling and ring start-up at code 64
 ACQUIRE_NS = 100.0       # injection on, reference at 300 MHz
 STEP_HZ = 0.5e6          # reference step, 1.5 MHz at the LO, that a free-running ring cannot follow
 SETTLE_NS = 50.0         # after the step, before judging
-JUDGE_NS = 110.0         # 30 reference periods and a margin
+JUDGE_NS = 110.0         # 30 reference periods and a margin, at 300 MHz
+LOCK_PERIODS = 30        # periods that measure.lock_check judges by default
 BAND_HZ = 7.5e6 + 0.5e6  # resting band of the loop at the LO, plus drift between gaps
 HOLD_NS = float(os.environ.get("APPIQO_HOLD_NS", 600.0))  # lock-range trial, from the locked centre;
                                                           # make holdcheck doubles it once, outside CI
@@ -25,7 +26,9 @@ RESOLUTION_HZ = 0.2e6    # lock-range edges, at the LO
 SEARCH_HZ = 60e6         # widest offset tried, each side
 BRACKET_HZ = 0.2e6       # first bracket about each edge's estimate: with three trials a side, one round
                          # settles an edge within it to RESOLUTION_HZ
-EDGE_ESTIMATE_HZ = {+1: 27.0e6, -1: 19.8e6}  # ss_hot, about the trimmed ring, from a run of the bench
+# ss_hot, about the trimmed ring: the whole run of commit cba0fac locked at +26.8 and -20.0 MHz and not
+# at +27.0 and -20.2 MHz, and each estimate lies between the two
+EDGE_ESTIMATE_HZ = {+1: 26.9e6, -1: 20.1e6}
 MAJOR_TRANSITIONS = [(31, 32), (95, 96), (63, 64)]  # the last ends next to the trimmed code
 SAR_TOLERANCE_HZ = 0.3e6  # settling of a SAR trial, a sixth of a count
 STEP_IN_NS = 48.0         # hold on the code below a major transition after a jump, within 0.15 MHz at tt
@@ -74,12 +77,23 @@ def lock_at(session, code, reference_hz=measure.F_REF_HZ):
     return data, judge_lock(data, (session.now_ns - JUDGE_NS) * 1e-9, t_step_ns * 1e-9)
 
 
+def judge_ns(reference_hz):
+    """Time at the end of a run in which lock is judged: JUDGE_NS, or more where the reference is low.
+
+    lock_check judges the last LOCK_PERIODS periods and needs two more edges after the time it is given,
+    so the window holds those and one period to spare. A lock-range trial 26 MHz below the ring at the
+    LO (290 MHz) once had 29 periods in JUDGE_NS, and the run stopped with an error. Only the start of
+    the window moves: the periods judged are the last ones either way.
+    """
+    return max(JUDGE_NS, 1e9 * (LOCK_PERIODS + 3) / reference_hz)
+
+
 def hold_at(session, reference_hz, hold_ns):
     """Moves the reference phase-continuously and judges lock at the end of the hold."""
     session.set_reference(reference_hz)
     session.advance(hold_ns)
     data = session.data()
-    return judge_lock(data, (session.now_ns - JUDGE_NS) * 1e-9)
+    return judge_lock(data, (session.now_ns - judge_ns(reference_hz)) * 1e-9)
 
 
 def open_session(folder, title, code=None):

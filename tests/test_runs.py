@@ -126,6 +126,17 @@ def test_lock_at_free_ring_at_three_times_the_first_reference():
     assert verdict["locked_before"] and not verdict["locked_after"]
 
 
+@pytest.mark.parametrize("offset_mhz", [-60.0, -26.0, 0.0, 27.0])
+def test_hold_at_judges_a_locked_ring_at_any_reference_of_the_search(offset_mhz):
+    # the lowest references of a lock-range search hold fewer than 33 periods in JUDGE_NS
+    session = started(FakeSession("locked"))
+    reference_hz = (900e6 + offset_mhz * MHZ) / measure.HARMONIC
+    verdict = runs.hold_at(session, reference_hz, runs.HOLD_NS)
+    assert verdict["locked"] and verdict["periods"] == runs.LOCK_PERIODS
+    assert runs.judge_ns(reference_hz) * 1e-9 * reference_hz >= runs.LOCK_PERIODS + 3
+    assert runs.judge_ns(measure.F_REF_HZ) == runs.JUDGE_NS
+
+
 # MISMATCH SAMPLE DECISION
 
 def beating_verdict(f_ring=900.3e6):
