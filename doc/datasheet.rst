@@ -93,30 +93,30 @@ gives injection back about 4.6 us after the gap opens, and the ring relocks in t
 Results
 -------
 
-Every figure below comes from the whole ``.ci/run`` of commit 2a0d9c0 on a fresh clone, on the
+Every figure below comes from the whole ``.ci/run`` of commit c7d8b40 on a fresh clone, on the
 schematic netlists around the extracted ``ring_core``, unless it says model. A row that is missed
 stands in ``signoff/pending``.
 
 ===========================================  ======================  ==============================  ==============
 Row                                          Limit                   Worst (where)                   Status
 ===========================================  ======================  ==============================  ==============
-Lock at 900 MHz, code 64, typical            locked                  locked, 901.49 MHz (tt)         met
-Lock with the model's code, every corner     locked                  locked, codes 39 to 91          met
+Lock at 900 MHz, code 64, typical            locked                  locked, 901.50 MHz (tt)         met
+Lock with the model's code, every corner     locked                  locked, codes 38 to 90          met
 Resting band, 8 MHz each way                 locked at both ends     locked at both ends (all 8)     met
-I/Q error, mean +/- 3 sigma, 30 samples      -4 to 4 deg             -1.80 to +3.17 deg (tt)         met
-I/Q error at typical (stretch)               -1.5 to 1.5 deg         0.45 deg                        met
-Locking range at ss_hot                      20 MHz or more          46.95 MHz (-19.95, +27.0)       met
-Largest DAC step                             6 MHz or less           4.28 MHz (ff_cold)              met
-Largest major DAC step, mean + 3 sigma       6 MHz or less           4.89 MHz (tt, 30 samples)       met
-Smallest major DAC step, mean - 3 sigma      0 or more               1.32 MHz (tt, 30 samples)       met
-f(0), every corner and supply                840 MHz or less         745.4 MHz (ss_cold, 1.62 V)     met
-f(127), every corner and supply              960 MHz or more         993.3 MHz (ss_hot, 1.98 V)      met
+I/Q error, mean +/- 3 sigma, 30 samples      -4 to 4 deg             -1.70 to +3.01 deg (tt)         met
+I/Q error at typical (stretch)               -1.5 to 1.5 deg         0.58 deg                        met
+Locking range at ss_hot                      20 MHz or more          47.0 MHz (-20.1, +26.9)         met
+Largest DAC step                             6 MHz or less           4.38 MHz (ff_cold)              met
+Largest major DAC step, mean + 3 sigma       6 MHz or less           4.90 MHz (tt, 30 samples)       met
+Smallest major DAC step, mean - 3 sigma      0 or more               1.30 MHz (tt, 30 samples)       met
+f(0), every corner and supply                840 MHz or less         746.9 MHz (ss_cold, 1.62 V)     met
+f(127), every corner and supply              960 MHz or more         995.2 MHz (ss_hot, 1.98 V)      met
 Power, locked, typical, 1.8 V                9 mW or less            6.90 mW                         met
 Start-up to full swing, codes 0 and 127      200 ns or less          156.4 ns (ss_hot, code 127)     met
 Prescaler ratio from power-up                8                       8 (all)                         met
-Replica loop phase margin                    60 deg or more          69.1 deg (ss_cold, 1.62 V)      met
-Replica loop margin, crossed corners         60 deg or more          64.9 deg                        met
-Model locking range against transistors      15% or less             7.5% (tt)                       met
+Replica loop phase margin                    60 deg or more          69.2 deg (ss_cold, 1.62 V)      met
+Replica loop margin, crossed corners         60 deg or more          65.0 deg                        met
+Model locking range against transistors      15% or less             11.0% (tt)                      met
 Calibration logic testbench failures         0                       0                               met
 Unknown outputs after reset                  0                       0                               met
 Setup slack, slow and fast, 5% derate        0 or more               1.17 ns                         met
@@ -124,13 +124,13 @@ Hold slack, slow and fast, 5% derate         0 or more               0.15 ns    
 Routing and antenna violations               0                       0                               met
 ===========================================  ======================  ==============================  ==============
 
-The calibrated codes at 1.62 and 1.98 V are 59 and 73 at tt, 80 and 91 at ss_hot, 42 and 44 at
-ss_cold, and 39 and 57 at ff_cold. The resting rings sit from 895.1 to 897.1 MHz, against the target
-count's 896.25 MHz. The 30 mismatch samples have an I/Q error of 0.69 deg mean, and their trims leave
-at most 0.48 steps of detuning. At tt the model's locking range is 49.5 MHz (-19.8 to +29.7 MHz about
-the ring) and the transistors' 53.5 MHz, each transistor edge taken as the middle of a 2 MHz bracket.
-At ss_hot the model gives 43.9 MHz against the transistors' 46.95 MHz. f(64) at tt reads 893.89 MHz,
-2.36 MHz below the target (``code64_centre`` in the pending list).
+The calibrated codes at 1.62 and 1.98 V are 58 and 72 at tt, 80 and 90 at ss_hot, 42 and 44 at
+ss_cold, and 38 and 56 at ff_cold. The resting rings sit from 893.9 to 897.1 MHz, against the target
+count's 896.25 MHz. The 30 mismatch samples have an I/Q error of 0.65 deg mean and 0.78 deg sigma, and
+their trims leave at most 0.50 steps of detuning. At tt the model's locking range is 48.8 MHz (-20.9 to
++27.9 MHz about the ring) and the transistors' 54.8 MHz, each transistor edge taken as the middle of a
+2 MHz bracket. At ss_hot the model gives 44.1 MHz against the transistors' 47.0 MHz. f(64) at tt reads
+895.56 MHz in the ``dac`` sweep, 0.69 MHz below the target and within half a step.
 
 Curves
 ------
@@ -138,7 +138,7 @@ Curves
 .. figure:: datasheet_tuning.png
 
    Free-running frequency against code at the four corners, each at its own supply (``dac``, schematic
-   around the extracted core, commit 2a0d9c0). The dashed lines are the 840 and 960 MHz that codes 0 and 127 must pass.
+   around the extracted core, commit c7d8b40). The dashed lines are the 840 and 960 MHz that codes 0 and 127 must pass.
 
 .. figure:: datasheet_lockrange.png
 
@@ -150,7 +150,7 @@ Curves
 .. figure:: datasheet_iq.png
 
    I/Q error of the 30 mismatch samples at tt, each trimmed to within half a step of the target
-   (``mismatch``, schematic around the extracted core, commit 2a0d9c0).
+   (``mismatch``, schematic around the extracted core, commit c7d8b40).
 
 .. figure:: model_ramp.png
 
@@ -174,7 +174,9 @@ Runs outside CI
   commit fa37de1, before the tail reference and the capacitor on ``vbp`` took their final values).
 - Lock-range search at ss_hot with twice the 600 ns hold (``make holdcheck``, commit 1f34260,
   ``doc/results/lockrange_hold.rst``): -19.95 to +27.0 MHz about the trimmed ring, 46.95 MHz, the edges
-  of the 600 ns search in the whole run of commit 2a0d9c0.
+  of the 600 ns search in the whole run of commit 2a0d9c0. The 600 ns search of commit c7d8b40, about
+  the same trimmed ring (code 80, 897.60 MHz), held lock at -20.1 MHz, where the 1200 ns search lost it,
+  and reads -20.1 and +26.9 MHz: the low edge moves by less than one 0.2 MHz step with the hold.
 - 200 mismatch samples (``make mismatch SAMPLES=200``, ``doc/results/mismatch_200.rst``): run on the
   diode-load ring and not again on this one. A start on commit 1f34260 was stopped after a few samples
   to keep the cores free for the timed CI run.

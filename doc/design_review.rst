@@ -43,8 +43,8 @@ covers each finding in this tree today. Where nothing does yet, it says so.
        step that every testbench now uses (README). Trims and searches run in one transient each
        through ``appiqo/session.py``. The whole ``.ci/run`` of commit 52591ac took 31 minutes and 195
        CPU-minutes on 8 cores. With the regulated ring and the drawn core, that of commit 2a0d9c0 took
-       47 minutes and 269 CPU-minutes, so the finding is open again (``ci_cost`` in the pending list).
-       The README gives each bench's share.
+       47 minutes and 269 CPU-minutes and that of commit c7d8b40 47 minutes and 298 CPU-minutes, so the
+       finding is open again (``ci_cost`` in the pending list). The README gives each bench's share.
    * - R4
      - Extraction moves code 64 off centre by about 25 MHz.
      - serious
@@ -97,7 +97,9 @@ covers each finding in this tree today. Where nothing does yet, it says so.
        600 ns. ``make holdcheck`` reran the search at ss_hot with a 1200 ns hold on the regulated ring
        (commit 1f34260, schematic around the extracted core, ``doc/results/lockrange_hold.rst``) and read
        -19.95 and +27.0 MHz about the trimmed ring, the edges that the 600 ns search of the whole run of
-       commit 2a0d9c0 read. On the diode-load ring it had also read the 600 ns edges.
+       commit 2a0d9c0 read. The 600 ns search of commit c7d8b40, about the same trimmed ring, held lock at
+       -20.1 MHz, where the 1200 ns hold had lost it, so the low edge moves by less than one 0.2 MHz step
+       with the hold. On the diode-load ring it had read the 600 ns edges.
    * - R10
      - Mean plus three sigma from 30 samples misses a 0.5 degree margin about one time in eight.
      - moderate
@@ -172,10 +174,11 @@ Revision after the first circuit
        parameter, and is set from the edges that ``lockrange`` measures: 478, the whole count nearest the
        centre of -19.8 and +27.0 MHz about the trimmed ring at ss_hot. ``corners`` locks at the resting
        code at every corner and supply and moves the reference 8 MHz each way about the target's place for
-       ``lock_resting_band``. A ``dac`` sweep at tt read f(64) at 895.74 MHz against the target's
-       896.25 MHz, within half of the 3.4 MHz step, but the whole run of the final commit, with the tap
-       buffer's final first inverter, reads 893.89 MHz, 2.36 MHz low, so V3 is open again
-       (``signoff/pending``, ``code64_centre``).
+       ``lock_resting_band``. The whole run of commit 2a0d9c0, with the tap buffer's final first
+       inverter, read f(64) at 893.89 MHz, 2.36 MHz below the target's 896.25 MHz. With the tail
+       reference diode at 16.39 um the ``dac`` sweep at tt reads 895.56 MHz, 0.69 MHz low, within half of
+       the 3.0 to 3.5 MHz steps there (``signoff sim`` on commit 9542eab with that diode, and the whole
+       runs of commits cba0fac and c7d8b40).
    * - V4
      - The native switch conducts only within about 0.1 V of vdd, so its pulse is narrower than the
        50% width, and a delay starved from ``vtail`` alone spreads with the swing.
@@ -201,7 +204,9 @@ Revision after the first circuit
        holds (pytest ``test_edge_search_near_a_good_estimate_takes_one_round``), and a bracket whose outer
        end still locks moves out (``test_edge_search_past_the_bracket_moves_out``). The estimate is that of
        a search of this ring with a 2 MHz bracket, which took 16 trials; the whole run of commit 2a0d9c0,
-       with a 0.3 MHz bracket, took 8. The README gives each bench's time from the last whole run.
+       with a 0.3 MHz bracket, took 8, that of cba0fac, whose low edge lay just outside the bracket, 10,
+       and that of c7d8b40, with the estimate moved between the locked and unlocked trials of cba0fac, 6.
+       The README gives each bench's time from the last whole run.
 
 Measurement code
 ----------------

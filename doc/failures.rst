@@ -440,3 +440,16 @@ schematic ring with no wire on its nodes, and the first run on the regulated rin
 the drawn core, read f(0) of at most 745 MHz and codes of 39 to 91. The decks now take the drawn core's
 merged extraction in place of ``spice/ring_core.spice``, as the signoff benches do, and ``make model``
 stops with an error when that file is missing.
+
+Lock judged over too few periods at a low reference
+---------------------------------------------------
+
+The whole run of commit cba0fac stopped in the ``model`` bench with a measurement error: a lock-range
+trial at tt held the reference at 290.07 MHz, 26 MHz below the ring at the LO, and the 110 ns judged at
+the end of the hold held 29 reference periods where the lock check needs 30 and two more edges. At 300
+MHz the same 110 ns hold 33. The judged time at the end of a hold is now the longer of 110 ns and 33
+periods of the reference in force (``runs.judge_ns``), so only the start of the window moves and the
+periods judged are the last ones as before. The ``model`` bench at tt then ran through (``signoff sim
+signoff/qlo.toml model --corner tt`` on commit cba0fac with the change): model range 48.77 MHz against
+the transistors' 54.77 MHz, 10.96%. A pytest case holds a locked ring at references from 60 MHz below
+to 27 MHz above 900 MHz at the LO.

@@ -153,28 +153,29 @@ Two command benches in ``signoff/qlo.toml`` run the model:
 Results
 -------
 
-Figures of the whole run of commit 2a0d9c0: ``model`` at tt (block runs on the schematic around the
+Figures of the whole run of commit c7d8b40: ``model`` at tt (block runs on the schematic around the
 extracted core, model, and the transistors of the same netlist) and ``model_fit`` at ss_hot (model):
 
 ==================================  ==================  ==================
 Figure                              tt                  ss_hot
 ==================================  ==================  ==================
 Calibrated code (model)             64                  80
-f(code), simulated                  894.32 MHz          895.46 MHz
-Model edges                         -19.81, +29.65 MHz  -19.27, +24.61 MHz
-Model range                         49.46 MHz           43.88 MHz
-Transistor edges                    -21.81, +31.65 MHz  not run here
-Transistor range                    53.46 MHz           not run here
-``lr_error_pct``                    7.5 (model low)     not run
-Resting band margin (model)         not printed         12.86 MHz
-Range less asymmetry (model)        not printed         38.54 MHz
-Centred target count (model)        not printed         479
+f(code), simulated                  896.08 MHz          897.14 MHz
+Model edges                         -20.88, +27.89 MHz  -18.11, +25.97 MHz
+Model range                         48.77 MHz           44.08 MHz
+Transistor edges                    -22.88, +31.89 MHz  not run here
+Transistor range                    54.77 MHz           not run here
+``lr_error_pct``                    11.0 (model low)    not run
+Resting band margin (model)         not printed         13.86 MHz
+Range less asymmetry (model)        not printed         36.22 MHz
+Centred target count (model)        not printed         478
 ==================================  ==================  ==================
 
 The transistor edges at tt are the middles of 2 MHz brackets from 8 trials of 600 ns. The
-``lockrange`` bench of the same run found -19.95 and +27.0 MHz at ss_hot on the transistors, against
-the model's -19.27 and +24.61 MHz. The ``model`` bench took 23.6 CPU minutes, 3.5 of them in the block
-session.
+``lockrange`` bench of the same run found -20.1 and +26.9 MHz at ss_hot on the transistors, against
+the model's -18.11 and +25.97 MHz. The ``model`` bench took 25.7 CPU minutes, 3.2 of them in the block
+session. In the whole run of commit 2a0d9c0, with the tail reference diode at 16.43 um, the model read
+49.46 MHz at tt against the transistors' 53.46 MHz (7.5%).
 
 The range against injection strength and the I/Q estimate at its edges were tabled for the
 diode-load ring and were not run again for this one.
@@ -189,7 +190,8 @@ Both inputs of the pulse NAND then switch together and the pulse has almost no
 width. ``model_fit`` at ss_hot on a copy with the patch (commit 9542eab with the
 16.39 um tail reference diode) read a model locking range of 0.07 MHz, 0.04 MHz
 less its asymmetry against the 16 MHz that ``model_range_symmetric`` asks, and a
-band margin of -11.7 MHz, so the row catches it.
+band margin of -11.7 MHz, so the row catches it. The faults check of the whole
+run of commit c7d8b40 read 0.08 MHz, 0.03 MHz and -11.7 MHz, and caught it.
 
 ``tests/faults/inj_switch_halved.patch`` halves both native switches of
 ``inj_pair``. The switch lies inside the drawn core, so the fault's build draws
@@ -202,7 +204,8 @@ switch and 26.2 MHz with the halved one, so the row still holds and the fault is
 not caught. Both figures come from ``signoff sim signoff/qlo.toml model_fit`` at
 ss_hot on commit 3721604, the second on a copy with the patch applied and the core
 drawn and extracted again, and the faults check of the whole run of commit 2a0d9c0 read the same
-26.2 MHz. The fault stays in the configuration as a listed miss in
+26.2 MHz. With the tail reference diode at 16.39 um, the whole run of commit c7d8b40 reads 36.2 MHz,
+and its faults check 26.0 MHz with the halved switch. The fault stays in the configuration as a listed miss in
 ``signoff/pending``. A trial copy with the pulse driver's last PMOS at a quarter
 of its width (7 um instead of 28 um), run the same way as the wiring slip, read
 25.4 MHz less the asymmetry and a band margin of 4.1 MHz: a weaker drive also

@@ -17,7 +17,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from appiqo import model  # noqa: E402
+from appiqo import blockbench, model  # noqa: E402
 
 STRENGTHS = np.linspace(0.25, 1.5, 26)
 
@@ -28,6 +28,9 @@ def fitted(run_folder, temperature, vdig, work):
     os.environ["SIGNOFF_VDIG"] = str(vdig)
     work = work.resolve()
     work.mkdir(parents=True, exist_ok=True)
+    # ngspice's settings of the signoff runs, numdgt among them: with its default of six digits the
+    # session read the time of a stop as 1030.556 ns, short of the 1030.5561 ns that it had asked for
+    (work / ".spiceinit").write_text("\n".join(blockbench.SPICEINIT) + "\n")
     return model.block_fit(model.signoff_deck(work, "qlo model block run"), work, temperature)
 
 
