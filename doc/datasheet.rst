@@ -142,10 +142,11 @@ Curves
 
 .. figure:: datasheet_lockrange.png
 
-   Of the diode-load ring, not drawn again for the regulated one: locking range against injection
-   strength on the model fitted at tt and at ss_hot, with the transistor ranges of the same run
-   (``model`` at tt and ``lockrange`` at ss_hot, schematic, commit 52591ac). ``tools/datasheet_lockrange.py`` fits the model again from a block run on that run's netlists,
-   which gives 64.9 and 48.6 MHz at strength 1 against the 65.4 and 49.3 MHz of the run's own benches.
+   Locking range against injection strength on the model fitted at tt and at ss_hot, with the
+   transistor ranges of the same run (``model`` at tt and ``lockrange`` at ss_hot, schematic around the
+   extracted core, commit c7d8b40). ``tools/datasheet_lockrange.py`` fits the model again from a block
+   run on that run's netlists, which gives 48.77 and 44.08 MHz at strength 1, the figures of the run's
+   own benches, against the transistors' 54.77 and 47.0 MHz.
 
 .. figure:: datasheet_iq.png
 

@@ -177,8 +177,10 @@ the model's -18.11 and +25.97 MHz. The ``model`` bench took 25.7 CPU minutes, 3.
 session. In the whole run of commit 2a0d9c0, with the tail reference diode at 16.43 um, the model read
 49.46 MHz at tt against the transistors' 53.46 MHz (7.5%).
 
-The range against injection strength and the I/Q estimate at its edges were tabled for the
-diode-load ring and were not run again for this one.
+The range against injection strength is the datasheet's plot, fitted again by
+``tools/datasheet_lockrange.py`` from the netlists of the run of commit c7d8b40 (48.77 and 44.08 MHz at
+strength 1, as in the table). The I/Q estimate at the range's edges was tabled for the diode-load ring and
+was not run again for this one.
 
 Planted faults
 --------------
