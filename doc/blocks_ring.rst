@@ -149,12 +149,12 @@ Crossed corners
 
 ``make crossed`` runs the same testbenches, with ``tune_range`` on the whole of ``qlo_top``, at five
 crossings of process, temperature and passives (ss_cold and ss_hot with low resistors and capacitors,
-ff_hot with high and with low ones, ff_cold with high ones), each at 1.62 and 1.98 V, with two jobs.
-The tables are the ``crossed_`` files in the results folder. They are of commit fa37de1 (19 um diode,
-1.9 pF, 3 fF a node) and were not run again at the final sizes; the replica loop at the crossed corners
-runs in CI on the final netlist (``stability_crossed``).
+ff_hot with high and with low ones, ff_cold with high ones), each at 1.62 and 1.98 V. The tables are the
+``crossed_`` files in the results folder, of commit 7d9db6f at the final sizes with eight jobs, and
+``tune_range`` of the next commit, which gives it the ring-node wiring (see below).
 
-One row failed:
+On the first run of the regulated ring (commit fa37de1, 19 um diode, 1.9 pF, 3 fF a node) one row
+failed:
 
 - The replica loop had a phase margin of 59.5 degrees at ss_cold with low passives, 1.62 V, code 0,
   against 60 degrees. The low capacitor corner shrinks the 1.9 pF on ``vbp``, and the unity-gain
@@ -162,16 +162,21 @@ One row failed:
   2.2 pF, and the project row ``replica_stability_crossed`` runs the same testbench at every crossed
   corner in CI (``stability_crossed``). See the failure notes.
 
-Everything else holds at the crossed corners:
+At the final sizes everything holds at the crossed corners:
 
-- f(0) is at most 658.5 MHz (ff_hot, 1.62 V), f(127) at least 1019 MHz (ss_hot, low passives, 1.98 V),
-  and the mean step at most 4.63 MHz (ff_cold, high passives, 1.62 V), in both ``ring_swing`` and
+- The replica loop has 65.0 degrees or more.
+- f(0) is at most 651 MHz (ff_hot, 1.62 V), f(127) at least 992.7 MHz (ss_hot, low passives, 1.98 V),
+  and the mean step at most 4.44 MHz (ff_cold, high passives, 1.62 V), in both ``ring_swing`` and
   ``tune_range``.
-- The ring swings 0.79 to 1.03 of the replica, its high level is within 9 mV of ``vdd``, and the
+- The ring swings 0.79 to 1.00 of the replica, its high level is within 10 mV of ``vdd``, and the
   replica is within 8 mV of 0.3 ``vdd``.
-- The tail keeps 0.47 V above Vdsat. Resistors and capacitors do not reach the tail, so the slow
-  crossings read as the locked slow corners.
-- From the supply ramp the ring is up after 89 to 119 ns and ``vbp`` is settled after 114 to 143 ns.
+- The pair tail keeps 0.44 V above Vdsat (ss_hot, low passives, 1.62 V, code 127). Resistors and
+  capacitors do not reach the tail, so the slow crossings read as the locked slow corners.
+- From the supply ramp the ring is up after 88 to 118 ns and ``vbp`` is settled after 116 to 147 ns.
+
+The first ``tune_range`` of this run read f(0) of 708 to 828 MHz and f(127) of 1231 to 1505 MHz,
+because since the drawn core took the ring-node wiring out of ``qlo_top`` its schematic ring carried
+none; the testbench now puts the extracted 11 fF on each node, as the ring testbenches do.
 
 Not run
 -------

@@ -171,8 +171,8 @@ Runs outside CI
 - The block testbenches of the ring and its replica bias (``make ring`` and ``make headroom``,
   ``doc/blocks_ring.rst``, commit 1f34260, at the final sizes), of the pulse generator (``make pulse``,
   ``doc/blocks_injection.rst``) and of the taps (``make taps``, ``make tapmismatch``, ``make prescaler``,
-  ``doc/blocks_taps.rst``), and the crossed corners (``make crossed``, ``doc/results/crossed_*.rst``, of
-  commit fa37de1, before the tail reference and the capacitor on ``vbp`` took their final values).
+  ``doc/blocks_taps.rst``), and the crossed corners (``make crossed``, ``doc/results/crossed_*.rst``,
+  commit 7d9db6f at the final sizes, ``tune_range`` with the ring-node wiring of the next commit).
 - Lock-range search at ss_hot with twice the 600 ns hold (``make holdcheck``, commit 1f34260,
   ``doc/results/lockrange_hold.rst``): -19.95 to +27.0 MHz about the trimmed ring, 46.95 MHz, the edges
   of the 600 ns search in the whole run of commit 2a0d9c0. The 600 ns search of commit c7d8b40, about

@@ -25,7 +25,7 @@ covers each finding in this tree today. Where nothing does yet, it says so.
        (``bench/blocks/headroom.sp``) prints each tail's Vds minus Vdsat at the ring's balanced point at
        every corner, both supplies, codes 0 and 127 (``doc/results/headroom.rst``): at least 0.44 V for the
        pair tails and the latch tails (block runs of commit 1f34260, at ss_hot, 1.62 V, code 127), and
-       0.47 V or more at the crossed corners (block runs of commit fa37de1).
+       the same at the crossed corners (block runs of commit 7d9db6f).
        ``tune``, ``dac``, ``startup`` and ``corners`` run at ss_cold in the signoff configuration.
    * - R2
      - A detector that compares single crossings reads a locked ring near its edge as unlocked.

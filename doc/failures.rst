@@ -439,7 +439,10 @@ schematic ring with no wire on its nodes, and the first run on the regulated rin
 828 MHz and f(127) of 1233 to 1507 MHz and calibrated codes of 11 to 39, where the signoff benches, on
 the drawn core, read f(0) of at most 745 MHz and codes of 39 to 91. The decks now take the drawn core's
 merged extraction in place of ``spice/ring_core.spice``, as the signoff benches do, and ``make model``
-stops with an error when that file is missing.
+stops with an error when that file is missing. The block testbench ``tune_range`` of ``make crossed``,
+which also runs the whole of ``qlo_top`` on the schematic, read f(0) of 708 to 828 MHz and f(127) of
+1231 to 1505 MHz at the crossed corners for the same reason. It now puts the extracted 11 fF on each
+ring node, as the ring testbenches do, and reads f(0) of at most 651 MHz and f(127) of at least 992.7 MHz.
 
 Lock judged over too few periods at a low reference
 ---------------------------------------------------

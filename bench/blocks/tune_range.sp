@@ -12,6 +12,16 @@ xload_in lo_in 0 mixer_load
 xload_qp lo_qp 0 mixer_load
 xload_qn lo_qn 0 mixer_load
 cdiv div_out 0 10f $ calibration logic input
+* wiring of each ring node, 11 fF in the extraction of the drawn core, which qlo_top's schematic
+* ring_core does not carry
+cw1p x.n1p 0 11f
+cw1n x.n1n 0 11f
+cw2p x.n2p 0 11f
+cw2n x.n2n 0 11f
+cw3p x.n3p 0 11f
+cw3n x.n3n 0 11f
+cw4p x.n4p 0 11f
+cw4n x.n4n 0 11f
 
 * REFERENCE AND ENABLE
 vref refsrc 0 pulse(0 {vdd} 0 150p 150p 1.517n 3.333n)

@@ -164,15 +164,15 @@ The planted faults took 222 s more of wall time, most of it two `model_fit` runs
 halved switch's drawing and extraction.
 
 The host's speed moved by about a third within one session: the `typ` deck took 73 to 76 s of CPU with
-four runs on the machine at 01:00 and 98 to 105 s at 02:17, two runs each pinned to a core of its own.
+four runs on the machine, and 98 to 105 s of CPU an hour later, two runs each pinned to a core of its own.
 The whole run of commit 2a0d9c0 cost 269 CPU-minutes for nearly the same benches. A start of the whole
 run pinned to two cores (`taskset`, commit 037f9fd) was stopped after `corners`: its eight corner runs
 took 54.7 minutes summed, against 47.7 in the 8-core run of 2a0d9c0, so on this host two cores did not
 make the runs cheaper, and at about 300 CPU-minutes a 2-core machine would need about 150 minutes.
 
 Since the run of 2a0d9c0, the session decks save only the vectors read back (1.5% of CPU time on a
-mismatch sample, the same figures), the model's tuning readings settle to 0.3 MHz (about 3% of a
-`corners` run), and `lockrange` brackets each edge by 0.2 MHz about its estimate (6 trials instead of
+mismatch sample, the same figures), the model's tuning readings settle to 0.3 MHz (about 3% of the
+simulated time of a `corners` run), and `lockrange` brackets each edge by 0.2 MHz about its estimate (6 trials instead of
 8); the new planted fault adds one `model_fit` run. What is left is simulated time. Every reading after a
 large code move waits about 110 ns for the unit reference's slow tail, a `corners` run reads six such
 codes, a mismatch sample spends 370 of about 1000 ns locking and judging, and `dac` holds each of its 128
