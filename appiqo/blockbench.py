@@ -90,6 +90,11 @@ def header(corner, vdd, params):
     return lines
 
 
+def write_spiceinit(folder):
+    """ngspice's settings for a run outside signoff, read from the run's folder at start-up."""
+    (Path(folder) / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+
+
 def run_one(deck, corner, vdd, params, folder):
     body = deck.read_text().splitlines()
     folder.mkdir(parents=True, exist_ok=True)
@@ -102,7 +107,7 @@ def run_one(deck, corner, vdd, params, folder):
         lines.append(f".option seed={seed}")
     lines += header(corner, vdd, params) + body[1:]
     (folder / "run.sp").write_text("\n".join(lines) + "\n")
-    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+    write_spiceinit(folder)
     proc = subprocess.run(
         ["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, check=False
     )

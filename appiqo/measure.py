@@ -356,7 +356,10 @@ def lo_count(f_lo_hz, phase=0.0):
 
 # LOCK DETECTOR
 
-def lock_check(t_ref_rise, t_lo_rise, t_judge, periods=30, max_drift_deg=2.0, max_jump_deg=30.0):
+LOCK_PERIODS = 30               # reference periods that a lock check judges
+
+
+def lock_check(t_ref_rise, t_lo_rise, t_judge, periods=LOCK_PERIODS, max_drift_deg=2.0, max_jump_deg=30.0):
     """Judge injection lock of the LO against three times the reference.
 
     t_judge is the reference step time plus the settling time. The last
@@ -431,7 +434,7 @@ def lock_check(t_ref_rise, t_lo_rise, t_judge, periods=30, max_drift_deg=2.0, ma
             "t_stop": float(ref[last]), "periods": periods}
 
 
-def lock_check_step(t_ref_rise, t_lo_rise, t_step, t_judge, periods=30, **limits):
+def lock_check_step(t_ref_rise, t_lo_rise, t_step, t_judge, periods=LOCK_PERIODS, **limits):
     """Judge lock around a reference step: the periods before the step and after t_judge.
 
     A free ring that happens to sit at three times the reference on one side of the step reads

@@ -23,9 +23,9 @@ T_NOMINAL = 27.0
 
 # BLOCK RUNS
 TUNING_CODES = (64, 96, 127, 32, 0)  # read in this order from the fixture's code 64
-# The readings only fit the law that picks the model's code, so they settle to a SAR trial's tolerance,
-# a sixth of a count; the code's own frequency is then read to measure.SETTLE_TOLERANCE_HZ.
-TUNING_TOLERANCE_HZ = 0.3e6
+# The readings only fit the law that picks the model's code, so they settle to a SAR trial's tolerance;
+# the code's own frequency is then read to measure.SETTLE_TOLERANCE_HZ.
+TUNING_TOLERANCE_HZ = runs.SAR_TOLERANCE_HZ
 RAMP_TEMPERATURES = (-40.0, 27.0, 85.0)
 PRC_PULSES = 28
 PRC_SPACING = 3                      # reference periods from one pulse to the next
@@ -348,7 +348,7 @@ def corner_deck(folder, title, corner, vdd, temperature):
     lines += [FIXTURE.read_text(), ".end"]
     deck = Path(folder) / "session.sp"
     deck.write_text("\n".join(lines) + "\n")
-    (Path(folder) / ".spiceinit").write_text("\n".join(blockbench.SPICEINIT) + "\n")
+    blockbench.write_spiceinit(folder)
     return deck
 
 

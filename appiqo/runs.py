@@ -18,7 +18,6 @@ ACQUIRE_NS = 100.0       # injection on, reference at 300 MHz
 STEP_HZ = 0.5e6          # reference step, 1.5 MHz at the LO, that a free-running ring cannot follow
 SETTLE_NS = 50.0         # after the step, before judging
 JUDGE_NS = 110.0         # 30 reference periods and a margin, at 300 MHz
-LOCK_PERIODS = 30        # periods that measure.lock_check judges by default
 BAND_HZ = 7.5e6 + 0.5e6  # resting band of the loop at the LO, plus drift between gaps
 HOLD_NS = float(os.environ.get("APPIQO_HOLD_NS", 600.0))  # lock-range trial, from the locked centre;
                                                           # make holdcheck doubles it once, outside CI
@@ -69,23 +68,23 @@ def lock_at(session, code, reference_hz=measure.F_REF_HZ):
     session.set_code(code)
     session.set_reference(reference_hz)
     session.set_injection(True)
-    session.advance(ACQUIRE_NS + JUDGE_NS)
+    session.advance(ACQUIRE_NS + judge_ns(reference_hz))
     t_step_ns = session.now_ns
     session.set_reference(reference_hz + STEP_HZ)
-    session.advance(SETTLE_NS + JUDGE_NS)
+    session.advance(SETTLE_NS + judge_ns(reference_hz + STEP_HZ))
     data = session.data()
-    return data, judge_lock(data, (session.now_ns - JUDGE_NS) * 1e-9, t_step_ns * 1e-9)
+    return data, judge_lock(data, (session.now_ns - judge_ns(reference_hz + STEP_HZ)) * 1e-9, t_step_ns * 1e-9)
 
 
 def judge_ns(reference_hz):
     """Time at the end of a run in which lock is judged: JUDGE_NS, or more where the reference is low.
 
-    lock_check judges the last LOCK_PERIODS periods and needs two more edges after the time it is given,
+    lock_check judges the last measure.LOCK_PERIODS periods and needs two more edges after the time it is given,
     so the window holds those and one period to spare. A lock-range trial 26 MHz below the ring at the
     LO (290 MHz) once had 29 periods in JUDGE_NS, and the run stopped with an error. Only the start of
     the window moves: the periods judged are the last ones either way.
     """
-    return max(JUDGE_NS, 1e9 * (LOCK_PERIODS + 3) / reference_hz)
+    return max(JUDGE_NS, 1e9 * (measure.LOCK_PERIODS + 3) / reference_hz)
 
 
 def hold_at(session, reference_hz, hold_ns):
@@ -205,7 +204,7 @@ def mismatch():
     failure = sample_failure(verdict, trim)
     if failure:
         raise SampleError(f"mismatch sample fails: {failure}")
-    t_judge = (session.now_ns - JUDGE_NS) * 1e-9
+    t_judge = (session.now_ns - judge_ns(measure.F_REF_HZ + STEP_HZ)) * 1e-9  # lock_at's last window
     emit({
         "iq_error_deg": measure.iq_error_deg(
             data["time"], differential(data, "lo_i"), differential(data, "lo_q"), t_judge),

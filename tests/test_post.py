@@ -289,22 +289,16 @@ def test_edge_search_finds_both_edges(low, high, estimate):
     assert edges[+1] <= high and edges[-1] <= -low
 
 
-def test_edge_search_near_a_good_estimate_takes_one_round():
-    locks, asked = counting(-12.4e6, 17.6e6)
+# Near a good estimate, three trials a side 0.2 MHz apart bracket each edge to the resolution at once.
+# Where the upper bracket's outer end still locks, three trials 0.4 MHz apart go beyond it, then one split.
+@pytest.mark.parametrize("low, high, trials", [(-12.4e6, 17.6e6, 6), (-12.3e6, 17.7e6, 10)],
+                         ids=["near_a_good_estimate_takes_one_round", "past_the_bracket_moves_out"])
+def test_edge_search_trials(low, high, trials):
+    locks, asked = counting(low, high)
     edges = search_edges(locks, per_side=3, estimate={+1: 17.5e6, -1: 12.5e6})
-    assert edges[+1] == pytest.approx(17.6e6, abs=0.2e6)
-    assert edges[-1] == pytest.approx(12.4e6, abs=0.2e6)
-    # three trials a side, 0.2 MHz apart, bracket each edge to the resolution at once
-    assert len(asked) == 6
-
-
-def test_edge_search_past_the_bracket_moves_out():
-    locks, asked = counting(-12.3e6, 17.7e6)
-    edges = search_edges(locks, per_side=3, estimate={+1: 17.5e6, -1: 12.5e6})
-    assert edges[+1] == pytest.approx(17.7e6, abs=0.2e6)
-    assert edges[-1] == pytest.approx(12.3e6, abs=0.2e6)
-    # the upper bracket's outer end still locks: three trials 0.4 MHz apart beyond it, then one split
-    assert len(asked) == 10
+    assert edges[+1] == pytest.approx(high, abs=0.2e6)
+    assert edges[-1] == pytest.approx(-low, abs=0.2e6)
+    assert len(asked) == trials
 
 
 def test_edge_search_refuses_a_range_wider_than_the_search():

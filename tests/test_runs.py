@@ -132,8 +132,8 @@ def test_hold_at_judges_a_locked_ring_at_any_reference_of_the_search(offset_mhz)
     session = started(FakeSession("locked"))
     reference_hz = (900e6 + offset_mhz * MHZ) / measure.HARMONIC
     verdict = runs.hold_at(session, reference_hz, runs.HOLD_NS)
-    assert verdict["locked"] and verdict["periods"] == runs.LOCK_PERIODS
-    assert runs.judge_ns(reference_hz) * 1e-9 * reference_hz >= runs.LOCK_PERIODS + 3
+    assert verdict["locked"] and verdict["periods"] == measure.LOCK_PERIODS
+    assert runs.judge_ns(reference_hz) * 1e-9 * reference_hz >= measure.LOCK_PERIODS + 3
     assert runs.judge_ns(measure.F_REF_HZ) == runs.JUDGE_NS
 
 

@@ -30,7 +30,7 @@ def fitted(run_folder, temperature, vdig, work):
     work.mkdir(parents=True, exist_ok=True)
     # ngspice's settings of the signoff runs, numdgt among them: with its default of six digits the
     # session read the time of a stop as 1030.556 ns, short of the 1030.5561 ns that it had asked for
-    (work / ".spiceinit").write_text("\n".join(blockbench.SPICEINIT) + "\n")
+    blockbench.write_spiceinit(work)
     return model.block_fit(model.signoff_deck(work, "qlo model block run"), work, temperature)
 
 
