@@ -25,9 +25,9 @@ RESOLUTION_HZ = 0.2e6    # lock-range edges, at the LO
 SEARCH_HZ = 60e6         # widest offset tried, each side
 BRACKET_HZ = 0.2e6       # first bracket about each edge's estimate: with three trials a side, one round
                          # settles an edge within it to RESOLUTION_HZ
-# ss_hot, about the trimmed ring: the whole run of commit cba0fac locked at +26.8 and -20.0 MHz and not
-# at +27.0 and -20.2 MHz, and each estimate lies between the two
-EDGE_ESTIMATE_HZ = {+1: 26.9e6, -1: 20.1e6}
+# ss_hot, about the trimmed ring: a search with the wire outside the core locked at +26.42 and -18.19 MHz
+# and not at +26.56 and -18.35 MHz, and each estimate lies between the two
+EDGE_ESTIMATE_HZ = {+1: 26.5e6, -1: 18.3e6}
 MAJOR_TRANSITIONS = [(31, 32), (95, 96), (63, 64)]  # the last ends next to the trimmed code
 SAR_TOLERANCE_HZ = 0.3e6  # settling of a SAR trial, a sixth of a count
 STEP_IN_NS = 48.0         # hold on the code below a major transition after a jump, within 0.15 MHz at tt

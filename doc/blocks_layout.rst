@@ -75,6 +75,38 @@ We kept the ring wiring short and narrow in these ways:
 Local interconnect along a 2.25 um finger is about 170 ohms from end to end. The extraction carries
 capacitance only, so no simulation here includes that resistance.
 
+Wire outside the core
+---------------------
+
+The extraction stops at the core's ports, so ``qlo_top`` carries an estimate of the wire from the core to
+the blocks around it. The estimate comes from a floor plan of the taps, which is not drawn:
+
+- The preamplifiers of stages 1 and 4 sit below the core and those of stages 2 and 3 above it, side by
+  side at the channel, with their input pairs facing the core. The padded tracks of n1 and n4 end
+  nearest the bottom edge and those of n2 and n3 nearest the top.
+- Each link continues its node's metal-1 track out of the channel and then runs about 6 um outside the
+  core to the preamplifier's gate contact (a 1 um gap, the jog to one of the two preamplifiers on that
+  edge, and the gate bar).
+- Every link is padded to the longest, as the tracks inside the core are, so that the four stages stay
+  equally loaded.
+
+=====  ====  ====  ====  ====  ====  ====  ====  ====
+Node   n1p   n1n   n2p   n2n   n3p   n3n   n4p   n4n
+=====  ====  ====  ====  ====  ====  ====  ====  ====
+um     0.6   1.0   5.1   5.8   0.6   1.0   4.5   6.5
+=====  ====  ====  ====  ====  ====  ====  ====  ====
+
+The table gives each track's end to the nearest edge of the core, so the longest link is n4n's, about
+12.5 um. Magic's extraction with the kit's rules of a 10 um test wire of 0.14 um metal 1 read 86 aF/um
+alone, and 58 aF/um to ground and 34 aF/um to a neighbour 1.2 um away. The complement's coupling is
+counted twice, because it swings the other way, and another node's track 0.8 um away once, which gives
+about 0.15 fF/um, or 1.9 fF a link. ``qlo_top`` carries 2 fF on each ring node.
+
+The nets between neighbouring blocks get 1 fF each, about 10 um of narrow metal: ``pulse`` from the
+driver to the core's corner contact, each preamplifier output to its buffer's coupling capacitor, the I
+and Q buffer outputs to their LO drivers, and ``div_p`` to the prescaler. The wire of each LO line to
+the mixer is part of the mixer load (20 fF).
+
 Results
 -------
 
@@ -123,8 +155,8 @@ which ended in SIGNOFF PASS:
 Since then the benches of ``signoff/qlo.toml`` simulate this core. They take Magic's extraction with
 the parallel fingers of each device merged into one device of ``mult`` and ``m`` (``tools/merge_fingers.py``,
 136 fingers as 52 devices), which ran ``typ`` at tt in 79 s instead of 148 s, locked in both, with an I/Q
-error of 0.541 against 0.542 degrees and 7.318 mW in both. ``dac`` sweeps on the drawn core set the tail
-reference diode to 16.43 um (design review V2).
+error of 0.541 against 0.542 degrees and 7.318 mW in both. ``dac`` sweeps on the drawn core, with the
+wire outside it, set the tail reference diode to 15.63 um (design review V2).
 
 Not run
 -------

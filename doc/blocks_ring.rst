@@ -40,7 +40,7 @@ delay_cell      pair, nfet_01v8_lvt         8/0.15
 delay_cell      latch, nfet_01v8_lvt        4/0.15                on its own tail
 delay_cell      triode load, pfet_01v8_lvt  9/0.35                gate on ``vbp``
 delay_cell      diode load, pfet_01v8_lvt   2/0.35
-delay_cell      pair tail, nfet_01v8        10.4/0.5              on the bias block's 19/0.5 reference
+delay_cell      pair tail, nfet_01v8        10.4/0.5              on the bias block's 15.63/0.5 reference
 delay_cell      latch tail, nfet_01v8       5.2/0.5
 replica_half    pair, loads, tail           3, 2.25, 0.5 and 3.9  a quarter of the cell's low side
 replica_amp     divider, res_high_po        0.35/32 and 0.35/75   about 30 and 70 kohm
@@ -60,9 +60,9 @@ falls by 10% from 1.62 to 1.98 V.
 Results
 -------
 
-These block runs are of commit 1f34260, with the final sizes: the 16.39 um tail reference diode, 2.2 pF
-on ``vbp`` and the extracted 11 fF of wire on each ring node. The earlier runs of commit fa37de1 (19 um,
-1.9 pF, an estimated 3 fF) are in the history of the results folder. The whole-circuit figures in the
+These block runs have the final sizes: the 15.63 um tail reference diode, 2.2 pF on ``vbp``, and on each
+ring node the extracted 11 fF of wire inside the core with the 2 fF link to its tap that ``qlo_top``
+carries. Earlier runs are in the history of the results folder. The whole-circuit figures in the
 README come from the drawn core in the full IP.
 
 All figures are schematic figures from the block testbenches ``ring_swing``, ``headroom``,
@@ -71,51 +71,51 @@ with three jobs at every locked corner and both supplies. The tables are in the 
 same names. The ring testbenches carry the bias block, the DAC, the replica, 11 fF of wire on each node,
 the preamplifiers, the four tap buffers, the LO drivers into mixer loads and the prescaler, as in
 ``qlo_top``, with the injection pair held off. They run the schematic ring, not the drawn core, and
-their f(64) at the two tt supplies averages 854 MHz, where the whole IP on the drawn core reads 895.6 MHz
+their f(64) at the two tt supplies averages 862.5 MHz, where the whole IP on the drawn core reads 896.4 MHz
 at 1.8 V.
 
-Free-running frequency at code 64 (MHz), with k against the mean of the two tt runs (854.1 MHz):
+Free-running frequency at code 64 (MHz), with k against the mean of the two tt runs (862.5 MHz):
 
 ======== ============== ============== ============== ==============
 vdd      tt             ss_hot         ss_cold        ff_cold
 ======== ============== ============== ============== ==============
-1.62 V   898.7 (1.052)  856.3 (1.003)  893.3 (1.046)  931.8 (1.091)
-1.98 V   809.4 (0.948)  796.8 (0.933)  819.1 (0.959)  802.1 (0.939)
+1.62 V   906.4 (1.051)  862.3 (1.000)  903.2 (1.047)  942.6 (1.093)
+1.98 V   818.6 (0.949)  803.5 (0.932)  829.6 (0.962)  814.1 (0.944)
 ======== ============== ============== ============== ==============
 
-Against tt at the same supply, k spans 0.953 to 1.037.
+Against tt at the same supply, k spans 0.951 to 1.040.
 
 Frequency against code at tt (MHz):
 
 ======== ======== ======== ========
 vdd      code 0   code 64  code 127
 ======== ======== ======== ========
-1.62 V   641.9    898.7    1122
-1.98 V   553.2    809.4    1036
+1.62 V   650.0    906.4    1129
+1.98 V   561.9    818.6    1045
 ======== ======== ======== ========
 
-The tail carries 160, 224 and 287 units at these codes, so f per unit is 3.91 to 4.01 MHz at 1.62 V and
-3.46 to 3.61 MHz at 1.98 V. A straight line through the mean of the two tt rows gives a = 3.79 MHz a
-code and b = 159 units.
+The tail carries 160, 224 and 287 units at these codes, so f per unit is 3.93 to 4.06 MHz at 1.62 V and
+3.51 to 3.65 MHz at 1.98 V. A straight line through the mean of the two tt rows gives a = 3.79 MHz a
+code and b = 161 units.
 
 Swing:
 
 - The replica's swing is within 8 mV of 0.3 ``vdd``, and within 12 mV of its divider reference, at
   every corner, supply and code.
-- The ring's swing is 0.39 to 0.59 V, 0.79 to 1.00 of the replica's. The ratio is lowest at code 127
-  (0.79 to 0.86) and highest at code 0 (0.82 to 1.00).
+- The ring's swing is 0.39 to 0.59 V, 0.78 to 0.99 of the replica's. The ratio is lowest at code 127
+  (0.78 to 0.85) and highest at code 0 (0.82 to 0.99).
 - The high level is within 6 mV of ``vdd``.
 
 Headroom, loop and start-up:
 
-- At the ring's balanced point, the pair tail's Vds minus Vdsat is 0.44 V at ss_hot, 1.62 V, code 127,
-  and 0.51 V at ss_cold, 1.62 V, code 127. The latch tail has 0.44 V or more.
+- At the ring's balanced point, the pair tail's Vds minus Vdsat is 0.43 V at ss_hot, 1.62 V, code 127,
+  and 0.50 V at ss_cold, 1.62 V, code 127. The latch tail has 0.43 V or more.
 - The replica loop, opened at the replica's load gate with the load gates of the ring and the
-  preamplifiers on ``vbp``, has a phase margin of 68.8 degrees at ss_cold, 1.62 V, code 0, and 69.3
-  degrees or more everywhere else. Its unity-gain frequency is 14.7 to 70.1 MHz and its DC gain 22.4 to
-  47.2 dB. The loop was read at the ring's balanced point, not while it oscillates.
+  preamplifiers on ``vbp``, has a phase margin of 69.5 degrees at ss_cold, 1.98 V, code 0, and 69.6
+  degrees or more everywhere else. Its unity-gain frequency is 14.2 to 70.9 MHz and its DC gain 20.5 to
+  47.0 dB. The loop was read at the ring's balanced point, not while it oscillates.
 - From a 10 ns supply ramp, ``vbp`` is within 10 mV of its final value after 126 to 149 ns and the ring
-  reaches 90% of its final swing after 91 to 111 ns, at codes 0 and 127. The swing from 190 to 200 ns is
+  reaches 90% of its final swing after 90 to 110 ns, at codes 0 and 127. The swing from 190 to 200 ns is
   within 0.2% of the final one.
 
 Current from the supply (ring, preamplifiers and replica):
@@ -123,24 +123,24 @@ Current from the supply (ring, preamplifiers and replica):
 ====== ==============
 code   mA
 ====== ==============
-0      0.92 to 1.04
-64     1.28 to 1.43
-127    1.62 to 1.82
+0      0.96 to 1.08
+64     1.34 to 1.50
+127    1.70 to 1.91
 ====== ==============
 
-The bias block and the DAC draw 0.39 to 0.41 mA more, and the taps, LO drivers and prescaler 0.60 to
+The bias block and the DAC draw 0.39 to 0.41 mA more, and the taps, LO drivers and prescaler 0.61 to
 2.64 mA.
 
 Tuning window
 -------------
 
-With k from 0.933 to 1.091 against the tt mean, the budget holds at a = 3.79 MHz and b = 159 units:
+With k from 0.932 to 1.093 against the tt mean, the budget holds at a = 3.79 MHz and b = 161 units:
 
-- k_max a b = 657 MHz against 840 MHz,
-- k_min a (b + 127) = 1011 MHz against 960 MHz,
+- k_max a b = 667 MHz against 840 MHz,
+- k_min a (b + 127) = 1018 MHz against 960 MHz,
 - k_max a = 4.14 MHz against 5.6 MHz.
 
-The measured figures agree. f(0) is at most 642 MHz (tt, 1.62 V), f(127) at least 994 MHz (ss_hot,
+The measured figures agree. f(0) is at most 650 MHz (tt, 1.62 V), f(127) at least 1001 MHz (ss_hot,
 1.98 V), and the mean step at most 4.43 MHz (ff_cold, 1.62 V). The largest single step was not measured
 here.
 
@@ -150,8 +150,7 @@ Crossed corners
 ``make crossed`` runs the same testbenches, with ``tune_range`` on the whole of ``qlo_top``, at five
 crossings of process, temperature and passives (ss_cold and ss_hot with low resistors and capacitors,
 ff_hot with high and with low ones, ff_cold with high ones), each at 1.62 and 1.98 V. The tables are the
-``crossed_`` files in the results folder, of commit 7d9db6f at the final sizes with eight jobs, and
-``tune_range`` of the next commit, which gives it the ring-node wiring (see below).
+``crossed_`` files in the results folder, at the final sizes with three jobs.
 
 On the first run of the regulated ring (commit fa37de1, 19 um diode, 1.9 pF, 3 fF a node) one row
 failed:
@@ -164,19 +163,20 @@ failed:
 
 At the final sizes everything holds at the crossed corners:
 
-- The replica loop has 65.0 degrees or more.
-- f(0) is at most 651 MHz (ff_hot, 1.62 V), f(127) at least 992.7 MHz (ss_hot, low passives, 1.98 V),
-  and the mean step at most 4.44 MHz (ff_cold, high passives, 1.62 V), in both ``ring_swing`` and
-  ``tune_range``.
-- The ring swings 0.79 to 1.00 of the replica, its high level is within 10 mV of ``vdd``, and the
+- The replica loop has 65.9 degrees or more.
+- f(0) is at most 659 MHz (ff_hot, high passives, 1.62 V), f(127) at least 999.1 MHz (ss_hot, low
+  passives, 1.98 V), and the mean step at most 4.44 MHz (ff_cold, high passives, 1.62 V), in both
+  ``ring_swing`` and ``tune_range``.
+- The ring swings 0.79 to 0.99 of the replica, its high level is within 10 mV of ``vdd``, and the
   replica is within 8 mV of 0.3 ``vdd``.
-- The pair tail keeps 0.44 V above Vdsat (ss_hot, low passives, 1.62 V, code 127). Resistors and
+- The pair tail keeps 0.43 V above Vdsat (ss_hot, low passives, 1.62 V, code 127). Resistors and
   capacitors do not reach the tail, so the slow crossings read as the locked slow corners.
-- From the supply ramp the ring is up after 88 to 118 ns and ``vbp`` is settled after 116 to 147 ns.
+- From the supply ramp the ring is up after 87 to 116 ns and ``vbp`` is settled after 127 to 148 ns.
+- The pulse generator, the tap chain and the prescaler pass there too (``width_full_ps`` 92 to 219 ps,
+  tap delay 160 to 430 ps with a duty cycle of 49.9 to 53.8%, divide ratio 8).
 
-The first ``tune_range`` of this run read f(0) of 708 to 828 MHz and f(127) of 1231 to 1505 MHz,
-because since the drawn core took the ring-node wiring out of ``qlo_top`` its schematic ring carried
-none; the testbench now puts the extracted 11 fF on each node, as the ring testbenches do.
+``tune_range`` runs the schematic ``ring_core`` inside ``qlo_top``, so it adds the 11 fF that the
+extraction holds inside the core to the 2 fF link that ``qlo_top`` carries on each node.
 
 Not run
 -------

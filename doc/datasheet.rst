@@ -78,6 +78,11 @@ Bias                        20 uA into ``ibias``
 Load                        each LO line, two ``nfet_01v8`` 10/0.15 um switch gates and 20 fF
 ==========================  ==========================================================
 
+The figures hold with the wire that ``qlo_top`` carries outside the drawn core (2 fF from each ring
+node's port to its tap preamplifier and 1 fF on each net between neighbouring blocks, estimated in
+``doc/blocks_layout.rst``), and f(127) at ss_hot, 1.98 V stays at 960 MHz or more up to about 4.1 fF
+of such wire on every ring node (``tune`` read 962.0 MHz with 4 fF and 953.8 MHz with 4.5 fF).
+
 Calibration sequence
 --------------------
 

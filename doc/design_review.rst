@@ -159,11 +159,12 @@ Revision after the first circuit
      - Re-centring code 64 with fixed units after extraction raises b and shrinks the relative range.
      - serious
      - Re-centre through the tail mirror ratio, which keeps b.
-     - Code 64 is re-centred through the tail reference diode in ``bias``, from 19 to 16.39 um, with the
+     - Code 64 is re-centred through the tail reference diode in ``bias``, from 19 to 15.63 um, with the
        fixed share held at 160 units. ``dac`` sweeps at tt on the drawn core read f(64) at 795.1 MHz with
        19 um, 893.0 MHz with 16.5 um and 895.7 MHz with 16.43 um (``signoff sim``, schematic around the
        extracted core). After the tap buffer changed, 16.43 um read 893.89 MHz in a whole run, and
-       16.39 um reads 895.56 MHz.
+       16.39 um 895.56 MHz. Since ``qlo_top`` carries the wire outside the core (B2), 15.63 um reads
+       896.44 MHz.
    * - V3
      - The target at the centre of the locking range was not carried through, so ``lock_typ`` and the
        loop's resting point sit near an edge.
@@ -175,10 +176,9 @@ Revision after the first circuit
        centre of -19.8 and +27.0 MHz about the trimmed ring at ss_hot. ``corners`` locks at the resting
        code at every corner and supply and moves the reference 8 MHz each way about the target's place for
        ``lock_resting_band``. The whole run of commit 2a0d9c0, with the tap buffer's final first
-       inverter, read f(64) at 893.89 MHz, 2.36 MHz below the target's 896.25 MHz. With the tail
-       reference diode at 16.39 um the ``dac`` sweep at tt reads 895.56 MHz, 0.69 MHz low, within half of
-       the 3.0 to 3.5 MHz steps there (``signoff sim`` on commit 9542eab with that diode, and the whole
-       runs of commits cba0fac and c7d8b40).
+       inverter, read f(64) at 893.89 MHz, 2.36 MHz below the target's 896.25 MHz. With the wire outside
+       the core (B2) and the tail reference diode at 15.63 um, the ``dac`` sweep at tt reads 896.44 MHz,
+       0.19 MHz high, within half of the 2.8 to 3.6 MHz steps there (``signoff sim`` on the change).
    * - V4
      - The native switch conducts only within about 0.1 V of vdd, so its pulse is narrower than the
        50% width, and a delay starved from ``vtail`` alone spreads with the swing.
@@ -277,3 +277,9 @@ Measurement code
      - Refuse a code outside 0 to 127 before any simulation, and print no I/Q error when unlocked.
      - pytest ``tests/test_makefile.py`` (200, 128, -1, 7.5, abc and others refused) and
        ``test_typ_output_of_an_unlocked_run_has_no_iq_error``.
+   * - B2
+     - Nets of ``qlo_top`` outside the drawn core carried no wire, so f(127) read about 18 MHz high per fF
+       a ring node.
+     - moderate
+     - Floor-plan estimates in ``qlo_top``, and code 64 re-centred.
+     - ``tune`` at every corner and supply, and ``dac`` at tt.

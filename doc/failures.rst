@@ -456,3 +456,17 @@ periods judged are the last ones as before. The ``model`` bench at tt then ran t
 signoff/qlo.toml model --corner tt`` on commit cba0fac with the change): model range 48.77 MHz against
 the transistors' 54.77 MHz, 10.96%. A pytest case holds a locked ring at references from 60 MHz below
 to 27 MHz above 900 MHz at the LO.
+
+No wire between the drawn core and its taps
+-------------------------------------------
+
+When the benches moved to the extracted core, the 3 fF a ring node that ``qlo_top`` carried for the wiring
+left it, although the extraction holds only the wire inside the core. The links from the core's ports to
+the tap preamplifiers, and every other net of ``qlo_top``, carried no wire, and no bench could show what
+that hid. Each fF on every ring node lowers f(127) at ss_hot, 1.98 V by about 18 MHz, and that row had
+35 MHz to spare. ``qlo_top`` now carries the floor-plan estimates of the layout note, 2 fF on each ring
+node and 1 fF on the nets between neighbouring blocks. With them, f(64) at tt fell to 862.5 MHz in a short
+free-running run, so the tail reference diode went from 16.39 to 15.63 um, which re-centres code 64 and
+scales every unit and the fixed share alike (design review V2). The ``dac`` sweep at tt then reads f(64)
+at 896.44 MHz, and ``tune`` reads f(127) of 996.1 MHz at ss_hot, 1.98 V, the lowest of the eight corners
+and supplies, and f(0) of 747.3 MHz at ss_cold, 1.62 V, the highest (``signoff sim`` on the change).

@@ -22,6 +22,33 @@ xtap2 b2p b2n i_p i_n vdd vss tap_buffer
 xtap3 b3p b3n div_p div_n vdd vss tap_buffer
 xtap4 b4p b4n q_p q_n vdd vss tap_buffer
 
+* WIRE OUTSIDE THE CORE
+* Estimated from the floor plan of the taps. Each ring node's link runs from its track in the core's
+* channel out to its preamplifier, padded to the longest so that every stage sees the same load.
+cw1p n1p vss 2f
+cw1n n1n vss 2f
+cw2p n2p vss 2f
+cw2n n2n vss 2f
+cw3p n3p vss 2f
+cw3n n3n vss 2f
+cw4p n4p vss 2f
+cw4n n4n vss 2f
+* between neighbouring blocks, about 10 um each
+cwpulse pulse vss 1f
+cwb1p b1p vss 1f
+cwb1n b1n vss 1f
+cwb2p b2p vss 1f
+cwb2n b2n vss 1f
+cwb3p b3p vss 1f
+cwb3n b3n vss 1f
+cwb4p b4p vss 1f
+cwb4n b4n vss 1f
+cwip i_p vss 1f
+cwin i_n vss 1f
+cwqp q_p vss 1f
+cwqn q_n vss 1f
+cwdiv div_p vss 1f
+
 * OUTPUTS
 xdrv_ip i_p lo_ip vdd vss lo_driver
 xdrv_in i_n lo_in vdd vss lo_driver

@@ -22,15 +22,16 @@ vcode6 code6 0 {vdig*(floor(code/64) - 2*floor(code/128))}
 * RING AND REPLICA
 xrep vtail vbp vring 0 replica_bias
 xring 0 vtail vbp n1p n1n n2p n2n n3p n3n n4p n4n vring 0 ring_core
-* wiring of each ring node, 11 fF in the extraction of the drawn core
-cw1p n1p 0 11f
-cw1n n1n 0 11f
-cw2p n2p 0 11f
-cw2n n2n 0 11f
-cw3p n3p 0 11f
-cw3n n3n 0 11f
-cw4p n4p 0 11f
-cw4n n4n 0 11f
+* wiring of each ring node: 11 fF in the extraction of the drawn core and the 2 fF link to its tap that
+* qlo_top carries
+cw1p n1p 0 13f
+cw1n n1n 0 13f
+cw2p n2p 0 13f
+cw2n n2n 0 13f
+cw3p n3p 0 13f
+cw3n n3n 0 13f
+cw4p n4p 0 13f
+cw4n n4n 0 13f
 
 * PREAMPLIFIERS AND TAPS
 xpre1 n1p n1n b1p b1n vtail vbp vring 0 tap_preamp

@@ -12,8 +12,8 @@ xload_in lo_in 0 mixer_load
 xload_qp lo_qp 0 mixer_load
 xload_qn lo_qn 0 mixer_load
 cdiv div_out 0 10f $ calibration logic input
-* wiring of each ring node, 11 fF in the extraction of the drawn core, which qlo_top's schematic
-* ring_core does not carry
+* wiring of each ring node inside the drawn core, 11 fF in its extraction, which qlo_top's schematic
+* ring_core does not carry (qlo_top carries the link to the taps)
 cw1p x.n1p 0 11f
 cw1n x.n1n 0 11f
 cw2p x.n2p 0 11f
