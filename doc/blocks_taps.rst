@@ -141,10 +141,10 @@ corner, supply and input frequency, and the divider draws 13 to 42 uA. These rat
 four output periods, so they carry a few thousandths of interpolation error. The ``startup`` signoff
 testbench counts ring edges between prescaler edges instead.
 
-At the five crossed corners (``make crossed``, commit 7d9db6f), both supplies, 0.55 and 1.35 GHz, every
-case of both testbenches passes as well. The delay is 162 to 435 ps, the duty cycle 49.8 to 53.7 %, the
-ring node sees 3.8 to 4.4 fF, and the ratio reads 8.000 to 8.001 in steady state and 8.000 after the
-ramp.
+At the five crossed corners (``make crossed`` on the netlists of commit 84687ea), both supplies, 0.55 and
+1.35 GHz, every case of both testbenches passes as well. The delay is 160 to 430 ps, the duty cycle 49.9
+to 53.8 %, the ring node sees 3.8 to 4.4 fF, and the ratio reads 8.000 to 8.001 in steady state and 8.000
+after the ramp.
 
 Open issues
 -----------

@@ -81,7 +81,8 @@ Load                        each LO line, two ``nfet_01v8`` 10/0.15 um switch ga
 The figures hold with the wire that ``qlo_top`` carries outside the drawn core (2 fF from each ring
 node's port to its tap preamplifier and 1 fF on each net between neighbouring blocks, estimated in
 ``doc/blocks_layout.rst``), and f(127) at ss_hot, 1.98 V stays at 960 MHz or more up to about 4.1 fF
-of such wire on every ring node (``tune`` read 962.0 MHz with 4 fF and 953.8 MHz with 4.5 fF).
+of such wire on every ring node (``tune`` on copies of commit 84687ea with 4 and 4.5 fF read 962.0 and
+953.8 MHz, schematic around the extracted core).
 
 Calibration sequence
 --------------------
@@ -98,7 +99,7 @@ gives injection back about 4.6 us after the gap opens, and the ring relocks in t
 Results
 -------
 
-Every figure below comes from the whole ``.ci/run`` of commit c7d8b40 on a fresh clone, on the
+Every figure below comes from the whole ``.ci/run`` of commit 84687ea on a fresh clone, on the
 schematic netlists around the extracted ``ring_core``, unless it says model. A row that is missed
 stands in ``signoff/pending``.
 
@@ -108,20 +109,20 @@ Row                                          Limit                   Worst (wher
 Lock at 900 MHz, code 64, typical            locked                  locked, 901.50 MHz (tt)         met
 Lock with the model's code, every corner     locked                  locked, codes 38 to 90          met
 Resting band, 8 MHz each way                 locked at both ends     locked at both ends (all 8)     met
-I/Q error, mean +/- 3 sigma, 30 samples      -4 to 4 deg             -1.70 to +3.01 deg (tt)         met
-I/Q error at typical (stretch)               -1.5 to 1.5 deg         0.58 deg                        met
-Locking range at ss_hot                      20 MHz or more          47.0 MHz (-20.1, +26.9)         met
-Largest DAC step                             6 MHz or less           4.38 MHz (ff_cold)              met
-Largest major DAC step, mean + 3 sigma       6 MHz or less           4.90 MHz (tt, 30 samples)       met
-Smallest major DAC step, mean - 3 sigma      0 or more               1.30 MHz (tt, 30 samples)       met
-f(0), every corner and supply                840 MHz or less         746.9 MHz (ss_cold, 1.62 V)     met
-f(127), every corner and supply              960 MHz or more         995.2 MHz (ss_hot, 1.98 V)      met
-Power, locked, typical, 1.8 V                9 mW or less            6.90 mW                         met
-Start-up to full swing, codes 0 and 127      200 ns or less          156.4 ns (ss_hot, code 127)     met
+I/Q error, mean +/- 3 sigma, 30 samples      -4 to 4 deg             -1.75 to +3.08 deg (tt)         met
+I/Q error at typical (stretch)               -1.5 to 1.5 deg         0.42 deg                        met
+Locking range at ss_hot                      20 MHz or more          44.4 MHz (-18.1, +26.3)         met
+Largest DAC step                             6 MHz or less           4.34 MHz (ff_cold)              met
+Largest major DAC step, mean + 3 sigma       6 MHz or less           4.91 MHz (tt, 30 samples)       met
+Smallest major DAC step, mean - 3 sigma      0 or more               1.29 MHz (tt, 30 samples)       met
+f(0), every corner and supply                840 MHz or less         747.3 MHz (ss_cold, 1.62 V)     met
+f(127), every corner and supply              960 MHz or more         996.1 MHz (ss_hot, 1.98 V)      met
+Power, locked, typical, 1.8 V                9 mW or less            7.06 mW                         met
+Start-up to full swing, codes 0 and 127      200 ns or less          157.6 ns (ss_hot, code 127)     met
 Prescaler ratio from power-up                8                       8 (all)                         met
-Replica loop phase margin                    60 deg or more          69.2 deg (ss_cold, 1.62 V)      met
-Replica loop margin, crossed corners         60 deg or more          65.0 deg                        met
-Model locking range against transistors      15% or less             11.0% (tt)                      met
+Replica loop phase margin                    60 deg or more          70.0 deg (ss_cold, 1.98 V)      met
+Replica loop margin, crossed corners         60 deg or more          65.9 deg                        met
+Model locking range against transistors      15% or less             11.8% (tt)                      met
 Calibration logic testbench failures         0                       0                               met
 Unknown outputs after reset                  0                       0                               met
 Setup slack, slow and fast, 5% derate        0 or more               1.17 ns                         met
@@ -129,13 +130,15 @@ Hold slack, slow and fast, 5% derate         0 or more               0.15 ns    
 Routing and antenna violations               0                       0                               met
 ===========================================  ======================  ==============================  ==============
 
-The calibrated codes at 1.62 and 1.98 V are 58 and 72 at tt, 80 and 90 at ss_hot, 42 and 44 at
-ss_cold, and 38 and 56 at ff_cold. The resting rings sit from 893.9 to 897.1 MHz, against the target
-count's 896.25 MHz. The 30 mismatch samples have an I/Q error of 0.65 deg mean and 0.78 deg sigma, and
-their trims leave at most 0.50 steps of detuning. At tt the model's locking range is 48.8 MHz (-20.9 to
-+27.9 MHz about the ring) and the transistors' 54.8 MHz, each transistor edge taken as the middle of a
-2 MHz bracket. At ss_hot the model gives 44.1 MHz against the transistors' 47.0 MHz. f(64) at tt reads
-895.56 MHz in the ``dac`` sweep, 0.69 MHz below the target and within half a step.
+The calibrated codes at 1.62 and 1.98 V are 58 and 72 at tt, 79 and 90 at ss_hot, 41 and 44 at
+ss_cold, and 38 and 56 at ff_cold. The resting rings sit from 893.9 to 896.4 MHz, against the target
+count's 896.25 MHz. The 30 mismatch samples have an I/Q error of 0.67 deg mean and 0.80 deg sigma, and
+their trims leave at most 0.49 steps of detuning. At tt the model's locking range is 45.1 MHz (-17.3 to
++27.8 MHz about the ring) and the transistors' 51.1 MHz, each transistor edge taken as the middle of a
+2 MHz bracket. At ss_hot the model gives 44.0 MHz against the transistors' 44.4 MHz. f(64) at tt reads
+896.44 MHz in the ``dac`` sweep, 0.19 MHz above the target and within half a step. The reading at the
+end of its 20 ns hold still rises by about 0.1 MHz every 2 ns after the major transition from 63, and
+the middle of its neighbours, 896.8 MHz, is also within half a step.
 
 Curves
 ------
@@ -143,25 +146,25 @@ Curves
 .. figure:: datasheet_tuning.png
 
    Free-running frequency against code at the four corners, each at its own supply (``dac``, schematic
-   around the extracted core, commit c7d8b40). The dashed lines are the 840 and 960 MHz that codes 0 and 127 must pass.
+   around the extracted core, commit 84687ea). The dashed lines are the 840 and 960 MHz that codes 0 and 127 must pass.
 
 .. figure:: datasheet_lockrange.png
 
    Locking range against injection strength on the model fitted at tt and at ss_hot, with the
    transistor ranges of the same run (``model`` at tt and ``lockrange`` at ss_hot, schematic around the
-   extracted core, commit c7d8b40). ``tools/datasheet_lockrange.py`` fits the model again from a block
-   run on that run's netlists, which gives 48.77 and 44.08 MHz at strength 1, the figures of the run's
-   own benches, against the transistors' 54.77 and 47.0 MHz.
+   extracted core, commit 84687ea). ``tools/datasheet_lockrange.py`` fits the model again from a block
+   run on that run's netlists, which gives 45.06 and 43.98 MHz at strength 1, the figures of the run's
+   own benches, against the transistors' 51.06 and 44.4 MHz.
 
 .. figure:: datasheet_iq.png
 
    I/Q error of the 30 mismatch samples at tt, each trimmed to within half a step of the target
-   (``mismatch``, schematic around the extracted core, commit c7d8b40).
+   (``mismatch``, schematic around the extracted core, commit 84687ea).
 
 .. figure:: model_ramp.png
 
    Calibration through a temperature ramp from -40 to 85 C at tt, on the model fitted from runs of the
-   whole IP around the extracted core (``make model``, commit 037f9fd).
+   whole IP around the extracted core (``make model`` on the netlists of commit 84687ea).
 
 .. figure:: ring_core_layout.png
 
@@ -174,21 +177,21 @@ Runs outside CI
 ---------------
 
 - The block testbenches of the ring and its replica bias (``make ring`` and ``make headroom``,
-  ``doc/blocks_ring.rst``, commit 1f34260, at the final sizes), of the pulse generator (``make pulse``,
+  ``doc/blocks_ring.rst``) and the crossed corners (``make crossed``, ``doc/results/crossed_*.rst``), on
+  the netlists of commit 84687ea, and those of the pulse generator (``make pulse``,
   ``doc/blocks_injection.rst``) and of the taps (``make taps``, ``make tapmismatch``, ``make prescaler``,
-  ``doc/blocks_taps.rst``), and the crossed corners (``make crossed``, ``doc/results/crossed_*.rst``,
-  commit 7d9db6f at the final sizes, ``tune_range`` with the ring-node wiring of the next commit).
-- Lock-range search at ss_hot with twice the 600 ns hold (``make holdcheck``, commit 1f34260,
-  ``doc/results/lockrange_hold.rst``): -19.95 to +27.0 MHz about the trimmed ring, 46.95 MHz, the edges
-  of the 600 ns search in the whole run of commit 2a0d9c0. The 600 ns search of commit c7d8b40, about
-  the same trimmed ring (code 80, 897.60 MHz), held lock at -20.1 MHz, where the 1200 ns search lost it,
-  and reads -20.1 and +26.9 MHz: the low edge moves by less than one 0.2 MHz step with the hold.
+  ``doc/blocks_taps.rst``), which were not run again after the tail reference diode and the wire
+  outside the core changed.
+- Lock-range search at ss_hot with twice the 600 ns hold (``make holdcheck``, commit 1f34260, before
+  the wire outside the core, ``doc/results/lockrange_hold.rst``): -19.95 to +27.0 MHz about the trimmed
+  ring, where the 600 ns search of commit c7d8b40 read -20.1 and +26.9 MHz, so the low edge moved by less
+  than one 0.2 MHz step with the hold. It was not run again on commit 84687ea.
 - 200 mismatch samples (``make mismatch SAMPLES=200``, ``doc/results/mismatch_200.rst``): run on the
   diode-load ring and not again on this one. A start on commit 1f34260 was stopped after a few samples
   to keep the cores free for the timed CI run.
 - Calibration on the model through a temperature ramp and the model's code at every corner and supply
-  (``make model``, commit 037f9fd, ``doc/results/model_codes.rst``, ``doc/model_ramp.png``): codes 38 to
-  90, and within 3.7 MHz of the target through the ramp.
+  (``make model`` on the netlists of commit 84687ea, ``doc/results/model_codes.rst``,
+  ``doc/model_ramp.png``): codes 38 to 90, and within 3.6 MHz of the target through the ramp.
 - DAC units as one device of ``mult`` 64 against 64 separate devices over 100 seeds
   (``make dacunits``): 0.123 and 0.129 uA sigma on 62.6 uA.
 
@@ -215,9 +218,9 @@ Process                          65 nm CMOS                                  SKY
 Oscillator                       LC quadrature, sub-harmonic injection       four-stage ring, third-harmonic injection
 Reference                        20 GHz PLL (24 MHz crystal reference)       300 MHz, from the system
 Output                           58.1 to 65.0 GHz, quadrature                900 MHz, quadrature
-Locking range                    180 to 380 MHz at 60 GHz                    46.95 MHz at ss_hot, 53.5 MHz at tt
+Locking range                    180 to 380 MHz at 60 GHz                    44.4 MHz at ss_hot, 51.1 MHz at tt
 Phase noise at 1 MHz             -96 dBc/Hz (measured)                       -122.5 dBc/Hz (estimate, reference + 9.54 dB)
-Power                            72 mW (137 mW with calibration running)     6.90 mW, analog blocks, tt, 1.8 V
+Power                            72 mW (137 mW with calibration running)     7.06 mW, analog blocks, tt, 1.8 V
 Voltage and temperature          tracked by calibration                      tracked by calibration in idle gaps
 Calibration                      counter, SAR, one-step tracking             counter, SAR, one-LSB tracking with hold
 ===============================  ==========================================  ==========================================

@@ -187,7 +187,8 @@ Revision after the first circuit
      - ``pulse_gen`` takes its width from a copy of ``delay_cell`` on ``vbp`` and ``vtail``, each bias
        reaching it through about 30 kohm and a local capacitor. ``make pulse`` prints ``width_full_ps`` at
        the switch gate at every corner and supply: 118 to 275 ps over codes 0 to 127 (see R6). The switch
-       stays at 16/0.5 um, whose locking range at ss_hot is 46.8 MHz on the transistors.
+       stays at 16/0.5 um, whose locking range at ss_hot is 44.4 MHz on the transistors (whole run of
+       commit 84687ea).
    * - V5
      - Trimming the mismatch samples to 900 MHz hides the systematic I/Q error of a loop that aims at
        the centre of the range.
@@ -202,10 +203,9 @@ Revision after the first circuit
      - ``lockrange`` brackets each edge 0.2 MHz either side of its recorded estimate with three trials a
        side, 0.2 MHz apart, so one round of six trials reaches the 0.2 MHz resolution when the estimate
        holds (pytest ``test_edge_search_near_a_good_estimate_takes_one_round``), and a bracket whose outer
-       end still locks moves out (``test_edge_search_past_the_bracket_moves_out``). The estimate is that of
-       a search of this ring with a 2 MHz bracket, which took 16 trials; the whole run of commit 2a0d9c0,
-       with a 0.3 MHz bracket, took 8, that of cba0fac, whose low edge lay just outside the bracket, 10,
-       and that of c7d8b40, with the estimate moved between the locked and unlocked trials of cba0fac, 6.
+       end still locks moves out (``test_edge_search_past_the_bracket_moves_out``). The estimate lies
+       between the locked and unlocked trials of the last search: with the wire outside the core, a search
+       about the old estimate took 27 trials, and the whole run of commit 84687ea, about the new one, 6.
        The README gives each bench's time from the last whole run.
 
 Measurement code

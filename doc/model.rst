@@ -153,32 +153,31 @@ Two command benches in ``signoff/qlo.toml`` run the model:
 Results
 -------
 
-Figures of the whole run of commit c7d8b40: ``model`` at tt (block runs on the schematic around the
+Figures of the whole run of commit 84687ea: ``model`` at tt (block runs on the schematic around the
 extracted core, model, and the transistors of the same netlist) and ``model_fit`` at ss_hot (model):
 
 ==================================  ==================  ==================
 Figure                              tt                  ss_hot
 ==================================  ==================  ==================
-Calibrated code (model)             64                  80
-f(code), simulated                  896.08 MHz          897.14 MHz
-Model edges                         -20.88, +27.89 MHz  -18.11, +25.97 MHz
-Model range                         48.77 MHz           44.08 MHz
-Transistor edges                    -22.88, +31.89 MHz  not run here
-Transistor range                    54.77 MHz           not run here
-``lr_error_pct``                    11.0 (model low)    not run
-Resting band margin (model)         not printed         13.86 MHz
-Range less asymmetry (model)        not printed         36.22 MHz
+Calibrated code (model)             64                  79
+f(code), simulated                  897.01 MHz          896.43 MHz
+Model edges                         -17.31, +27.76 MHz  -17.34, +26.64 MHz
+Model range                         45.06 MHz           43.98 MHz
+Transistor edges                    -21.31, +29.76 MHz  not run here
+Transistor range                    51.06 MHz           not run here
+``lr_error_pct``                    11.75 (model low)   not run
+Resting band margin (model)         not printed         13.09 MHz
+Range less asymmetry (model)        not printed         34.68 MHz
 Centred target count (model)        not printed         478
 ==================================  ==================  ==================
 
 The transistor edges at tt are the middles of 2 MHz brackets from 8 trials of 600 ns. The
-``lockrange`` bench of the same run found -20.1 and +26.9 MHz at ss_hot on the transistors, against
-the model's -18.11 and +25.97 MHz. The ``model`` bench took 25.7 CPU minutes, 3.2 of them in the block
-session. In the whole run of commit 2a0d9c0, with the tail reference diode at 16.43 um, the model read
-49.46 MHz at tt against the transistors' 53.46 MHz (7.5%).
+``lockrange`` bench of the same run found -18.1 and +26.3 MHz at ss_hot on the transistors, against
+the model's -17.34 and +26.64 MHz. The ``model`` bench took 20.0 CPU minutes, 2.9 of them in the block
+session.
 
 The range against injection strength is the datasheet's plot, fitted again by
-``tools/datasheet_lockrange.py`` from the netlists of the run of commit c7d8b40 (48.77 and 44.08 MHz at
+``tools/datasheet_lockrange.py`` from the netlists of the run of commit 84687ea (45.06 and 43.98 MHz at
 strength 1, as in the table). The I/Q estimate at the range's edges was tabled for the diode-load ring and
 was not run again for this one.
 
@@ -193,7 +192,7 @@ width. ``model_fit`` at ss_hot on a copy with the patch (commit 9542eab with the
 16.39 um tail reference diode) read a model locking range of 0.07 MHz, 0.04 MHz
 less its asymmetry against the 16 MHz that ``model_range_symmetric`` asks, and a
 band margin of -11.7 MHz, so the row catches it. The faults check of the whole
-run of commit c7d8b40 read 0.08 MHz, 0.03 MHz and -11.7 MHz, and caught it.
+run of commit 84687ea read 0.05 MHz, 0.05 MHz and -11.7 MHz, and caught it.
 
 ``tests/faults/inj_switch_halved.patch`` halves both native switches of
 ``inj_pair``. The switch lies inside the drawn core, so the fault's build draws
@@ -206,8 +205,8 @@ switch and 26.2 MHz with the halved one, so the row still holds and the fault is
 not caught. Both figures come from ``signoff sim signoff/qlo.toml model_fit`` at
 ss_hot on commit 3721604, the second on a copy with the patch applied and the core
 drawn and extracted again, and the faults check of the whole run of commit 2a0d9c0 read the same
-26.2 MHz. With the tail reference diode at 16.39 um, the whole run of commit c7d8b40 reads 36.2 MHz,
-and its faults check 26.0 MHz with the halved switch. The fault stays in the configuration as a listed miss in
+26.2 MHz. With the wire outside the core and the tail reference diode at 15.63 um, the whole run of
+commit 84687ea reads 34.7 MHz, and its faults check 24.0 MHz with the halved switch. The fault stays in the configuration as a listed miss in
 ``signoff/pending``. A trial copy with the pulse driver's last PMOS at a quarter
 of its width (7 um instead of 28 um), run the same way as the wiring slip, read
 25.4 MHz less the asymmetry and a band margin of 4.1 MHz: a weaker drive also
@@ -219,14 +218,14 @@ Calibration on the model
 The per-corner codes and the ramp below are written by ``make model``, which
 fits the model from block sessions of the whole IP around the drawn core's
 extraction (one a corner and supply, and three temperatures a supply at tt for
-the ramp) and then runs the loop on the model. The run of commit 037f9fd gives
-codes 58 and 72 at tt, 1.62 and 1.98 V, the codes that ``corners`` chose on the
-transistors of commit 1f34260 at tt, and 38 to 90 over the corners. At every
-corner and supply the model rests the ring within 2.3 MHz of the target
-frequency. Through the ramp from -40 to 85 C at tt the code climbs from 38 to 75
-at 1.62 V and from 48 to 89 at 1.98 V, about one code every 3 K, and the ring
-stays within 3.7 MHz of the target, inside the 8 MHz resting band. These figures
-are of the model, fitted from schematic runs around the extracted core.
+the ramp) and then runs the loop on the model. The run on the netlists of commit
+84687ea gives codes 58 and 72 at tt, 1.62 and 1.98 V, and 38 to 90 over the
+corners. At every corner and supply the model rests the ring within 2.2 MHz of
+the target frequency. Through the ramp from -40 to 85 C at tt the code climbs
+from 38 to 74 at 1.62 V and from 49 to 89 at 1.98 V, about one code every 3 K,
+and the ring stays within 3.6 MHz of the target, inside the 8 MHz resting band.
+These figures are of the model, fitted from schematic runs around the extracted
+core.
 
 .. image:: model_ramp.png
 

@@ -31,7 +31,7 @@ from 60 GHz to 900 MHz.
 
 ## Results
 
-The table gives the figures of the whole `.ci/run` of commit c7d8b40 on a fresh clone. Every `qlo`
+The table gives the figures of the whole `.ci/run` of commit 84687ea on a fresh clone. Every `qlo`
 bench simulates the schematic netlists around the extracted `ring_core` (the drawn core, with the
 parallel fingers of each device merged). Every row that is missed, or whose testbench is not built yet,
 stands in `signoff/pending`, and `doc/datasheet.rst` has the rest of the figures. Only SIGNOFF PASS is
@@ -42,35 +42,36 @@ signed off; that run ended in SIGNOFF OPEN for `qlo` and SIGNOFF PASS for `ring_
 | Locks at 900 MHz with code 64, whole circuit at typical | locked | locked, 901.50 MHz after the step | tt | met |
 | Locks with the model's calibrated code, every corner and supply | locked | locked everywhere, codes 38 to 90 | all 8 | met |
 | Locks at both ends of the resting band, 8 MHz each way | locked | locked at both ends | all 8 | met |
-| I/Q error, mean plus and minus three sigma over mismatch | -4 to 4 deg | -1.70 to 3.01 deg | tt, 30 samples | met |
-| Total locking range at ss_hot | at least 20 MHz | 47.0 MHz (-20.1 to +26.9 about the trimmed ring) | ss_hot | met |
-| Largest DAC step | at most 6 MHz | 4.38 MHz | ff_cold | met |
+| I/Q error, mean plus and minus three sigma over mismatch | -4 to 4 deg | -1.75 to 3.08 deg | tt, 30 samples | met |
+| Total locking range at ss_hot | at least 20 MHz | 44.4 MHz (-18.1 to +26.3 about the trimmed ring) | ss_hot | met |
+| Largest DAC step | at most 6 MHz | 4.34 MHz | ff_cold | met |
 | DAC monotonic | 1 | 1 | all | met |
-| Largest major DAC step over mismatch, mean plus three sigma | at most 6 MHz | 4.90 MHz | tt, 30 samples | met |
-| Smallest major DAC step over mismatch, mean minus three sigma | at least 0 | 1.30 MHz | tt, 30 samples | met |
-| f(0), every corner and supply | at most 840 MHz | 746.9 MHz | ss_cold, 1.62 V | met |
-| f(127), every corner and supply | at least 960 MHz | 995.2 MHz | ss_hot, 1.98 V | met |
-| Power, locked at typical | at most 9 mW | 6.90 mW | tt | met |
-| Ring at full swing, `vbp` settled, after the supply ramp | at most 200 ns | 156.4 ns | ss_hot, code 127 | met |
+| Largest major DAC step over mismatch, mean plus three sigma | at most 6 MHz | 4.91 MHz | tt, 30 samples | met |
+| Smallest major DAC step over mismatch, mean minus three sigma | at least 0 | 1.29 MHz | tt, 30 samples | met |
+| f(0), every corner and supply | at most 840 MHz | 747.3 MHz | ss_cold, 1.62 V | met |
+| f(127), every corner and supply | at least 960 MHz | 996.1 MHz | ss_hot, 1.98 V | met |
+| Power, locked at typical | at most 9 mW | 7.06 mW | tt | met |
+| Ring at full swing, `vbp` settled, after the supply ramp | at most 200 ns | 157.6 ns | ss_hot, code 127 | met |
 | Prescaler divides by 8 from power-up | 7.99 to 8.01 | 8 | all | met |
-| Replica-bias loop phase margin | at least 60 deg | 69.2 deg | ss_cold, 1.62 V | met |
-| Model locking range against the transistors | at most 15% | 11.0% (48.8 against 54.8 MHz) | tt | met |
+| Replica-bias loop phase margin | at least 60 deg | 70.0 deg | ss_cold, 1.98 V | met |
+| Model locking range against the transistors | at most 15% | 11.8% (45.1 against 51.1 MHz) | tt | met |
 | Calibration logic testbench failures and unknown outputs after reset | 0 | 0 and 0 | Icarus | met |
 | Setup and hold slack of the logic, slow and fast, 5% derate | at least 0 | 1.17 and 0.15 ns | sky130hd | met |
 | Routing and antenna violations of the logic | 0 | 0 | sky130hd | met |
-| Replica loop phase margin at the crossed corners (project row) | at least 60 deg | 65.0 deg | crossed corners | met |
-| Model range holds the resting band (project row) | at least 0 | 13.86 MHz | ss_hot, model | met |
-| Model range less its asymmetry (project row) | at least 16 MHz | 36.2 MHz | ss_hot, model | met |
-| I/Q error at typical, no mismatch (stretch) | -1.5 to 1.5 deg | 0.58 deg | tt | met |
-| Locking range at ss_hot (stretch) | at least 30 MHz | 47.0 MHz | ss_hot | met |
+| Replica loop phase margin at the crossed corners (project row) | at least 60 deg | 65.9 deg | crossed corners | met |
+| Model range holds the resting band (project row) | at least 0 | 13.09 MHz | ss_hot, model | met |
+| Model range less its asymmetry (project row) | at least 16 MHz | 34.7 MHz | ss_hot, model | met |
+| I/Q error at typical, no mismatch (stretch) | -1.5 to 1.5 deg | 0.42 deg | tt | met |
+| Locking range at ss_hot (stretch) | at least 30 MHz | 44.4 MHz | ss_hot | met |
 
 The planted faults `inj_en_held_low`, `qlo_cal_gray_bit_swap` and `pulse_late_from_lead` were caught, and
 so was the layout fault of `ring_core`. `pulse_late_from_lead` wires the late path of the pulse generator
 to the level copy, so the pulse loses its width, and the model's range at ss_hot less its asymmetry read
-0.03 MHz against 16 MHz. `inj_switch_halved` was not caught: with half-width switches the same figure
-reads 26.0 MHz, and the fault stands in the pending list as a listed miss. The `dac` sweep reads f(64) at
-tt as 895.56 MHz, 0.69 MHz below the target count's 896.25 MHz and within the half step that the design
-review asks.
+0.05 MHz against 16 MHz. `inj_switch_halved` was not caught: with half-width switches the same figure
+reads 24.0 MHz, and the fault stands in the pending list as a listed miss. The `dac` sweep reads f(64) at
+tt as 896.44 MHz, 0.19 MHz above the target count's 896.25 MHz and within the half step that the design
+review asks. The figures hold with the wire that `qlo_top` carries outside the drawn core, 2 fF on each
+ring node and 1 fF on each net between neighbouring blocks (`doc/blocks_layout.rst`).
 
 ## Use
 
@@ -137,47 +138,44 @@ the whole run of commit 2a0d9c0 the same deck took 97 s.
 
 ## CI time
 
-The whole `.ci/run` of commit c7d8b40 on a fresh clone, with an empty HOME and nothing else running on
-8 cores, took 47 minutes and 298 CPU-minutes (295.4 user and 2.3 system, every process), against the
-about 200 CPU-minutes that a 2-core machine allows within CI's 120 minutes. That stays listed as
+The whole `.ci/run` of commit 84687ea on a fresh clone, with an empty HOME and nothing else running on
+8 cores, took 43 minutes and 276 CPU-minutes (274.5 user and 1.8 system, every process), against the
+about 200 CPU-minutes that a 2-core machine allows within CI's 120 minutes. Summed over runs, it cost 168
+times its own `typ` run (285.8 against 1.7 minutes), where the budget is 75 times. That stays listed as
 `ci_cost` in `signoff/pending`. Each bench's runs, summed from their folders by `tools/ci_times.py`
 (session runs from their first command to their last, deck runs by ngspice's analysis time), are below.
 These are wall times of runs that shared the cores, so they add up to a little more than the CPU time.
 
 | Bench | Runs | Minutes, summed over runs |
 |---|---|---|
-| `typ` | 1 | 2.0 |
-| `tune` | 8 | 10.6 |
-| `startup` | 8 | 8.3 |
-| `stability` | 8 | 0.2 |
-| `stability_crossed` | 4 (the same 20 AC runs at each corner) | 0.8 |
-| `dac` | 4 | 46.2 |
-| `corners` | 8 | 52.9 |
-| `mismatch` | 31 | 125.2 |
-| `lockrange` | trim and 6 trials | 26.6 |
-| `model` | block run, trim and 8 trials | 25.8 |
-| `model_fit` | 1 | 3.2 |
-| `cal_tb` | 1 | 1.3 |
-| `cal_flow` | 1 | 3.7 |
+| `typ` | 1 | 1.7 |
+| `tune` | 8 | 9.1 |
+| `startup` | 8 | 6.2 |
+| `stability` | 8 | 0.1 |
+| `stability_crossed` | 4 (the same 20 AC runs at each corner) | 0.7 |
+| `dac` | 4 | 37.5 |
+| `corners` | 8 | 69.7 |
+| `mismatch` | 31 | 110.6 |
+| `lockrange` | trim and 6 trials | 22.1 |
+| `model` | block run, trim and 8 trials | 20.0 |
+| `model_fit` | 1 | 2.8 |
+| `cal_tb` | 1 | 1.4 |
+| `cal_flow` | 1 | 3.8 |
 
-The planted faults took 222 s more of wall time, most of it two `model_fit` runs at ss_hot and the
-halved switch's drawing and extraction.
+The planted faults took 7.5 minutes more, summed over their runs, most of it two `model_fit` runs at
+ss_hot and the halved switch's drawing and extraction.
 
-The host's speed moved by about a third within one session: the `typ` deck took 73 to 76 s of CPU with
-four runs on the machine, and 98 to 105 s of CPU an hour later, two runs each pinned to a core of its own.
-The whole run of commit 2a0d9c0 cost 269 CPU-minutes for nearly the same benches. A start of the whole
-run pinned to two cores (`taskset`, commit 037f9fd) was stopped after `corners`: its eight corner runs
-took 54.7 minutes summed, against 47.7 in the 8-core run of 2a0d9c0, so on this host two cores did not
-make the runs cheaper, and at about 300 CPU-minutes a 2-core machine would need about 150 minutes.
+The host's speed moves by a third or more from one hour to the next, so the cost is judged as a ratio to
+the run's own `typ`. The whole run of commit c7d8b40 cost 298 CPU-minutes, about 150 times its `typ`, and
+a start of the whole run pinned to two cores (`taskset`, commit 037f9fd) was stopped after `corners`,
+whose eight runs took 54.7 minutes summed against 47.7 in an 8-core run, so two cores did not make the
+runs cheaper.
 
-Since the run of 2a0d9c0, the session decks save only the vectors read back (1.5% of CPU time on a
-mismatch sample, the same figures), the model's tuning readings settle to 0.3 MHz (about 3% of the
-simulated time of a `corners` run), and `lockrange` brackets each edge by 0.2 MHz about its estimate (6 trials instead of
-8); the new planted fault adds one `model_fit` run. What is left is simulated time. Every reading after a
-large code move waits about 110 ns for the unit reference's slow tail, a `corners` run reads six such
-codes, a mismatch sample spends 370 of about 1000 ns locking and judging, and `dac` holds each of its 128
-codes 20 ns. Cutting a third needs fewer settled readings (stepping into each code from its neighbour, as
-`mismatch` does) or a faster-settling unit reference, each shown with a run.
+What is left is simulated time. Every reading after a large code move waits about 110 ns for the unit
+reference's slow tail, a `corners` run reads six such codes, a mismatch sample spends 370 of about 1000
+ns locking and judging, and `dac` holds each of its 128 codes 20 ns. Cutting it to a half needs fewer
+settled readings (stepping into each code from its neighbour, as `mismatch` does), a faster-settling unit
+reference and cheaper time points, each shown with a run.
 
 ## Tree
 
