@@ -40,7 +40,7 @@ delay_cell      pair, nfet_01v8_lvt         8/0.15
 delay_cell      latch, nfet_01v8_lvt        4/0.15                on its own tail
 delay_cell      triode load, pfet_01v8_lvt  9/0.35                gate on ``vbp``
 delay_cell      diode load, pfet_01v8_lvt   2/0.35
-delay_cell      pair tail, nfet_01v8        10.4/0.5              on the bias block's 15.63/0.5 reference
+delay_cell      pair tail, nfet_01v8        10.4/0.5              on the bias block's tail reference diode
 delay_cell      latch tail, nfet_01v8       5.2/0.5
 replica_half    pair, loads, tail           3, 2.25, 0.5 and 3.9  a quarter of the cell's low side
 replica_amp     divider, res_high_po        0.35/32 and 0.35/75   about 30 and 70 kohm
@@ -67,8 +67,8 @@ README come from the drawn core in the full IP.
 
 All figures are schematic figures from the block testbenches ``ring_swing``, ``headroom``,
 ``replica_loop`` and ``ring_startup`` in ``bench/blocks``, run by ``make ring`` and ``make headroom``
-with three jobs at every locked corner and both supplies. The tables are in the results folder under the
-same names. The ring testbenches carry the bias block, the DAC, the replica, 11 fF of wire on each node,
+with four jobs at every locked corner and both supplies. The tables are in the results folder under the
+same names. The ring testbenches carry the bias block, the DAC, the replica, 13 fF of wire on each node,
 the preamplifiers, the four tap buffers, the LO drivers into mixer loads and the prescaler, as in
 ``qlo_top``, with the injection pair held off. They run the schematic ring, not the drawn core, and
 their f(64) at the two tt supplies averages 862.5 MHz, where the whole IP on the drawn core reads 896.4 MHz

@@ -20,7 +20,7 @@ xr2 outp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=0.35 ad=2.61 as=2.61 pd=1
 xdl1 outn outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdl2 outp outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* tails on the bias block's 15.63/0.5 um reference
+* tails on the bias block's tail reference diode
 xtl tail vtail vss vss sky130_fd_pr__nfet_01v8 w=10.4 l=0.5 ad=3.016 as=3.016 pd=21.38 ps=21.38
 xtx latch vtail vss vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.5 ad=1.508 as=1.508 pd=10.98 ps=10.98
 
