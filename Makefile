@@ -88,7 +88,7 @@ dacunits: $(DEPS)
 	$(BLOCKBENCH) dac_units --corners tt --seeds 100 --rst doc/results/dac_units.rst
 
 tapmismatch: $(DEPS)
-	$(BLOCKBENCH) tap_mismatch --corners tt --at fin=0.9e9 --seeds 20 --rst doc/results/tap_mismatch.rst
+	$(BLOCKBENCH) tap_mismatch --corners tt,ss_cold --at fin=0.9e9 --seeds 20 --rst doc/results/tap_mismatch.rst
 
 # RECORDED RUNS
 # The lock-range search at ss_hot with twice the 600 ns hold, once, outside CI.

@@ -60,7 +60,8 @@ falls by 10% from 1.62 to 1.98 V.
 Results
 -------
 
-These block runs have the final sizes: the 15.63 um tail reference diode, 2.2 pF on ``vbp``, and on each
+These block runs have the final sizes but for the tail reference diode, which was 15.63 um, 0.2% narrower
+than the final 15.665 um. They carry 2.2 pF on ``vbp``, and on each
 ring node the extracted 11 fF of wire inside the core with the 2 fF link to its tap that ``qlo_top``
 carries. Earlier runs are in the history of the results folder. The whole-circuit figures in the
 README come from the drawn core in the full IP.

@@ -23,15 +23,17 @@ tspc_div8      clk out vdd vss                          three TSPC divide-by-2 s
 Tap preamplifier
 ----------------
 
-The preamplifier is a half-size copy of the delay cell's low side without the latch: a 4/0.15 um
-``nfet_01v8_lvt`` pair, 4.5/0.35 um triode loads on ``vbp`` beside 1/0.35 um diode loads, and a
-7.8/0.5 um tail on ``vtail``. Its tail carries half of a stage's two tails, so it is scaled for the
-replica's swing of 0.3 ``vdd``, and its current follows the DAC code. The ring node sees its 4 um gate, about
-4 fF.
+The preamplifier follows the delay cell's low side without the latch: a 4/0.15 um ``nfet_01v8_lvt``
+pair, triode loads on ``vbp`` beside 1/0.35 um diode loads, and a 7.8/0.5 um tail on ``vtail``. Its tail
+carries half of a stage's two tails, and its current follows the DAC code. The ring node sees its 4 um
+gate, about 4 fF.
 
-Driven at the ring's level, it swings 0.28 to 0.39 V at the buffer input, which is 0.55 to 0.80 of the
-replica's swing, with its high level 25 to 81 mV below ``vdd``. Its delay from the input crossing to
-its output crossing is 44 to 85 ps.
+The triode loads have half the stage's W/L, but at 9/0.7 um instead of 4.5/0.35 um. At the shorter
+length their threshold mismatch put the I and Q preamplifier outputs several degrees apart at ff_cold
+(failure notes, I/Q error over mismatch at ss_cold). The longer device has a higher threshold on the
+same ``vbp``, so the preamplifier is no longer a scaled copy of the stage. Driven at the ring's level it
+swings 0.36 to 0.75 V at the buffer input, against the replica's 0.3 ``vdd``, with its high level 44 to
+293 mV below ``vdd``. Its delay from the input crossing to its output crossing is 73 to 159 ps.
 
 Tap buffer
 ----------
@@ -42,6 +44,8 @@ A second inverter per side restores the edges and drives one ``lo_driver``.
 The block needs no bias pin.
 
 The first inverter is a double-width copy of the second, with the same length and P/N ratio, so the level that its feedback holds is also the trip point of the second inverter at every corner and supply.
+Both inverters use low-threshold devices. With the standard ones the held inverter sat close to threshold at ss_cold, 1.62 V, with about 48 uA a side, and a 10 mV threshold offset in its PMOS or NMOS moved the chain by 3.2 to 3.6 ps, against 0.7 to 1.0 ps now.
+The PMOS is at the shortest length that ``pfet_01v8_lvt`` allows, 0.35 um.
 This matters because the preamplifier's swing is about half of what the buffer saw straight on the old ring.
 The earlier 16/0.3 um first inverter sat 80 to 110 mV below the second inverter's trip point, and behind the preamplifier it left the mixer lines stuck at ss_cold and ff_cold, 1.62 V (see the failure notes).
 
@@ -53,10 +57,10 @@ Devices             Type             W/L (um)      Reason
 ==================  ===============  ============  ===================================================
 xcp, xcn            cap_mim_m3_1     12 / 12       about 290 fF, many times the inverter gate, so little swing is lost
 xrp, xrn            res_high_po      0.35 / 60     about 56 kohm, an RC of about 18 ns for the bias
-xp1, xn1            pfet_01v8        10 / 0.15     twice the second inverter
-xp2, xn2            nfet_01v8        4 / 0.15      twice the second inverter
-xp3, xn3            pfet_01v8        5 / 0.15      drives one ``lo_driver``
-xp4, xn4            nfet_01v8        2 / 0.15      drives one ``lo_driver``
+xp1, xn1            pfet_01v8_lvt    6 / 0.35      twice the second inverter
+xp2, xn2            nfet_01v8_lvt    2.4 / 0.15    twice the second inverter
+xp3, xn3            pfet_01v8_lvt    3 / 0.35      drives one ``lo_driver``
+xp4, xn4            nfet_01v8_lvt    1.2 / 0.15    drives one ``lo_driver``
 ==================  ===============  ============  ===================================================
 
 The feedback resistor sets the DC level at the gate equal to the average of the inverter output, which is the inverter's trip point only while the inverter stays close to linear.
@@ -96,40 +100,44 @@ Results
 -------
 
 The tables are generated on the schematic netlists by ``make taps``, ``make tapmismatch`` and
-``make prescaler``, run with two jobs, and kept in ``doc/results/tap_chain.rst``,
+``make prescaler``, run with four jobs, and kept in ``doc/results/tap_chain.rst``,
 ``doc/results/tap_mismatch.rst`` and ``doc/results/prescaler.rst``. The crossed corners are in
 ``doc/results/crossed_tap_chain.rst`` and ``doc/results/crossed_prescaler.rst``.
 
 ``tap_chain`` loads the buffer with a ``lo_driver`` and ``mixer_load`` on each output, at every corner,
 both supplies and 0.55, 0.9 and 1.35 GHz. Over the 24 cases:
 
-============================================  ==================  ====================================
-Figure                                        Range               Worst case
-============================================  ==================  ====================================
-capacitance at the ring node (preamplifier)   3.8 to 4.4 fF       ss_cold, 1.62 V
-capacitance of the buffer at the preamplifier 9.6 to 18.3 fF      ff_cold, 1.98 V
-delay, input crossing to mixer line           159 to 466 ps       ss_cold, 1.62 V, 0.55 GHz
-``outp`` against ``outn``, no mismatch        0.13 ps or less
-duty cycle                                    50.1 to 53.5 %      ss_cold, 1.98 V, 0.9 GHz
-rising edge at the mixer line                 44 to 77 ps         ss_cold, 1.62 V
-falling edge at the mixer line                33 to 60 ps         ss_hot, 1.62 V
-preamplifier current                          60 to 119 uA
-buffer current                                64 to 545 uA        ff_cold, 1.98 V, 1.35 GHz
-current of each driver                        77 to 246 uA
-============================================  ==================  ====================================
+=============================================  ==================  ====================================
+Figure                                         Range               Worst case
+=============================================  ==================  ====================================
+capacitance at the ring node (preamplifier)    4.0 to 4.8 fF       ss_cold, 1.62 V
+capacitance of the buffer at the preamplifier  5.2 to 16.3 fF      ff_cold, 1.98 V
+delay, input crossing to mixer line            217 to 417 ps       ss_cold, 1.62 V, 0.55 GHz
+``outp`` against ``outn``, no mismatch         1.11 ps or less     ss_cold, 1.62 V, 0.55 GHz
+duty cycle                                     49.3 to 52.2 %      ss_cold, 1.62 V, 1.35 GHz
+rising edge at the mixer line                  44 to 77 ps         ss_cold, 1.62 V
+falling edge at the mixer line                 33 to 60 ps         ss_hot, 1.62 V
+preamplifier current                           73 to 144 uA
+buffer current                                 71 to 574 uA        ff_cold, 1.98 V, 1.35 GHz
+current of each driver                         78 to 245 uA
+=============================================  ==================  ====================================
 
 ``tap_mismatch`` drives two separate preamplifier, buffer and driver chains from one source on one
-bias at tt, 1.8 V and 900 MHz (code 74), with the kit's mismatch on and seeds 1 to 20, one run each.
+bias at 900 MHz (code 74), at tt, 1.8 V and at ss_cold, 1.62 V, with the kit's mismatch on and seeds 1
+to 20, one run each.
 
-=====================================================  ============  ===========
-Figure (sigma over 20 seeds)                           Chain A       Chain B
-=====================================================  ============  ===========
-delay of the differential fundamental                  1.55 ps       1.38 ps
-delay of the rising edge, ``outp`` / ``outn`` line     2.25 / 1.88   2.48 / 1.93
-=====================================================  ============  ===========
+======================================================  ==============  ===============
+Figure (sigma over 20 seeds)                            tt, 1.8 V       ss_cold, 1.62 V
+======================================================  ==============  ===============
+delay of the differential fundamental, chain A / B      3.39 / 3.87 ps  5.12 / 5.69 ps
+fundamental, chain B less chain A                       1.49 ps         2.41 ps
+rising edge, chain B less chain A, ``outp`` / ``outn``  4.09 / 3.48 ps  5.44 / 5.53 ps
+======================================================  ==============  ===============
 
-Between the two chains, which is what I/Q sees, the fundamental differs by a sigma of 1.17 ps. The
-rising edges alone differ by 3.22 ps on the ``outp`` line and 1.92 ps on the ``outn`` line. The I/Q
+The difference between the chains is what I/Q sees. Most of each chain's own sigma is common to both,
+because they share the bias, DAC and replica, and a shift of ``vbp`` or ``vtail`` moves both
+preamplifiers alike. With the standard-threshold buffer, the chains differed by 1.17 ps at tt and 7.4 ps
+at ss_cold. The I/Q
 error is read from the fundamentals of the differential LO lines, and an offset that delays one edge
 and advances the other (an offset of the preamplifier pair, for instance) changes the duty cycle but
 not the fundamental, so the fundamental figures are the ones that count against the budget.
@@ -141,20 +149,20 @@ corner, supply and input frequency, and the divider draws 13 to 42 uA. These rat
 four output periods, so they carry a few thousandths of interpolation error. The ``startup`` signoff
 testbench counts ring edges between prescaler edges instead.
 
-At the five crossed corners (``make crossed`` on the netlists of commit 84687ea), both supplies, 0.55 and
-1.35 GHz, every case of both testbenches passes as well. The delay is 160 to 430 ps, the duty cycle 49.9
-to 53.8 %, the ring node sees 3.8 to 4.4 fF, and the ratio reads 8.000 to 8.001 in steady state and 8.000
-after the ramp.
+At the five crossed corners (``make crossed`` on the netlists of commit 84687ea, before the
+low-threshold buffer and the longer preamplifier loads), both supplies, 0.55 and 1.35 GHz, every case of
+both testbenches passed as well. The delay was 160 to 430 ps, the duty cycle 49.9 to 53.8 %, the ring node
+saw 3.8 to 4.4 fF, and the ratio read 8.000 to 8.001 in steady state and 8.000 after the ramp. The crossed
+corners were not run again with the present buffer and preamplifier.
 
 Open issues
 -----------
 
-- The path sigma of the fundamental is 1.38 to 1.55 ps against 1.6 ps, and the skew sigma 1.17 ps
-  against 2.3 ps. Twenty seeds give a sigma to about 16%, so the path margin is not shown.
-- The buffer draws up to 545 uA at 1.98 V, and 829 uA at ff_hot, 1.98 V, because its first inverter
-  at L = 0.15 um sits at its trip point. At 1.62 V it draws 64 to 191 uA at the locked corners.
-- The duty cycle reaches 53.5 % at ss_cold, 1.98 V, just outside 50 +/- 3 %.
-- The delay from the ring to the mixer line is 159 to 466 ps. It is common to I and Q, but it must be
+- The chains differ by a sigma of 1.49 ps at tt, against the 2.3 ps of two independent 1.6 ps paths,
+  and by 2.41 ps at ss_cold. The I/Q row over mismatch still misses at ss_cold (failure notes).
+- The buffer draws up to 574 uA at ff_cold, 1.98 V, because its first inverter sits at its trip point,
+  and the whole circuit draws 0.66 mW more at tt than with the standard-threshold buffer.
+- The delay from the ring to the mixer line is 217 to 417 ps. It is common to I and Q, but it must be
   allowed for wherever the LO phase is compared with the reference.
 - The stage-3 buffer carries the divider on ``outp`` and nothing on ``outn``, so its two outputs are loaded unequally.
   This does not touch the I and Q paths, whose buffers each drive two equal ``lo_driver`` loads.

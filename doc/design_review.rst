@@ -159,12 +159,13 @@ Revision after the first circuit
      - Re-centring code 64 with fixed units after extraction raises b and shrinks the relative range.
      - serious
      - Re-centre through the tail mirror ratio, which keeps b.
-     - Code 64 is re-centred through the tail reference diode in ``bias``, from 19 to 15.63 um, with the
+     - Code 64 is re-centred through the tail reference diode in ``bias``, from 19 to 15.665 um, with the
        fixed share held at 160 units. ``dac`` sweeps at tt on the drawn core read f(64) at 795.1 MHz with
        19 um, 893.0 MHz with 16.5 um and 895.7 MHz with 16.43 um (``signoff sim``, schematic around the
        extracted core). After the tap buffer changed, 16.43 um read 893.89 MHz in a whole run, and
        16.39 um 895.56 MHz. Since ``qlo_top`` carries the wire outside the core (B2), 15.63 um reads
-       896.44 MHz.
+       896.44 MHz. The longer preamplifier loads (B3) raised the settled f(64) at tt from 897.02 to 898.72
+       MHz in a short free-running run, and 15.665 um reads 897.10 MHz there.
    * - V3
      - The target at the centre of the locking range was not carried through, so ``lock_typ`` and the
        loop's resting point sit near an edge.
@@ -177,8 +178,9 @@ Revision after the first circuit
        code at every corner and supply and moves the reference 8 MHz each way about the target's place for
        ``lock_resting_band``. The whole run of commit 2a0d9c0, with the tap buffer's final first
        inverter, read f(64) at 893.89 MHz, 2.36 MHz below the target's 896.25 MHz. With the wire outside
-       the core (B2) and the tail reference diode at 15.63 um, the ``dac`` sweep at tt reads 896.44 MHz,
-       0.19 MHz high, within half of the 2.8 to 3.6 MHz steps there (``signoff sim`` on the change).
+       the core (B2) and the tail reference diode at 15.63 um, the ``dac`` sweep at tt read 896.44 MHz,
+       0.19 MHz high, within half of the 2.8 to 3.6 MHz steps there (``signoff sim`` on the change). The
+       diode is now 15.665 um (V2).
    * - V4
      - The native switch conducts only within about 0.1 V of vdd, so its pulse is narrower than the
        50% width, and a delay starved from ``vtail`` alone spreads with the swing.
@@ -283,3 +285,8 @@ Measurement code
      - moderate
      - Floor-plan estimates in ``qlo_top``, and code 64 re-centred.
      - ``tune`` at every corner and supply, and ``dac`` at tt.
+   * - B3
+     - The I/Q row over mismatch ran at tt only. At ss_cold the tap buffers put it at -8.7 to +8.3 deg.
+     - serious
+     - Low-threshold buffer inverters, longer preamplifier loads.
+     - Project row ``iq_error_mismatch_corners``, still missed at ss_cold, and ``make tapmismatch``.

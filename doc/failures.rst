@@ -470,3 +470,32 @@ free-running run, so the tail reference diode went from 16.39 to 15.63 um, which
 scales every unit and the fixed share alike (design review V2). The ``dac`` sweep at tt then reads f(64)
 at 896.44 MHz, and ``tune`` reads f(127) of 996.1 MHz at ss_hot, 1.98 V, the lowest of the eight corners
 and supplies, and f(0) of 747.3 MHz at ss_cold, 1.62 V, the highest (``signoff sim`` on the change).
+
+I/Q error over mismatch at ss_cold
+----------------------------------
+
+The specification's I/Q row over mismatch names no corner, but ``mismatch`` ran at tt alone. Run at the
+other three corners with 30 samples each (``signoff sim`` of ``mismatch`` on commit a9ccc98), the error
+read -8.68 to +8.27 deg at ss_cold (mean -0.21, sigma 2.82), -2.06 to +2.91 deg at ss_hot and -2.37 to
++3.89 deg at ff_cold. At ss, -40 C and 1.62 V the tap buffer's standard-threshold inverters were held
+close to threshold, with about 48 uA a side, and the buffer took 280 ps. A 10 mV gate offset on either
+device of the first inverter moved the chain's fundamental by 3.2 to 3.6 ps there, against 0.4 to 0.6 ps
+at tt, and two chains in ``tap_mismatch`` at ss_cold, 1.62 V differed by 7.4 ps sigma. The project row
+``iq_error_mismatch_corners`` now runs the locked figure at ss_hot, ss_cold and ff_cold.
+
+Three attempts were read on the same seeds at ss_cold:
+
+1. Low-threshold devices in both buffer inverters, the first at 6/0.35 um (PMOS) and 2.4/0.15 um
+   (NMOS). The buffer takes 160 ps at ss_cold, the two sensitivities fall to 0.7 and 1.0 ps, and the
+   first 12 samples read a mean of 0.52 deg and a sigma of 1.26 deg.
+2. The first NMOS at 4.8/0.3 um, four times the area. Driven straight from sources, the buffer's own
+   share fell from 1.0 to 0.67 deg sigma, but the first 8 samples read no better (mean 1.02, sigma 1.42,
+   against 0.91 and 1.31). At ff_cold its first 5 samples read a mean of 1.39 deg, and in one of them
+   the preamplifier outputs were 2.2 deg further out of quadrature than the ring taps.
+3. The preamplifier's triode loads at 9/0.7 um, the same W/L at four times the area. At ff_cold the first
+   5 samples fell to a mean of 0.14 and a sigma of 0.54 deg, against 1.19 and 1.41 before any change.
+
+The design keeps the buffer of attempt 1 and the loads of attempt 3, and draws 0.66 mW more at tt. Over
+30 samples at ss_cold it reads -2.86 to +4.29 deg (mean 0.71, sigma 1.19), 0.29 deg outside the limit,
+and the row stays in the pending list. Over the same samples the phase read at the ring's own taps has a
+sigma of 1.0 deg, so most of what is left comes from the ring stages.

@@ -13,6 +13,6 @@ xp_unit vunit vunit vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 
 xp_fixed vtail vunit vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=160 m=160
 
 * tail reference diode; its width against the stage tails puts code 64 at tt on the loop's target
-xn_tail vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=15.63 l=0.5 ad=4.533 as=4.533 pd=31.84 ps=31.84
+xn_tail vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=15.665 l=0.5 ad=4.543 as=4.543 pd=31.91 ps=31.91
 
 .ends bias

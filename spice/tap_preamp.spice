@@ -5,8 +5,8 @@
 
 xin1 outn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xin2 outp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xr1 outn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.35 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xr2 outp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.35 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xr1 outn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=0.7 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ half the stage's W/L at twice its length, for matching
+xr2 outp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=0.7 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xdl1 outn outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdl2 outp outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -34,22 +34,30 @@ def tuning(spec, png):
     fig.savefig(png)
 
 
+def sample_number(log):
+    return int(log.parent.name.rsplit("_", 1)[1])
+
+
 def iq_errors(spec, png):
-    values = []
-    for log in sorted((spec / "mismatch").glob("tt_sample_*/command.log")):
-        found = FIGURE.findall(log.read_text())
-        if len(found) != 1:
-            raise SystemExit(f"{log} holds {len(found)} I/Q errors, not one")
-        values.append(float(found[0]))
-    if not values:
-        raise SystemExit(f"no mismatch samples under {spec / 'mismatch'}")
-    fig, axis = plt.subplots(figsize=(5.5, 3.0), dpi=110)
-    axis.plot(range(1, len(values) + 1), values, "o", markersize=4)
+    values = {}
+    for corner in CORNERS:
+        logs = sorted((spec / "mismatch").glob(f"{corner}_sample_*/command.log"), key=sample_number)
+        for log in logs:
+            found = FIGURE.findall(log.read_text())
+            if len(found) != 1:
+                raise SystemExit(f"{log} holds {len(found)} I/Q errors, not one")
+            values.setdefault(corner, []).append((sample_number(log), float(found[0])))
+    if "tt" not in values:
+        raise SystemExit(f"no mismatch samples at tt under {spec / 'mismatch'}")
+    fig, axis = plt.subplots(figsize=(5.5, 3.2), dpi=110)
+    for corner, points in values.items():
+        axis.plot([seed for seed, _ in points], [error for _, error in points], "o", markersize=4, label=corner)
     for level in (-4, 4):
         axis.axhline(level, color="grey", linewidth=0.8, linestyle="--")
     axis.set_xlabel("mismatch sample (seed)")
     axis.set_ylabel("I/Q error (deg)")
     axis.grid(alpha=0.3)
+    axis.legend(fontsize=8, ncol=4)
     fig.tight_layout()
     fig.savefig(png)
     return values
@@ -61,8 +69,9 @@ def main():
     parser.add_argument("--out", type=Path, default=Path("doc"))
     args = parser.parse_args()
     tuning(args.spec, args.out / "datasheet_tuning.png")
-    values = iq_errors(args.spec, args.out / "datasheet_iq.png")
-    print(f"{len(values)} samples, I/Q error {min(values):+.2f} to {max(values):+.2f} deg")
+    for corner, points in iq_errors(args.spec, args.out / "datasheet_iq.png").items():
+        errors = [error for _, error in points]
+        print(f"{corner}: {len(errors)} samples, I/Q error {min(errors):+.2f} to {max(errors):+.2f} deg")
 
 
 if __name__ == "__main__":
