@@ -72,16 +72,16 @@ with four jobs at every locked corner and both supplies. The tables are in the r
 same names. The ring testbenches carry the bias block, the DAC, the replica, 13 fF of wire on each node,
 the preamplifiers, the four tap buffers, the LO drivers into mixer loads and the prescaler, as in
 ``qlo_top``, with the injection pair held off. They run the schematic ring, not the drawn core, and
-their f(64) at the two tt supplies averages 862.5 MHz, where the whole IP on the drawn core reads 896.4 MHz
+their f(64) at the two tt supplies averages 864.6 MHz, where the whole IP on the drawn core reads 896.4 MHz
 at 1.8 V.
 
-Free-running frequency at code 64 (MHz), with k against the mean of the two tt runs (862.5 MHz):
+Free-running frequency at code 64 (MHz), with k against the mean of the two tt runs (864.6 MHz):
 
 ======== ============== ============== ============== ==============
 vdd      tt             ss_hot         ss_cold        ff_cold
 ======== ============== ============== ============== ==============
-1.62 V   906.4 (1.051)  862.3 (1.000)  903.2 (1.047)  942.6 (1.093)
-1.98 V   818.6 (0.949)  803.5 (0.932)  829.6 (0.962)  814.1 (0.944)
+1.62 V   909.1 (1.051)  864.1 (0.999)  910.1 (1.053)  945.6 (1.094)
+1.98 V   820.1 (0.949)  805.2 (0.931)  834.4 (0.965)  811.4 (0.938)
 ======== ============== ============== ============== ==============
 
 Against tt at the same supply, k spans 0.951 to 1.040.
@@ -91,32 +91,32 @@ Frequency against code at tt (MHz):
 ======== ======== ======== ========
 vdd      code 0   code 64  code 127
 ======== ======== ======== ========
-1.62 V   650.0    906.4    1129
-1.98 V   561.9    818.6    1045
+1.62 V   651.2    909.1    1132
+1.98 V   561.0    820.1    1047
 ======== ======== ======== ========
 
-The tail carries 160, 224 and 287 units at these codes, so f per unit is 3.93 to 4.06 MHz at 1.62 V and
-3.51 to 3.65 MHz at 1.98 V. A straight line through the mean of the two tt rows gives a = 3.79 MHz a
-code and b = 161 units.
+The tail carries 160, 224 and 287 units at these codes, so f per unit is 3.94 to 4.07 MHz at 1.62 V and
+3.51 to 3.66 MHz at 1.98 V. A straight line through the mean of the two tt rows gives a = 3.81 MHz a
+code and b = 160 units.
 
 Swing:
 
-- The replica's swing is within 8 mV of 0.3 ``vdd``, and within 12 mV of its divider reference, at
+- The replica's swing is within 9 mV of 0.3 ``vdd``, and within 13 mV of its divider reference, at
   every corner, supply and code.
 - The ring's swing is 0.39 to 0.59 V, 0.78 to 0.99 of the replica's. The ratio is lowest at code 127
-  (0.78 to 0.85) and highest at code 0 (0.82 to 0.99).
-- The high level is within 6 mV of ``vdd``.
+  (0.78 to 0.84) and highest at code 0 (0.81 to 0.99).
+- The high level is within 7 mV of ``vdd``.
 
 Headroom, loop and start-up:
 
 - At the ring's balanced point, the pair tail's Vds minus Vdsat is 0.43 V at ss_hot, 1.62 V, code 127,
   and 0.50 V at ss_cold, 1.62 V, code 127. The latch tail has 0.43 V or more.
 - The replica loop, opened at the replica's load gate with the load gates of the ring and the
-  preamplifiers on ``vbp``, has a phase margin of 69.5 degrees at ss_cold, 1.98 V, code 0, and 69.6
-  degrees or more everywhere else. Its unity-gain frequency is 14.2 to 70.9 MHz and its DC gain 20.5 to
+  preamplifiers on ``vbp``, has a phase margin of 70.8 degrees at ss_cold, 1.98 V, code 0, and 71.0
+  degrees or more everywhere else. Its unity-gain frequency is 12.8 to 66.4 MHz and its DC gain 20.5 to
   47.0 dB. The loop was read at the ring's balanced point, not while it oscillates.
-- From a 10 ns supply ramp, ``vbp`` is within 10 mV of its final value after 126 to 149 ns and the ring
-  reaches 90% of its final swing after 90 to 110 ns, at codes 0 and 127. The swing from 190 to 200 ns is
+- From a 10 ns supply ramp, ``vbp`` is within 10 mV of its final value after 127 to 151 ns and the ring
+  reaches 90% of its final swing after 92 to 114 ns, at codes 0 and 127. The swing from 190 to 200 ns is
   within 0.2% of the final one.
 
 Current from the supply (ring, preamplifiers and replica):
@@ -129,20 +129,20 @@ code   mA
 127    1.70 to 1.91
 ====== ==============
 
-The bias block and the DAC draw 0.39 to 0.41 mA more, and the taps, LO drivers and prescaler 0.61 to
-2.64 mA.
+The bias block and the DAC draw 0.39 to 0.41 mA more, and the taps, LO drivers and prescaler 0.65 to
+2.78 mA.
 
 Tuning window
 -------------
 
-With k from 0.932 to 1.093 against the tt mean, the budget holds at a = 3.79 MHz and b = 161 units:
+With k from 0.931 to 1.094 against the tt mean, the budget holds at a = 3.81 MHz and b = 160 units:
 
 - k_max a b = 667 MHz against 840 MHz,
 - k_min a (b + 127) = 1018 MHz against 960 MHz,
-- k_max a = 4.14 MHz against 5.6 MHz.
+- k_max a = 4.17 MHz against 5.6 MHz.
 
-The measured figures agree. f(0) is at most 650 MHz (tt, 1.62 V), f(127) at least 1001 MHz (ss_hot,
-1.98 V), and the mean step at most 4.43 MHz (ff_cold, 1.62 V). The largest single step was not measured
+The measured figures agree. f(0) is at most 651 MHz (tt, 1.62 V), f(127) at least 1003 MHz (ss_hot,
+1.98 V), and the mean step at most 4.49 MHz (ff_cold, 1.62 V). The largest single step was not measured
 here.
 
 Crossed corners

@@ -161,7 +161,7 @@ Open issues
 - The chains differ by a sigma of 1.49 ps at tt, against the 2.3 ps of two independent 1.6 ps paths,
   and by 2.41 ps at ss_cold. The I/Q row over mismatch still misses at ss_cold (failure notes).
 - The buffer draws up to 574 uA at ff_cold, 1.98 V, because its first inverter sits at its trip point,
-  and the whole circuit draws 0.66 mW more at tt than with the standard-threshold buffer.
+  and the whole circuit draws 7.40 mW at tt, against 7.06 mW with the standard-threshold buffer.
 - The delay from the ring to the mixer line is 217 to 417 ps. It is common to I and Q, but it must be
   allowed for wherever the LO phase is compared with the reference.
 - The stage-3 buffer carries the divider on ``outp`` and nothing on ``outn``, so its two outputs are loaded unequally.

@@ -99,7 +99,7 @@ gives injection back about 4.6 us after the gap opens, and the ring relocks in t
 Results
 -------
 
-Every figure below comes from the whole ``.ci/run`` of commit 84687ea on a fresh clone, on the
+Every figure below comes from the whole ``.ci/run`` of commit 46ed904 on a fresh clone, on the
 schematic netlists around the extracted ``ring_core``, unless it says model. A row that is missed
 stands in ``signoff/pending``.
 
@@ -109,20 +109,21 @@ Row                                          Limit                   Worst (wher
 Lock at 900 MHz, code 64, typical            locked                  locked, 901.50 MHz (tt)         met
 Lock with the model's code, every corner     locked                  locked, codes 38 to 90          met
 Resting band, 8 MHz each way                 locked at both ends     locked at both ends (all 8)     met
-I/Q error, mean +/- 3 sigma, 30 samples      -4 to 4 deg             -1.75 to +3.08 deg (tt)         met
-I/Q error at typical (stretch)               -1.5 to 1.5 deg         0.42 deg                        met
-Locking range at ss_hot                      20 MHz or more          44.4 MHz (-18.1, +26.3)         met
-Largest DAC step                             6 MHz or less           4.34 MHz (ff_cold)              met
-Largest major DAC step, mean + 3 sigma       6 MHz or less           4.91 MHz (tt, 30 samples)       met
-Smallest major DAC step, mean - 3 sigma      0 or more               1.29 MHz (tt, 30 samples)       met
-f(0), every corner and supply                840 MHz or less         747.3 MHz (ss_cold, 1.62 V)     met
-f(127), every corner and supply              960 MHz or more         996.1 MHz (ss_hot, 1.98 V)      met
-Power, locked, typical, 1.8 V                9 mW or less            7.06 mW                         met
-Start-up to full swing, codes 0 and 127      200 ns or less          157.6 ns (ss_hot, code 127)     met
+I/Q error, mean +/- 3 sigma, 30 samples      -4 to 4 deg             -1.45 to +2.83 deg (tt)         met
+The same at ss_hot, ss_cold and ff_cold      -4 to 4 deg             -2.82 to +4.35 deg (ss_cold)    missed
+I/Q error at typical (stretch)               -1.5 to 1.5 deg         0.32 deg                        met
+Locking range at ss_hot                      20 MHz or more          44.8 MHz (-18.3, +26.5)         met
+Largest DAC step                             6 MHz or less           4.41 MHz (ff_cold)              met
+Largest major DAC step, mean + 3 sigma       6 MHz or less           4.86 MHz (tt, 30 samples)       met
+Smallest major DAC step, mean - 3 sigma      0 or more               1.26 MHz (tt, 30 samples)       met
+f(0), every corner and supply                840 MHz or less         750.1 MHz (ss_cold, 1.62 V)     met
+f(127), every corner and supply              960 MHz or more         996.3 MHz (ss_hot, 1.98 V)      met
+Power, locked, typical, 1.8 V                9 mW or less            7.40 mW                         met
+Start-up to full swing, codes 0 and 127      200 ns or less          158.9 ns (ss_hot, code 127)     met
 Prescaler ratio from power-up                8                       8 (all)                         met
-Replica loop phase margin                    60 deg or more          70.0 deg (ss_cold, 1.98 V)      met
-Replica loop margin, crossed corners         60 deg or more          65.9 deg                        met
-Model locking range against transistors      15% or less             11.8% (tt)                      met
+Replica loop phase margin                    60 deg or more          71.2 deg (ss_cold, 1.98 V)      met
+Replica loop margin, crossed corners         60 deg or more          67.6 deg                        met
+Model locking range against transistors      15% or less             14.95% (tt)                     met
 Calibration logic testbench failures         0                       0                               met
 Unknown outputs after reset                  0                       0                               met
 Setup slack, slow and fast, 5% derate        0 or more               1.17 ns                         met
@@ -130,15 +131,20 @@ Hold slack, slow and fast, 5% derate         0 or more               0.15 ns    
 Routing and antenna violations               0                       0                               met
 ===========================================  ======================  ==============================  ==============
 
-The calibrated codes at 1.62 and 1.98 V are 58 and 72 at tt, 79 and 90 at ss_hot, 41 and 44 at
-ss_cold, and 38 and 56 at ff_cold. The resting rings sit from 893.9 to 896.4 MHz, against the target
-count's 896.25 MHz. The 30 mismatch samples have an I/Q error of 0.67 deg mean and 0.80 deg sigma, and
-their trims leave at most 0.49 steps of detuning. At tt the model's locking range is 45.1 MHz (-17.3 to
-+27.8 MHz about the ring) and the transistors' 51.1 MHz, each transistor edge taken as the middle of a
-2 MHz bracket. At ss_hot the model gives 44.0 MHz against the transistors' 44.4 MHz. f(64) at tt reads
-896.44 MHz in the ``dac`` sweep, 0.19 MHz above the target and within half a step. The reading at the
-end of its 20 ns hold still rises by about 0.1 MHz every 2 ns after the major transition from 63, and
-the middle of its neighbours, 896.8 MHz, is also within half a step.
+The calibrated codes at 1.62 and 1.98 V are 58 and 72 at tt, 79 and 90 at ss_hot, 40 and 44 at
+ss_cold, and 38 and 58 at ff_cold. The resting rings sit from 895.1 to 897.9 MHz, against the target
+count's 896.25 MHz. The 30 mismatch samples at tt have an I/Q error of 0.69 deg mean and 0.71 deg sigma,
+and their trims leave at most 0.498 steps of detuning.
+
+The specification's I/Q row over mismatch fails at ss_cold. Over 30 samples a corner, with the same
+trim, the error reads -2.82 to +4.35 deg at ss_cold (mean 0.76, sigma 1.20), -1.71 to +2.84 deg at ss_hot
+and -2.93 to +3.95 deg at ff_cold (project row ``iq_error_mismatch_corners``, listed in ``signoff/pending``).
+
+At tt the model's locking range is 45.5 MHz (-17.5 to
++28.0 MHz about the ring) and the transistors' 53.5 MHz, each transistor edge taken as the middle of a
+2 MHz bracket. At ss_hot the model gives 43.1 MHz against the transistors' 44.8 MHz. f(64) at tt reads
+896.39 MHz in the ``dac`` sweep, 0.14 MHz above the target and within half a step, and the middle of
+its neighbours reads 896.77 MHz.
 
 Curves
 ------
@@ -146,7 +152,7 @@ Curves
 .. figure:: datasheet_tuning.png
 
    Free-running frequency against code at the four corners, each at its own supply (``dac``, schematic
-   around the extracted core, commit 84687ea). The dashed lines are the 840 and 960 MHz that codes 0 and 127 must pass.
+   around the extracted core, commit 46ed904). The dashed lines are the 840 and 960 MHz that codes 0 and 127 must pass.
 
 .. figure:: datasheet_lockrange.png
 
@@ -158,8 +164,9 @@ Curves
 
 .. figure:: datasheet_iq.png
 
-   I/Q error of the 30 mismatch samples at tt, each trimmed to within half a step of the target
-   (``mismatch``, schematic around the extracted core, commit 84687ea).
+   I/Q error of the 30 mismatch samples at each corner, each trimmed to within half a step of the
+   target (``mismatch``, schematic around the extracted core, commit 46ed904). The dashed lines are the
+   limits of mean plus and minus three sigma.
 
 .. figure:: model_ramp.png
 
@@ -176,12 +183,13 @@ Curves
 Runs outside CI
 ---------------
 
-- The block testbenches of the ring and its replica bias (``make ring`` and ``make headroom``,
-  ``doc/blocks_ring.rst``) and the crossed corners (``make crossed``, ``doc/results/crossed_*.rst``), on
-  the netlists of commit 84687ea, and those of the pulse generator (``make pulse``,
-  ``doc/blocks_injection.rst``) and of the taps (``make taps``, ``make tapmismatch``, ``make prescaler``,
-  ``doc/blocks_taps.rst``), which were not run again after the tail reference diode and the wire
-  outside the core changed.
+- The block testbenches of the ring and its replica bias (``make ring``, ``doc/blocks_ring.rst``) and
+  of the taps (``make taps``, ``make tapmismatch``, ``make prescaler``, ``doc/blocks_taps.rst``) on the
+  netlists of commit 46ed904 with the earlier 15.63 um tail reference diode, 0.2% narrower than the
+  final one. ``make headroom`` and the crossed corners (``make crossed``, ``doc/results/crossed_*.rst``)
+  ran on the netlists of commit 84687ea, before the low-threshold tap buffer and the longer preamplifier
+  loads, and the pulse generator (``make pulse``, ``doc/blocks_injection.rst``) before the tail
+  reference diode and the wire outside the core changed.
 - Lock-range search at ss_hot with twice the 600 ns hold (``make holdcheck``, commit 1f34260, before
   the wire outside the core, ``doc/results/lockrange_hold.rst``): -19.95 to +27.0 MHz about the trimmed
   ring, where the 600 ns search of commit c7d8b40 read -20.1 and +26.9 MHz, so the low edge moved by less

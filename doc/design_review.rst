@@ -165,7 +165,8 @@ Revision after the first circuit
        extracted core). After the tap buffer changed, 16.43 um read 893.89 MHz in a whole run, and
        16.39 um 895.56 MHz. Since ``qlo_top`` carries the wire outside the core (B2), 15.63 um reads
        896.44 MHz. The longer preamplifier loads (B3) raised the settled f(64) at tt from 897.02 to 898.72
-       MHz in a short free-running run, and 15.665 um reads 897.10 MHz there.
+       MHz in a short free-running run, and 15.665 um reads 897.10 MHz there and 896.39 MHz in the
+       ``dac`` sweep of the whole run of commit 46ed904.
    * - V3
      - The target at the centre of the locking range was not carried through, so ``lock_typ`` and the
        loop's resting point sit near an edge.
@@ -179,8 +180,8 @@ Revision after the first circuit
        ``lock_resting_band``. The whole run of commit 2a0d9c0, with the tap buffer's final first
        inverter, read f(64) at 893.89 MHz, 2.36 MHz below the target's 896.25 MHz. With the wire outside
        the core (B2) and the tail reference diode at 15.63 um, the ``dac`` sweep at tt read 896.44 MHz,
-       0.19 MHz high, within half of the 2.8 to 3.6 MHz steps there (``signoff sim`` on the change). The
-       diode is now 15.665 um (V2).
+       0.19 MHz high, within half of the 2.8 to 3.6 MHz steps there (``signoff sim`` on the change). With
+       the diode at 15.665 um (V2) the whole run of commit 46ed904 reads 896.39 MHz, 0.14 MHz high.
    * - V4
      - The native switch conducts only within about 0.1 V of vdd, so its pulse is narrower than the
        50% width, and a delay starved from ``vtail`` alone spreads with the swing.
@@ -189,8 +190,8 @@ Revision after the first circuit
      - ``pulse_gen`` takes its width from a copy of ``delay_cell`` on ``vbp`` and ``vtail``, each bias
        reaching it through about 30 kohm and a local capacitor. ``make pulse`` prints ``width_full_ps`` at
        the switch gate at every corner and supply: 118 to 275 ps over codes 0 to 127 (see R6). The switch
-       stays at 16/0.5 um, whose locking range at ss_hot is 44.4 MHz on the transistors (whole run of
-       commit 84687ea).
+       stays at 16/0.5 um, whose locking range at ss_hot is 44.8 MHz on the transistors (whole run of
+       commit 46ed904).
    * - V5
      - Trimming the mismatch samples to 900 MHz hides the systematic I/Q error of a loop that aims at
        the centre of the range.
@@ -207,7 +208,8 @@ Revision after the first circuit
        holds (pytest ``test_edge_search_near_a_good_estimate_takes_one_round``), and a bracket whose outer
        end still locks moves out (``test_edge_search_past_the_bracket_moves_out``). The estimate lies
        between the locked and unlocked trials of the last search: with the wire outside the core, a search
-       about the old estimate took 27 trials, and the whole run of commit 84687ea, about the new one, 6.
+       about the old estimate took 27 trials, and the whole runs of commits 84687ea and 46ed904, about the
+       new one, 6 each.
        The README gives each bench's time from the last whole run.
 
 Measurement code

@@ -495,7 +495,11 @@ Three attempts were read on the same seeds at ss_cold:
 3. The preamplifier's triode loads at 9/0.7 um, the same W/L at four times the area. At ff_cold the first
    5 samples fell to a mean of 0.14 and a sigma of 0.54 deg, against 1.19 and 1.41 before any change.
 
-The design keeps the buffer of attempt 1 and the loads of attempt 3, and draws 0.66 mW more at tt. Over
-30 samples at ss_cold it reads -2.86 to +4.29 deg (mean 0.71, sigma 1.19), 0.29 deg outside the limit,
-and the row stays in the pending list. Over the same samples the phase read at the ring's own taps has a
-sigma of 1.0 deg, so most of what is left comes from the ring stages.
+The design keeps the buffer of attempt 1 and the loads of attempt 3, and the whole circuit draws 7.40 mW
+at tt, against 7.06 mW before. The longer loads raised the settled f(64) at tt by 1.7 MHz, so the tail
+reference diode went from 15.63 to 15.665 um (design review V2). With the 15.63 um diode, 30 samples at
+ss_cold read -2.86 to +4.29 deg (mean 0.71, sigma 1.19), and in that run, with the ring taps saved, the
+phase at the ring's own taps had a sigma of 1.0 deg, so most of what is left comes from the ring stages.
+The whole run of commit 46ed904 reads -2.82 to +4.35 deg at ss_cold (mean 0.76, sigma 1.20), 0.35 deg
+outside the limit, while ff_cold reads -2.93 to +3.95 deg, met with 0.05 deg to spare, and ss_hot -1.71
+to +2.84 deg, and the row stays in the pending list.

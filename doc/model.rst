@@ -153,28 +153,30 @@ Two command benches in ``signoff/qlo.toml`` run the model:
 Results
 -------
 
-Figures of the whole run of commit 84687ea: ``model`` at tt (block runs on the schematic around the
+Figures of the whole run of commit 46ed904: ``model`` at tt (block runs on the schematic around the
 extracted core, model, and the transistors of the same netlist) and ``model_fit`` at ss_hot (model):
 
 ==================================  ==================  ==================
 Figure                              tt                  ss_hot
 ==================================  ==================  ==================
 Calibrated code (model)             64                  79
-f(code), simulated                  897.01 MHz          896.43 MHz
-Model edges                         -17.31, +27.76 MHz  -17.34, +26.64 MHz
-Model range                         45.06 MHz           43.98 MHz
-Transistor edges                    -21.31, +29.76 MHz  not run here
-Transistor range                    51.06 MHz           not run here
-``lr_error_pct``                    11.75 (model low)   not run
-Resting band margin (model)         not printed         13.09 MHz
-Range less asymmetry (model)        not printed         34.68 MHz
+f(code), simulated                  897.05 MHz          896.57 MHz
+Model edges                         -17.54, +27.98 MHz  -17.31, +25.75 MHz
+Model range                         45.52 MHz           43.06 MHz
+Transistor edges                    -21.54, +31.98 MHz  not run here
+Transistor range                    53.52 MHz           not run here
+``lr_error_pct``                    14.95 (model low)   not run
+Resting band margin (model)         not printed         13.06 MHz
+Range less asymmetry (model)        not printed         34.62 MHz
 Centred target count (model)        not printed         478
 ==================================  ==================  ==================
 
 The transistor edges at tt are the middles of 2 MHz brackets from 8 trials of 600 ns. The
-``lockrange`` bench of the same run found -18.1 and +26.3 MHz at ss_hot on the transistors, against
-the model's -17.34 and +26.64 MHz. The ``model`` bench took 20.0 CPU minutes, 2.9 of them in the block
-session.
+``lockrange`` bench of the same run found -18.3 and +26.5 MHz at ss_hot on the transistors, against
+the model's -17.31 and +25.75 MHz. The ``model`` bench took 27.1 CPU minutes, 3.6 of them in the block
+session. The error at tt, 14.95% against the 15% allowed, leaves almost no margin. The transistors'
+high edge at tt moved from +29.76 to +31.98 MHz with the low-threshold tap buffer and the longer
+preamplifier loads, about one step of the 2 MHz bracket.
 
 The range against injection strength is the datasheet's plot, fitted again by
 ``tools/datasheet_lockrange.py`` from the netlists of the run of commit 84687ea (45.06 and 43.98 MHz at
@@ -192,7 +194,7 @@ width. ``model_fit`` at ss_hot on a copy with the patch (commit 9542eab with the
 16.39 um tail reference diode) read a model locking range of 0.07 MHz, 0.04 MHz
 less its asymmetry against the 16 MHz that ``model_range_symmetric`` asks, and a
 band margin of -11.7 MHz, so the row catches it. The faults check of the whole
-run of commit 84687ea read 0.05 MHz, 0.05 MHz and -11.7 MHz, and caught it.
+run of commit 46ed904 read 0.04 MHz, 0.04 MHz and -11.7 MHz, and caught it.
 
 ``tests/faults/inj_switch_halved.patch`` halves both native switches of
 ``inj_pair``. The switch lies inside the drawn core, so the fault's build draws
@@ -206,7 +208,8 @@ not caught. Both figures come from ``signoff sim signoff/qlo.toml model_fit`` at
 ss_hot on commit 3721604, the second on a copy with the patch applied and the core
 drawn and extracted again, and the faults check of the whole run of commit 2a0d9c0 read the same
 26.2 MHz. With the wire outside the core and the tail reference diode at 15.63 um, the whole run of
-commit 84687ea reads 34.7 MHz, and its faults check 24.0 MHz with the halved switch. The fault stays in the configuration as a listed miss in
+commit 84687ea read 34.7 MHz, and its faults check 24.0 MHz with the halved switch. The whole run of commit
+46ed904 reads 34.6 and 24.2 MHz. The fault stays in the configuration as a listed miss in
 ``signoff/pending``. A trial copy with the pulse driver's last PMOS at a quarter
 of its width (7 um instead of 28 um), run the same way as the wiring slip, read
 25.4 MHz less the asymmetry and a band margin of 4.1 MHz: a weaker drive also

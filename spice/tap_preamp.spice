@@ -10,7 +10,7 @@ xr2 outp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=0.7 ad=2.61 as=2.61 pd=18
 xdl1 outn outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdl2 outp outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* half the cell's two tails together, so that the swing is the replica's
+* half the cell's two tails together
 xtl tail vtail vss vss sky130_fd_pr__nfet_01v8 w=7.8 l=0.5 ad=2.262 as=2.262 pd=16.18 ps=16.18
 
 .ends tap_preamp

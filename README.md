@@ -31,7 +31,7 @@ from 60 GHz to 900 MHz.
 
 ## Results
 
-The table gives the figures of the whole `.ci/run` of commit 84687ea on a fresh clone. Every `qlo`
+The table gives the figures of the whole `.ci/run` of commit 46ed904 on a fresh clone. Every `qlo`
 bench simulates the schematic netlists around the extracted `ring_core` (the drawn core, with the
 parallel fingers of each device merged). Every row that is missed, or whose testbench is not built yet,
 stands in `signoff/pending`, and `doc/datasheet.rst` has the rest of the figures. Only SIGNOFF PASS is
@@ -42,34 +42,42 @@ signed off; that run ended in SIGNOFF OPEN for `qlo` and SIGNOFF PASS for `ring_
 | Locks at 900 MHz with code 64, whole circuit at typical | locked | locked, 901.50 MHz after the step | tt | met |
 | Locks with the model's calibrated code, every corner and supply | locked | locked everywhere, codes 38 to 90 | all 8 | met |
 | Locks at both ends of the resting band, 8 MHz each way | locked | locked at both ends | all 8 | met |
-| I/Q error, mean plus and minus three sigma over mismatch | -4 to 4 deg | -1.75 to 3.08 deg | tt, 30 samples | met |
-| Total locking range at ss_hot | at least 20 MHz | 44.4 MHz (-18.1 to +26.3 about the trimmed ring) | ss_hot | met |
-| Largest DAC step | at most 6 MHz | 4.34 MHz | ff_cold | met |
+| I/Q error, mean plus and minus three sigma over mismatch | -4 to 4 deg | -1.45 to 2.83 deg | tt, 30 samples | met |
+| The same at ss_hot, ss_cold and ff_cold (project row) | -4 to 4 deg | -2.82 to 4.35 deg | ss_cold, 30 samples | missed |
+| Total locking range at ss_hot | at least 20 MHz | 44.8 MHz (-18.3 to +26.5 about the trimmed ring) | ss_hot | met |
+| Largest DAC step | at most 6 MHz | 4.41 MHz | ff_cold | met |
 | DAC monotonic | 1 | 1 | all | met |
-| Largest major DAC step over mismatch, mean plus three sigma | at most 6 MHz | 4.91 MHz | tt, 30 samples | met |
-| Smallest major DAC step over mismatch, mean minus three sigma | at least 0 | 1.29 MHz | tt, 30 samples | met |
-| f(0), every corner and supply | at most 840 MHz | 747.3 MHz | ss_cold, 1.62 V | met |
-| f(127), every corner and supply | at least 960 MHz | 996.1 MHz | ss_hot, 1.98 V | met |
-| Power, locked at typical | at most 9 mW | 7.06 mW | tt | met |
-| Ring at full swing, `vbp` settled, after the supply ramp | at most 200 ns | 157.6 ns | ss_hot, code 127 | met |
+| Largest major DAC step over mismatch, mean plus three sigma | at most 6 MHz | 4.86 MHz | tt, 30 samples | met |
+| Smallest major DAC step over mismatch, mean minus three sigma | at least 0 | 1.26 MHz | tt, 30 samples | met |
+| f(0), every corner and supply | at most 840 MHz | 750.1 MHz | ss_cold, 1.62 V | met |
+| f(127), every corner and supply | at least 960 MHz | 996.3 MHz | ss_hot, 1.98 V | met |
+| Power, locked at typical | at most 9 mW | 7.40 mW | tt | met |
+| Ring at full swing, `vbp` settled, after the supply ramp | at most 200 ns | 158.9 ns | ss_hot, code 127 | met |
 | Prescaler divides by 8 from power-up | 7.99 to 8.01 | 8 | all | met |
-| Replica-bias loop phase margin | at least 60 deg | 70.0 deg | ss_cold, 1.98 V | met |
-| Model locking range against the transistors | at most 15% | 11.8% (45.1 against 51.1 MHz) | tt | met |
+| Replica-bias loop phase margin | at least 60 deg | 71.2 deg | ss_cold, 1.98 V | met |
+| Model locking range against the transistors | at most 15% | 14.95% (45.5 against 53.5 MHz) | tt | met |
 | Calibration logic testbench failures and unknown outputs after reset | 0 | 0 and 0 | Icarus | met |
 | Setup and hold slack of the logic, slow and fast, 5% derate | at least 0 | 1.17 and 0.15 ns | sky130hd | met |
 | Routing and antenna violations of the logic | 0 | 0 | sky130hd | met |
-| Replica loop phase margin at the crossed corners (project row) | at least 60 deg | 65.9 deg | crossed corners | met |
-| Model range holds the resting band (project row) | at least 0 | 13.09 MHz | ss_hot, model | met |
-| Model range less its asymmetry (project row) | at least 16 MHz | 34.7 MHz | ss_hot, model | met |
-| I/Q error at typical, no mismatch (stretch) | -1.5 to 1.5 deg | 0.42 deg | tt | met |
-| Locking range at ss_hot (stretch) | at least 30 MHz | 44.4 MHz | ss_hot | met |
+| Replica loop phase margin at the crossed corners (project row) | at least 60 deg | 67.6 deg | crossed corners | met |
+| Model range holds the resting band (project row) | at least 0 | 13.06 MHz | ss_hot, model | met |
+| Model range less its asymmetry (project row) | at least 16 MHz | 34.6 MHz | ss_hot, model | met |
+| I/Q error at typical, no mismatch (stretch) | -1.5 to 1.5 deg | 0.32 deg | tt | met |
+| Locking range at ss_hot (stretch) | at least 30 MHz | 44.8 MHz | ss_hot | met |
+
+The specification's I/Q row over mismatch fails at ss_cold. It names no corner, so it must hold at every
+corner, and the locked row runs it at tt alone, where it is met. The project row
+`iq_error_mismatch_corners` runs the same figure at the other corners: -2.82 to +4.35 deg at ss_cold (mean 0.76, sigma 1.20), -1.71 to +2.84 deg at ss_hot and -2.93 to +3.95 deg at
+ff_cold, each over 30 samples, so ff_cold holds with only 0.05 deg to spare. It stands in
+`signoff/pending` after three recorded attempts on the tap buffers and preamplifiers (design failure
+notes, I/Q error over mismatch at ss_cold).
 
 The planted faults `inj_en_held_low`, `qlo_cal_gray_bit_swap` and `pulse_late_from_lead` were caught, and
 so was the layout fault of `ring_core`. `pulse_late_from_lead` wires the late path of the pulse generator
 to the level copy, so the pulse loses its width, and the model's range at ss_hot less its asymmetry read
-0.05 MHz against 16 MHz. `inj_switch_halved` was not caught: with half-width switches the same figure
-reads 24.0 MHz, and the fault stands in the pending list as a listed miss. The `dac` sweep reads f(64) at
-tt as 896.44 MHz, 0.19 MHz above the target count's 896.25 MHz and within the half step that the design
+0.04 MHz against 16 MHz. `inj_switch_halved` was not caught: with half-width switches the same figure
+reads 24.2 MHz, and the fault stands in the pending list as a listed miss. The `dac` sweep reads f(64) at
+tt as 896.39 MHz, 0.14 MHz above the target count's 896.25 MHz and within the half step that the design
 review asks. The figures hold with the wire that `qlo_top` carries outside the drawn core, 2 fF on each
 ring node and 1 fF on each net between neighbouring blocks (`doc/blocks_layout.rst`).
 
@@ -138,31 +146,34 @@ the whole run of commit 2a0d9c0 the same deck took 97 s.
 
 ## CI time
 
-The whole `.ci/run` of commit 84687ea on a fresh clone, with an empty HOME and nothing else running on
-8 cores, took 43 minutes and 276 CPU-minutes (274.5 user and 1.8 system, every process), against the
-about 200 CPU-minutes that a 2-core machine allows within CI's 120 minutes. Summed over runs, it cost 168
-times its own `typ` run (285.8 against 1.7 minutes), where the budget is 75 times. That stays listed as
-`ci_cost` in `signoff/pending`. Each bench's runs, summed from their folders by `tools/ci_times.py`
-(session runs from their first command to their last, deck runs by ngspice's analysis time), are below.
-These are wall times of runs that shared the cores, so they add up to a little more than the CPU time.
+The whole `.ci/run` of commit 46ed904 on a fresh clone, with an empty HOME and nothing else running on
+8 cores, took 81 minutes and 614 CPU-minutes (610.8 user and 2.9 system, every process), against the
+about 200 CPU-minutes that a 2-core machine allows within CI's 120 minutes. Summed over runs, it cost 489
+times its own `typ` run (635.3 against 1.3 minutes), where the budget is 75 times. That stays listed as
+`ci_cost` in `signoff/pending`. Most of the rise from the run of commit 84687ea (276 CPU-minutes) is the
+project row `iq_error_mismatch_corners`, whose 90 samples at three more corners summed 365.7 minutes. Each
+bench's runs, summed from their folders by `tools/ci_times.py` (session runs from their first command to
+their last, deck runs by ngspice's analysis time), are below. These are wall times of runs that shared
+the cores, so they add up to a little more than the CPU time.
 
 | Bench | Runs | Minutes, summed over runs |
 |---|---|---|
-| `typ` | 1 | 1.7 |
-| `tune` | 8 | 9.1 |
-| `startup` | 8 | 6.2 |
-| `stability` | 8 | 0.1 |
-| `stability_crossed` | 4 (the same 20 AC runs at each corner) | 0.7 |
-| `dac` | 4 | 37.5 |
-| `corners` | 8 | 69.7 |
-| `mismatch` | 31 | 110.6 |
-| `lockrange` | trim and 6 trials | 22.1 |
-| `model` | block run, trim and 8 trials | 20.0 |
-| `model_fit` | 1 | 2.8 |
+| `cal_flow` | 1 | 4.2 |
 | `cal_tb` | 1 | 1.4 |
-| `cal_flow` | 1 | 3.8 |
+| `corners` | 8 | 39.8 |
+| `dac` | 4 | 44.2 |
+| `lockrange` | 1 (7 sessions) | 25.0 |
+| `mismatch` | 121 | 468.0 |
+| `model` | 1 (9 sessions) | 29.9 |
+| `model_fit` | 1 | 4.0 |
+| `stability` | 8 | 0.1 |
+| `stability_crossed` | 4 | 0.8 |
+| `startup` | 8 | 7.0 |
+| `tune` | 8 | 9.6 |
+| `typ` | 1 | 1.3 |
+| all | | 635.3 |
 
-The planted faults took 7.5 minutes more, summed over their runs, most of it two `model_fit` runs at
+The planted faults took 8.8 minutes more, summed over their runs, most of it two `model_fit` runs at
 ss_hot and the halved switch's drawing and extraction.
 
 The host's speed moves by a third or more from one hour to the next, so the cost is judged as a ratio to
