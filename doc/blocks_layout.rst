@@ -159,8 +159,8 @@ Since then the benches of ``signoff/qlo.toml`` simulate this core. They take Mag
 the parallel fingers of each device merged into one device of ``mult`` and ``m`` (``tools/merge_fingers.py``,
 136 fingers as 52 devices), which ran ``typ`` at tt in 79 s instead of 148 s, locked in both, with an I/Q
 error of 0.541 against 0.542 degrees and 7.318 mW in both. ``dac`` sweeps on the drawn core, with the
-wire outside it, set the tail reference diode to 15.63 um, and the longer preamplifier loads to 15.665 um
-(design review V2).
+wire outside it, set the tail reference diode to 15.63 um, and after the longer preamplifier loads it went to
+15.665 um (design review V2).
 
 Not run
 -------

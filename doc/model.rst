@@ -180,8 +180,8 @@ preamplifier loads, about one step of the 2 MHz bracket.
 
 The range against injection strength is the datasheet's plot, fitted again by
 ``tools/datasheet_lockrange.py`` from the netlists of the run of commit 84687ea (45.06 and 43.98 MHz at
-strength 1, as in the table). The I/Q estimate at the range's edges was tabled for the diode-load ring and
-was not run again for this one.
+strength 1, as that run's own benches gave). The plot was not drawn again for commit 46ed904. The I/Q
+estimate at the range's edges was tabled for the diode-load ring and was not run again for this one.
 
 Planted faults
 --------------

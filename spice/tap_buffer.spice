@@ -2,8 +2,8 @@
 * Each side is AC coupled into an inverter held at its own switching point, so
 * the ring's common mode and the inverter threshold drop out at every corner.
 * The first inverter is a double-width copy of the second (same length and ratio), so the level that
-* its feedback holds is the second inverter's trip point too, and the preamplifier's swing of about
-* 0.3 V switches the second inverter at every corner.
+* its feedback holds is the second inverter's trip point too, and the preamplifier's swing of 0.36 V
+* or more switches the second inverter at every corner.
 * Low-threshold devices, because standard ones leave the held inverter near threshold at ss, -40 C
 * and 1.62 V, where threshold mismatch then moves the I and Q delays apart by several picoseconds.
 

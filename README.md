@@ -67,10 +67,11 @@ signed off; that run ended in SIGNOFF OPEN for `qlo` and SIGNOFF PASS for `ring_
 
 The specification's I/Q row over mismatch fails at ss_cold. It names no corner, so it must hold at every
 corner, and the locked row runs it at tt alone, where it is met. The project row
-`iq_error_mismatch_corners` runs the same figure at the other corners: -2.82 to +4.35 deg at ss_cold (mean 0.76, sigma 1.20), -1.71 to +2.84 deg at ss_hot and -2.93 to +3.95 deg at
-ff_cold, each over 30 samples, so ff_cold holds with only 0.05 deg to spare. It stands in
-`signoff/pending` after three recorded attempts on the tap buffers and preamplifiers (design failure
-notes, I/Q error over mismatch at ss_cold).
+`iq_error_mismatch_corners` runs the same figure at the other corners: -2.82 to +4.35 deg at ss_cold
+(mean 0.76, sigma 1.20), -1.71 to +2.84 deg at ss_hot and -2.93 to +3.95 deg at ff_cold, each over 30
+samples, so ff_cold holds with only 0.05 deg to spare. It stands in `signoff/pending` after three
+recorded attempts on the tap buffers and preamplifiers (design failure notes, I/Q error over mismatch at
+ss_cold).
 
 The planted faults `inj_en_held_low`, `qlo_cal_gray_bit_swap` and `pulse_late_from_lead` were caught, and
 so was the layout fault of `ring_core`. `pulse_late_from_lead` wires the late path of the pulse generator
