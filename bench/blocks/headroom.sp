@@ -28,6 +28,14 @@ let latch_vdsat = @m.xring.x2.xtx.msky130_fd_pr__nfet_01v8[vdsat]
 let latch_margin_v = latch_vds - latch_vdsat
 let level_v = v(n2p)
 let vbp_v = v(vbp)
+
+* replica amplifier tail and pair
+let amp_tail_vds = @m.xrep.xamp.xat.msky130_fd_pr__nfet_01v8[vds]
+let amp_tail_margin_v = amp_tail_vds - @m.xrep.xamp.xat.msky130_fd_pr__nfet_01v8[vdsat]
+let amp_tail_ua = @m.xrep.xamp.xat.msky130_fd_pr__nfet_01v8[id] * 1e6
+let amp_pair_margin_v = @m.xrep.xamp.xa2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xrep.xamp.xa2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let amp_rep_pair_margin_v = @m.xrep.xamp.xa1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xrep.xamp.xa1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let amp_load_margin_v = @m.xrep.xamp.xa4.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xrep.xamp.xa4.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 echo "tail_vds = $&vds"
 echo "tail_vdsat = $&vdsat"
 echo "tail_margin_v = $&tail_margin_v"
@@ -35,5 +43,11 @@ echo "tail_ua = $&tail_ua"
 echo "latch_margin_v = $&latch_margin_v"
 echo "level_v = $&level_v"
 echo "vbp_v = $&vbp_v"
+echo "amp_tail_vds = $&amp_tail_vds"
+echo "amp_tail_margin_v = $&amp_tail_margin_v"
+echo "amp_tail_ua = $&amp_tail_ua"
+echo "amp_pair_margin_v = $&amp_pair_margin_v"
+echo "amp_rep_pair_margin_v = $&amp_rep_pair_margin_v"
+echo "amp_load_margin_v = $&amp_load_margin_v"
 .endc
 .end
