@@ -89,39 +89,40 @@ Results
 -------
 
 ``make pulse`` runs ``bench/blocks/pulse_width.sp`` on the schematic netlists at every corner, both
-supplies and codes 0, 64 and 127, with two jobs. It writes ``doc/results/pulse_width.rst``. The
+supplies and codes 0, 64 and 127. It writes ``doc/results/pulse_width.rst``. The
 generator is loaded by one ``inj_pair`` whose channel sits at 0.85 vdd through 2 kohm, and ``vtail``
 and ``vbp`` come from the bias block, the DAC and ``replica_bias``. The run lasts 100 ns because the
-converters' bias settles over the first few tens of ns, and the last pulse is read at about 97 ns.
+converters' bias settles over the first few tens of ns, and the last pulse is read at about 97 ns. The
+figures below are from the block runs of commit 12ff1fb, on the present netlists.
 
 Width at the switch gate within 0.1 V of vdd (ps):
 
 ======== ===== ======== ======== ========
 corner   vdd   code 0   code 64  code 127
 ======== ===== ======== ======== ========
-tt       1.62  223.4    154.3    118.4
-tt       1.98  253.1    172.6    129.1
-ss_hot   1.62  217.1    152.3    119.1
-ss_hot   1.98  241.5    166.6    126.3
-ss_cold  1.62  261.8    178.8    134.9
-ss_cold  1.98  274.7    189.8    141.0
-ff_cold  1.62  235.4    162.1    122.8
-ff_cold  1.98  266.8    182.1    136.0
+tt       1.62  180.6    124.4    97.4
+tt       1.98  203.5    137.7    102.5
+ss_hot   1.62  176.2    124.0    98.0
+ss_hot   1.98  195.2    133.8    101.4
+ss_cold  1.62  210.8    142.2    109.2
+ss_cold  1.98  222.8    150.5    110.4
+ff_cold  1.62  190.3    130.4    100.5
+ff_cold  1.98  214.9    145.4    107.9
 ======== ===== ======== ======== ========
 
-- The width runs from 118 to 275 ps, under a quarter of the 900 MHz period (278 ps) everywhere. At each
-  code it spreads 1.19 to 1.27 to 1 over the corners and supplies.
+- The width runs from 97 to 223 ps, under a quarter of the 900 MHz period (278 ps) everywhere. At each
+  code it spreads 1.13 to 1.26 to 1 over the corners and supplies.
 - Against one eighth of the ring's free-running period at the same corner, supply and code (the
-  ``regulated_ring`` results, schematic), the width is 1.02 to 1.31 stage delays.
-- At the code that puts the ring at 894 MHz, interpolated from the same ring results, the width is 149
-  to 186 ps.
+  ``ring_swing`` results of ``make ring``, schematic), the width is 0.81 to 1.05 stage delays.
+- At the code that puts that ring at 894 MHz, interpolated from the same results, the width is 119
+  to 146 ps.
 - Edges at the switch gate are 12 to 23 ps rising and 13 to 25 ps falling (20 to 80%). The pulse starts
-  431 to 928 ps after the reference edge.
-- ``pulse`` stays below 0.04 mV while ``inj_en`` is low and after each falling reference edge, and a
+  389 to 854 ps after the reference edge.
+- ``pulse`` stays below 0.03 mV while ``inj_en`` is low and after each falling reference edge, and a
   second generator with its reference held low keeps its switch gate below 0.001 mV.
-- The ripple on ``vtail`` is at most 0.035 mV and on ``vbp`` 0.022 mV. The starved generator read 0.5 to
+- The ripple on ``vtail`` is at most 0.044 mV and on ``vbp`` 0.030 mV. The starved generator read 0.5 to
   1.2 mV on ``vtail`` in the 80 ns version of this testbench at tt and ss_hot.
-- The generator draws 374 to 762 uA, most of it the tails of the two copies.
+- The generator draws 425 to 856 uA, most of it the tails of the two copies.
 - In the whole circuit, ``signoff sim signoff/qlo.toml typ --corner tt --at code=64`` (schematic) reads
   locked with this generator, and the power reads 5.88 mW against 5.10 mW on commit a982bc6 with the
   starved generator.
@@ -129,9 +130,9 @@ ff_cold  1.98  266.8    182.1    136.0
 Open points
 -----------
 
-* The ring's stages turn back short of the replica's level (0.79 to 1.03 of its swing), while the copy
-  settles fully between reference edges. The copy is therefore slow against the ring by an amount that
-  changes with the corner, and we take this to be most of the spread of 1.02 to 1.31 stage delays.
+* The width follows the ring's stage delay only to within 0.81 to 1.05 of it. The copy settles fully
+  between reference edges, while the ring's stages turn back short of the replica's level (0.78 to 0.99
+  of its swing), and the ratio of the two changes with the corner.
 * The transistor-level lock range at ss_hot (``lockrange``) has not been run with this generator, only
   the model's fit above.
 * Mismatch of the copies and the converters has not been run.

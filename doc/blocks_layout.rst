@@ -30,9 +30,9 @@ The picture is made by ``make layout`` from the drawn GDS, with the implant and 
 ===================  ==========================  ====================================================
 Devices              Fingers (W x L, um)         Arrangement
 ===================  ==========================  ====================================================
-input pair           4 + 4 of 2 x 0.15           ABBA ABBA, a dummy tied to the tail at each row end
+input pair           4 + 4 of 2 x 0.15           AABBBBAA, a dummy tied to the tail at each row end
 latch                2 + 2 of 2 x 0.15           one gate loop over each drain
-triode loads         4 + 4 of 2.25 x 0.35        ABBA ABBA, one vbp bar contacted at both ends
+triode loads         4 + 4 of 2.25 x 0.35        AABBBBAA, no end dummies, one vbp bar at both ends
 diode loads          1 + 1 of 2 x 0.35           a small row beside the triode loads
 tails                4 + 2 of 2.6 x 0.5          one row, gates on the vtail bus
 switches             2 + 2 of 8 x 0.5            mid regions joined under the row

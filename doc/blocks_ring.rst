@@ -5,8 +5,10 @@ Each stage of the ring (``delay_cell``) is an NMOS pair with triode loads on a b
 diode loads beside them and an NMOS latch on a tail of its own. A quarter-scale replica of the stage's
 low side and an amplifier (``replica_bias``) set ``vbp`` so that the replica's low level sits 0.3
 ``vdd`` below ``vdd``. Both tails of every stage are on ``vtail`` from the bias block, with its fixed
-share of 160 units, and the DAC. The DAC sets the current and the replica the swing, so the stage delay
-is close to C Vsw / I and f follows the tail current.
+share of 160 units, and the DAC. The DAC sets the current and the replica the loads' resistance. The
+ring itself turns back before it reaches the replica's level, because four first-order stages cannot
+settle in half a period, and swings 0.78 to 0.99 of the replica. The stage delay therefore goes as that
+ratio times C Vsw / I, and the ratio's spread over corners and codes is carried in k.
 
 ``ring_core`` holds the four stages, the injection pair across stage 1 and the dummies that are held off
 on stages 2 to 4. In ``qlo_top`` each ring node carries a ``tap_preamp`` on ``vbp`` and ``vtail``, which
@@ -60,15 +62,16 @@ falls by 10% from 1.62 to 1.98 V.
 Results
 -------
 
-These block runs have the final sizes but for the tail reference diode, which was 15.63 um, 0.2% narrower
-than the final 15.665 um. They carry 2.2 pF on ``vbp``, and on each
+The ``make ring`` runs have the final sizes but for the tail reference diode, which was 15.63 um, 0.2%
+narrower than the final 15.665 um. The ``make headroom`` runs are those of commit 12ff1fb, on the present
+netlists. They carry 2.2 pF on ``vbp``, and on each
 ring node the extracted 11 fF of wire inside the core with the 2 fF link to its tap that ``qlo_top``
 carries. Earlier runs are in the history of the results folder. The whole-circuit figures in the
 README come from the drawn core in the full IP.
 
 All figures are schematic figures from the block testbenches ``ring_swing``, ``headroom``,
 ``replica_loop`` and ``ring_startup`` in ``bench/blocks``, run by ``make ring`` and ``make headroom``
-with four jobs at every locked corner and both supplies. The tables are in the results folder under the
+at every locked corner and both supplies. The tables are in the results folder under the
 same names. The ring testbenches carry the bias block, the DAC, the replica, 13 fF of wire on each node,
 the preamplifiers, the four tap buffers, the LO drivers into mixer loads and the prescaler, as in
 ``qlo_top``, with the injection pair held off. They run the schematic ring, not the drawn core, and
@@ -111,6 +114,14 @@ Headroom, loop and start-up:
 
 - At the ring's balanced point, the pair tail's Vds minus Vdsat is 0.43 V at ss_hot, 1.62 V, code 127,
   and 0.50 V at ss_cold, 1.62 V, code 127. The latch tail has 0.43 V or more.
+- The replica amplifier has no such room at 1.62 V and code 127. Its tail, on ``vtail``, is in triode
+  by 14 mV at tt and 81 mV at ss_hot, and has 21 mV at ss_cold. Its pair on the divider has 21 mV
+  above Vdsat at ss_hot and the pair on the replica node is 8 mV into triode at ss_cold. The loop
+  still holds the replica within 13 mV of the divider there, but its DC gain falls to 20.5 dB at
+  ss_hot. Resizing does not mend it. The pair's drain on ``vbp`` sits at 0.575 V there, and the pair's
+  Vdsat of 0.39 V and the tail's of 0.25 V (set by ``vtail``) with 100 mV each do not fit under it. A
+  tail on a bias of its own with a smaller Vdsat, and a wider pair, might (failure notes). This is
+  listed in the pending list (``replica_amp_headroom``).
 - The replica loop, opened at the replica's load gate with the load gates of the ring and the
   preamplifiers on ``vbp``, has a phase margin of 70.8 degrees at ss_cold, 1.98 V, code 0, and 71.0
   degrees or more everywhere else. Its unity-gain frequency is 12.8 to 66.4 MHz and its DC gain 20.5 to
@@ -151,7 +162,7 @@ Crossed corners
 ``make crossed`` runs the same testbenches, with ``tune_range`` on the whole of ``qlo_top``, at five
 crossings of process, temperature and passives (ss_cold and ss_hot with low resistors and capacitors,
 ff_hot with high and with low ones, ff_cold with high ones), each at 1.62 and 1.98 V. The tables are the
-``crossed_`` files in the results folder, at the final sizes with three jobs.
+``crossed_`` files in the results folder, from the block runs of commit 12ff1fb on the present netlists.
 
 On the first run of the regulated ring (commit fa37de1, 19 um diode, 1.9 pF, 3 fF a node) one row
 failed:
@@ -162,19 +173,21 @@ failed:
   2.2 pF, and the project row ``replica_stability_crossed`` runs the same testbench at every crossed
   corner in CI (``stability_crossed``). See the failure notes.
 
-At the final sizes everything holds at the crossed corners:
+On the present netlists every testbench works at every crossing:
 
-- The replica loop has 65.9 degrees or more.
-- f(0) is at most 659 MHz (ff_hot, high passives, 1.62 V), f(127) at least 999.1 MHz (ss_hot, low
-  passives, 1.98 V), and the mean step at most 4.44 MHz (ff_cold, high passives, 1.62 V), in both
-  ``ring_swing`` and ``tune_range``.
-- The ring swings 0.79 to 0.99 of the replica, its high level is within 10 mV of ``vdd``, and the
+- The replica loop has 67.6 degrees or more.
+- f(0) is at most 657.6 MHz (ff_hot, high passives, 1.62 V), f(127) at least 998.7 MHz (ss_hot, low
+  passives, 1.98 V), and the mean step at most 4.47 MHz (ff_cold, high passives, 1.62 V), in
+  ``tune_range``. ``ring_swing`` reads f(0) within 1 MHz of these and f(127) up to 10 MHz higher.
+- The ring swings 0.78 to 0.99 of the replica, its high level is within 10.2 mV of ``vdd``, and the
   replica is within 8 mV of 0.3 ``vdd``.
 - The pair tail keeps 0.43 V above Vdsat (ss_hot, low passives, 1.62 V, code 127). Resistors and
   capacitors do not reach the tail, so the slow crossings read as the locked slow corners.
-- From the supply ramp the ring is up after 87 to 116 ns and ``vbp`` is settled after 127 to 148 ns.
+- The replica amplifier's tail is in triode at 1.62 V, code 127, by 81 mV at ss_hot with low passives
+  and by 39 mV at ff_hot, as at the locked corners above. It is listed, not mended.
+- From the supply ramp the ring is up after 89 to 121 ns and ``vbp`` is settled after 117 to 149 ns.
 - The pulse generator, the tap chain and the prescaler pass there too (``width_full_ps`` 92 to 219 ps,
-  tap delay 160 to 430 ps with a duty cycle of 49.9 to 53.8%, divide ratio 8).
+  tap delay 228 to 379 ps with a duty cycle of 49.1 to 52.2%, divide ratio 8.000 to 8.001).
 
 ``tune_range`` runs the schematic ``ring_core`` inside ``qlo_top``, so it adds the 11 fF that the
 extraction holds inside the core to the 2 fF link that ``qlo_top`` carries on each node.

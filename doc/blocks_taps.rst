@@ -149,11 +149,14 @@ corner, supply and input frequency, and the divider draws 13 to 42 uA. These rat
 four output periods, so they carry a few thousandths of interpolation error. The ``startup`` signoff
 testbench counts ring edges between prescaler edges instead.
 
-At the five crossed corners (``make crossed`` on the netlists of commit 84687ea, before the
-low-threshold buffer and the longer preamplifier loads), both supplies, 0.55 and 1.35 GHz, every case of
-both testbenches passed as well. The delay was 160 to 430 ps, the duty cycle 49.9 to 53.8 %, the ring node
-saw 3.8 to 4.4 fF, and the ratio read 8.000 to 8.001 in steady state and 8.000 after the ramp. The crossed
-corners were not run again with the present buffer and preamplifier.
+At the five crossed corners (``make crossed``, block runs of commit 12ff1fb on the present netlists), both
+supplies, 0.55 and 1.35 GHz, every case of both testbenches passed as well. The delay was 228 to 379 ps,
+the duty cycle 49.1 to 52.2 %, the chains' skew at most 0.63 ps, the preamplifier swing 0.36 to 0.67 V,
+the ring node saw 4.0 to 4.7 fF, and the ratio read 8.000 to 8.001 in steady state and 8.000 after the
+ramp. Waveforms of two cases (ff_cold with high passives, 1.98 V, 0.55 GHz, and ss_cold with low
+passives, 1.62 V, 1.35 GHz) show single clean edges on the mixer lines, which overshoot ``vdd`` by up
+to 90 mV and ground by up to 73 mV in the second case. The preamplifier outputs are triangular at
+0.55 GHz, and their top sits 0.05 to 0.23 V below ``vdd``.
 
 Open issues
 -----------

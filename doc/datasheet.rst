@@ -186,10 +186,10 @@ Runs outside CI
 - The block testbenches of the ring and its replica bias (``make ring``, ``doc/blocks_ring.rst``) and
   of the taps (``make taps``, ``make tapmismatch``, ``make prescaler``, ``doc/blocks_taps.rst``) on the
   netlists of commit 46ed904 with the earlier 15.63 um tail reference diode, 0.2% narrower than the
-  final one. ``make headroom`` and the crossed corners (``make crossed``, ``doc/results/crossed_*.rst``)
-  ran on the netlists of commit 84687ea, before the low-threshold tap buffer and the longer preamplifier
-  loads, and the pulse generator (``make pulse``, ``doc/blocks_injection.rst``) before the tail
-  reference diode and the wire outside the core changed.
+  final one. ``make headroom``, the pulse generator (``make pulse``, ``doc/blocks_injection.rst``) and
+  the crossed corners (``make crossed``, ``doc/results/crossed_*.rst``) on the netlists of commit
+  12ff1fb, the present ones. Every block works at every crossed corner. The replica amplifier's tail is in
+  triode at 1.62 V and code 127 at tt, ss_hot and ff_hot, which the pending list carries.
 - Lock-range search at ss_hot with twice the 600 ns hold (``make holdcheck``, commit 1f34260, before
   the wire outside the core, ``doc/results/lockrange_hold.rst``): -19.95 to +27.0 MHz about the trimmed
   ring, where the 600 ns search of commit c7d8b40 read -20.1 and +26.9 MHz, so the low edge moved by less

@@ -3,8 +3,10 @@ Design review findings
 
 The plan was reviewed before any circuit was drawn, and each finding below changed it. Two more cases
 (C1 and C2) came from a second reading of the plan. The plan's revision after the first circuit was
-reviewed again (V1 to V6), and so was the measurement code (M1 to M7). The last column names what
-covers each finding in this tree today. Where nothing does yet, it says so.
+reviewed again (V1 to V6), and so was the measurement code (M1 to M7). The built design after the
+drawn core was reviewed (D1 to D15), and so was the plan's answer to that review (P1 to P5). The last
+column names what covers each finding in this tree today. Where nothing does yet, it says so, and the
+pending list carries the open repair under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -23,9 +25,9 @@ covers each finding in this tree today. Where nothing does yet, it says so.
        triode loads.
      - The regulated-swing ring (replica-biased triode loads). ``make headroom``
        (``bench/blocks/headroom.sp``) prints each tail's Vds minus Vdsat at the ring's balanced point at
-       every corner, both supplies, codes 0 and 127 (``doc/results/headroom.rst``): at least 0.44 V for the
-       pair tails and the latch tails (block runs of commit 1f34260, at ss_hot, 1.62 V, code 127), and
-       the same at the crossed corners (block runs of commit 7d9db6f).
+       every corner, both supplies, codes 0 and 127 (``doc/results/headroom.rst``): at least 0.43 V for the
+       pair tails and the latch tails (at ss_hot, 1.62 V, code 127), and the same at the crossed corners
+       (block runs of commit 12ff1fb).
        ``tune``, ``dac``, ``startup`` and ``corners`` run at ss_cold in the signoff configuration.
    * - R2
      - A detector that compares single crossings reads a locked ring near its edge as unlocked.
@@ -61,8 +63,9 @@ covers each finding in this tree today. Where nothing does yet, it says so.
      - Low-threshold NMOS switch.
      - ``make injection`` (``bench/blocks/inj_ron.sp``). The low-threshold NMOS measured 0.9 to 340 Mohm
        at the ring's level, so the finding held and its fix did not. The switch is now a pair of native
-       3.3 V NMOS, which reads 294 to 584 ohm at the crossing level at every corner and supply, and 1 to
-       3 Gohm with its gate low (``doc/results/inj_ron.rst``).
+       3.3 V NMOS, which reads 439 to 911 ohm at the regulated ring's crossing level at every corner and
+       supply, and 1.0 to 2.6 Gohm with its gate low (``doc/results/inj_ron.rst``, block runs of commit
+       3721604, the same on the present netlists).
    * - R6
      - A pulse width set by an inverter chain spreads 2.5 to 1 over corners.
      - moderate
@@ -292,3 +295,118 @@ Measurement code
      - serious
      - Low-threshold buffer inverters, longer preamplifier loads.
      - Project row ``iq_error_mismatch_corners``, still missed at ss_cold, and ``make tapmismatch``.
+   * - D1
+     - ``delay_cell`` has an NMOS latch on its own tail and no cross-coupled PMOS loads.
+     - serious
+     - The cross-coupled PMOS loads, sized against diode loads (P2). Not built.
+     - Nothing yet. Pending ``delay_cell_pmos_loads``.
+   * - D2
+     - The ring turns back short of the replica's level, while the notes gave the delay as C Vsw /
+       I.
+     - serious
+     - Notes that say the ring swings a ratio of the replica, carried in k.
+     - The ring note. ``ring_swing`` prints stage 2's ratio, 0.78 to 0.99 at the locked and crossed
+       corners. ``typ`` and ``corners`` print no ratio yet (pending
+       ``ring_swing_ratio_whole_circuit``).
+   * - D3
+     - The replica amplifier's tail is in triode at ss_hot, 1.62 V, code 127, and ``headroom`` read
+       only the ring's tails.
+     - moderate
+     - Pair and tail with 100 mV above Vdsat. Not made, because resizing alone cannot fit them under
+       ``vbp``.
+     - ``make headroom`` and ``make crossed`` read the amplifier: its tail is 81 mV into triode
+       there. Pending ``replica_amp_headroom``.
+   * - D4
+     - The injection works largely by the switch's gate charge, and the reference spur reads -32
+       dBc.
+     - serious
+     - A charge-neutral switch drive, the kick and the spur measured in the ring.
+     - Nothing yet. Pending ``injection_kick_spur``.
+   * - D5
+     - Nets outside the drawn core carried no wire, and ``typ``, ``tune`` and ``startup`` drive the
+       pins from ideal sources.
+     - moderate
+     - Estimated wire on those nets, and the fixtures' 1 kohm and 50 fF on every pin.
+     - The wire is in ``qlo_top`` (B2), and ``dac`` and the session fixture drive the pins through 1
+       kohm and 50 fF. ``typ``, ``tune`` and ``startup`` do not yet (pending
+       ``pin_fixture_typ_tune_startup``).
+   * - D6
+     - ``cal_tb`` barely exercises tracking, and a copy of the logic that never moves back passes.
+     - serious
+     - Ramp cases at the plan's rate, a reverse move outside plus or minus 3, and a planted slip.
+     - Nothing yet. Pending ``cal_tb_tracking``.
+   * - D7
+     - The triode-load and tail rows of the drawn core have no end dummies.
+     - moderate
+     - End dummies on every matched row.
+     - Nothing yet. The layout note states the arrangement. Pending ``ring_core_end_dummies``.
+   * - D8
+     - ``ring_core``'s own row accepts 300 to 3000 MHz, on a 19 um bench diode with no tap loads.
+     - moderate
+     - The bias block and the preamplifiers in the bench, and a band from the tuning budget.
+     - Nothing yet. Pending ``ring_core_bench_row``.
+   * - D9
+     - The SDC cuts the Gray bus between ``div_clk`` and ``clk`` as asynchronous, so its skew is
+       unbounded.
+     - low
+     - A ``set_max_delay`` of one ``div_clk`` period on those paths.
+     - Nothing yet. Pending ``gray_bus_max_delay``.
+   * - D10
+     - ``dac`` reads each code after 12 ns, shorter than the replica loop's settling at ss_hot.
+     - moderate
+     - Read from the measured settling at the slowest corner.
+     - Nothing yet. Pending ``dac_settle_ss_hot``.
+   * - D11
+     - ``model.lock_edges`` turns the phase step into detuning at 900 MHz, not at the free-running
+       frequency.
+     - minor
+     - Use the fitted free-running frequency.
+     - Nothing yet. Pending ``model_edges_at_f_free``.
+   * - D12
+     - The loop testbenches print 180 degrees plus the phase at unity gain and never check the
+       loop's sign.
+     - minor
+     - Check the phase at low frequency.
+     - Nothing yet. Pending ``stability_loop_sign``.
+   * - D13
+     - Figures in the notes were older than the circuit.
+     - moderate
+     - Every figure from one named run.
+     - The README, datasheet and notes name the run of each figure. The model note's phase-response
+       span is from commit 80e1432 and says so.
+   * - D14
+     - The whole CI costs far more than 75 times its own ``typ``.
+     - serious
+     - Cut the simulated time and the cost of each time point, with nothing dropped.
+     - ``tools/ci_times.py`` in the README. Pending ``ci_cost``.
+   * - D15
+     - On two cores the ``model`` bench would run out of its 30 minutes.
+     - serious
+     - A cheap ``model`` bench, and every bench's minutes set from its CPU time on two cores.
+     - Nothing yet. No whole run pinned to two cores has been made. Pending ``two_core_ci_run``.
+   * - P1
+     - Four first-order stages cannot settle to the replica's level in half a period, so the ratio
+       is at most about 0.84.
+     - serious
+     - Print the ratio, carry its spread in k, and correct the notes.
+     - As D2. The ring note's k table holds the spread.
+   * - P2
+     - A cross-coupled pair that matters at ss_cold latches at ff_cold, 1.98 V.
+     - serious
+     - Size the pair against diode loads of the same type.
+     - Does not arise until D1 is built. Pending ``delay_cell_pmos_loads``.
+   * - P3
+     - At a swing of 0.45 vdd the replica amplifier's pair has no gate drive at 1.62 V.
+     - serious
+     - A native pair or shifted inputs for any swing above 0.3 vdd.
+     - Does not arise, because the swing stayed at 0.3 vdd. The amplifier's room at 0.3 vdd is D3.
+   * - P4
+     - Cutting waits alone cannot bring the CI within budget.
+     - serious
+     - Cut the cost of each time point as well.
+     - As D14. Pending ``ci_cost``.
+   * - P5
+     - Cancelling devices driven by the inverted pulse would load stage 1 between pulses.
+     - moderate
+     - Cancelling devices that load stage 1 as the dummies load stages 2 to 4.
+     - Does not arise until D4 is built. Pending ``injection_kick_spur``.

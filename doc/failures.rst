@@ -503,3 +503,20 @@ phase at the ring's own taps had a sigma of 1.0 deg, so most of what is left com
 The whole run of commit 46ed904 reads -2.82 to +4.35 deg at ss_cold (mean 0.76, sigma 1.20), 0.35 deg
 outside the limit, while ff_cold reads -2.93 to +3.95 deg, met with 0.05 deg to spare, and ss_hot -1.71
 to +2.84 deg, and the row stays in the pending list.
+
+Replica amplifier out of headroom at 1.62 V
+-------------------------------------------
+
+``make headroom`` read only the ring's tails, so nothing showed that the replica amplifier runs out of
+room. Once it read the amplifier as well (block runs of commit 12ff1fb), its tail, whose gate is on
+``vtail``, was in triode at 1.62 V and code 127 by 14 mV at tt and 81 mV at ss_hot, and by 39 mV at the
+crossed ff_hot corners. Its pair on the replica node was 8 mV into triode at ss_cold. The loop still
+holds the replica within 13 mV of its divider, but its DC gain at ss_hot falls to 20.5 dB, against 36 dB
+at code 0.
+
+The cause is the stack under ``vbp``. At ss_hot, 1.62 V, code 127 the pair's drain on ``vbp`` sits at
+0.575 V. The tail's Vdsat follows ``vtail`` to 0.25 V there and the 2/1 um pair's is 0.39 V, so with
+100 mV each they need 0.84 V. A pair four times as wide would still need about 0.2 V, and the tail's Vdsat
+does not depend on its width. No repair was tried. A tail on a bias of its own with a Vdsat near 0.12 V,
+with a wider pair, might fit, and the loop's stability and settling would then have to be read again.
+The pending list carries it as ``replica_amp_headroom``.

@@ -38,8 +38,8 @@ fixture of ``bench/session_fixture.spice``), not on a smaller deck. No smaller
 deck was run for the model. The drawn ring alone on a bench tail mirror
 (``bench/ring_alone.sp``) has no preamplifiers, tap buffers or pulse generator,
 and at tt on 224 uA it reads 884.6 MHz (layout note) where the whole circuit
-reads 895.7 MHz at code 64 with its own bias, so a smaller deck would move the
-very figure that calibration needs.
+reads 896.4 MHz at code 64 with its own bias (``dac``, whole run of commit
+46ed904), so a smaller deck would move the very figure that calibration needs.
 
 Phase response
 ~~~~~~~~~~~~~~
@@ -59,8 +59,10 @@ pulses' phases is refused.
 
 The measured curve is dominated by its second harmonic. Shorting the stage-1
 outputs treats both half cycles alike, so the response repeats every half ring
-cycle. Its mean is an advance of 0.44 rad (25 degrees) per pulse at tt, code
-64, and it spans -11 to +66 degrees.
+cycle. On the schematic ring of commit 80e1432, before the drawn core, its
+mean was an advance of 0.44 rad (25 degrees) per pulse at tt, code 64, and it
+spanned -11 to +66 degrees. The ``model`` bench fits it again in every run but
+does not print the curve, and it was not read again on the drawn core.
 
 Locking
 ~~~~~~~
@@ -93,9 +95,9 @@ The pulse corrects only stage 1, so stages 3 and 4, which lie between the I and
 Q taps, keep the free-running delay. Q therefore lags I by
 ``90 f_LO / f_free`` degrees, and the estimate of the I/Q error is
 ``90 (f_LO / f_free - 1)``, about 0.1 degree per MHz of detuning, positive when
-the ring runs below the LO. At the loop's target this is 0.57 degree. The
-estimate leaves out the distortion that the pulse leaves on stage 1, which the
-tap buffers filter, and all mismatch.
+the ring runs below the LO. At the loop's target of 896.25 MHz this is 0.38
+degree. The estimate leaves out the distortion that the pulse leaves on stage
+1, which the tap buffers filter, and all mismatch.
 
 Calibration
 ~~~~~~~~~~~

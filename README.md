@@ -82,6 +82,12 @@ tt as 896.39 MHz, 0.14 MHz above the target count's 896.25 MHz and within the ha
 review asks. The figures hold with the wire that `qlo_top` carries outside the drawn core, 2 fF on each
 ring node and 1 fF on each net between neighbouring blocks (`doc/blocks_layout.rst`).
 
+Most repairs that the review of the built design asked for (D1 to D15 and P1 to P5 in
+`doc/design_review.rst`) are not made yet, and each open one stands in `signoff/pending` under its own
+key. Among them, `make headroom` now reads the replica amplifier too, and its tail is in triode at
+1.62 V and code 127 (81 mV at ss_hot). The block testbenches at the crossed corners (`make crossed`)
+pass on the present netlists.
+
 ## Use
 
 Two commands do all the set-up on a fresh machine that has the tools below:
