@@ -372,8 +372,9 @@ Measurement code
      - Figures in the notes were older than the circuit.
      - moderate
      - Every figure from one named run.
-     - The README, datasheet and notes name the run of each figure. The model note's phase-response
-       span is from commit 80e1432 and says so.
+     - The README and datasheet take their figures from one named whole run, apart from the runs
+       outside CI that they name, and the notes name the block runs behind theirs. The model note's phase-response span is from commit 80e1432 and says
+       so.
    * - D14
      - The whole CI costs far more than 75 times its own ``typ``.
      - serious
