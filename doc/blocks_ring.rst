@@ -7,8 +7,10 @@ low side and an amplifier (``replica_bias``) set ``vbp`` so that the replica's l
 ``vdd`` below ``vdd``. Both tails of every stage are on ``vtail`` from the bias block, with its fixed
 share of 160 units, and the DAC. The DAC sets the current and the replica the loads' resistance. The
 ring itself turns back before it reaches the replica's level, because four first-order stages cannot
-settle in half a period, and swings 0.78 to 0.99 of the replica. The stage delay therefore goes as that
-ratio times C Vsw / I, and the ratio's spread over corners and codes is carried in k.
+settle in half a period. It swings 0.78 to 0.99 of the replica in the block testbenches below, and 0.72
+in the whole circuit at tt, code 64, locked (stages 3 and 4, 0.386 V against 0.538 V, a ``typ`` run of
+commit 48a809e with the ring nodes saved). The stage delay therefore goes as that ratio times C Vsw / I,
+and the ratio's spread over corners and codes is carried in k.
 
 ``ring_core`` holds the four stages, the injection pair across stage 1 and the dummies that are held off
 on stages 2 to 4. In ``qlo_top`` each ring node carries a ``tap_preamp`` on ``vbp`` and ``vtail``, which

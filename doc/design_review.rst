@@ -301,13 +301,13 @@ Measurement code
      - The cross-coupled PMOS loads, sized against diode loads (P2). Not built.
      - Nothing yet. Pending ``delay_cell_pmos_loads``.
    * - D2
-     - The ring turns back short of the replica's level, while the notes gave the delay as C Vsw /
-       I.
+     - The ring turns back short of the replica's level, while the notes gave the delay as
+       C Vsw / I.
      - serious
      - Notes that say the ring swings a ratio of the replica, carried in k.
      - The ring note. ``ring_swing`` prints stage 2's ratio, 0.78 to 0.99 at the locked and crossed
-       corners. ``typ`` and ``corners`` print no ratio yet (pending
-       ``ring_swing_ratio_whole_circuit``).
+       corners, and a ``typ`` run with the ring nodes saved read 0.72 at tt. ``typ`` and ``corners``
+       print no ratio yet (pending ``ring_swing_ratio_whole_circuit``).
    * - D3
      - The replica amplifier's tail is in triode at ss_hot, 1.62 V, code 127, and ``headroom`` read
        only the ring's tails.
@@ -321,7 +321,8 @@ Measurement code
        dBc.
      - serious
      - A charge-neutral switch drive, the kick and the spur measured in the ring.
-     - Nothing yet. Pending ``injection_kick_spur``.
+     - Nothing yet. In ``typ`` at tt the kick still takes n1n 130 mV above the ring's band, and the LO
+       periods still repeat in threes. Pending ``injection_kick_spur``.
    * - D5
      - Nets outside the drawn core carried no wire, and ``typ``, ``tune`` and ``startup`` drive the
        pins from ideal sources.

@@ -31,7 +31,8 @@ from 60 GHz to 900 MHz.
 
 ## Results
 
-The table gives the figures of the whole `.ci/run` of commit 46ed904 on a fresh clone. Every `qlo`
+The table gives the figures of the whole `.ci/run` of commit 46ed904 on a fresh clone. The run of commit
+48a809e, with the same circuit and testbenches, read every figure below the same. Every `qlo`
 bench simulates the schematic netlists around the extracted `ring_core` (the drawn core, with the
 parallel fingers of each device merged). Every row that is missed, or whose testbench is not built yet,
 stands in `signoff/pending`, and `doc/datasheet.rst` has the rest of the figures. Only SIGNOFF PASS is
@@ -153,37 +154,39 @@ the whole run of commit 2a0d9c0 the same deck took 97 s.
 
 ## CI time
 
-The whole `.ci/run` of commit 46ed904 on a fresh clone, with an empty HOME and nothing else running on
-8 cores, took 81 minutes and 614 CPU-minutes (610.8 user and 2.9 system, every process), against the
-about 200 CPU-minutes that a 2-core machine allows within CI's 120 minutes. Summed over runs, it cost 489
-times its own `typ` run (635.3 against 1.3 minutes), where the budget is 75 times. That stays listed as
-`ci_cost` in `signoff/pending`. Most of the rise from the run of commit 84687ea (276 CPU-minutes) is the
-project row `iq_error_mismatch_corners`, whose 90 samples at three more corners summed 365.7 minutes. Each
-bench's runs, summed from their folders by `tools/ci_times.py` (session runs from their first command to
-their last, deck runs by ngspice's analysis time), are below. These are wall times of runs that shared
-the cores, so they add up to a little more than the CPU time.
+The whole `.ci/run` of commit 48a809e on a fresh clone, with an empty HOME and nothing else running on
+8 cores, took 49 minutes and 376 CPU-minutes (373.2 user and 2.7 system, every process), against the
+about 200 CPU-minutes that a 2-core machine allows within CI's 120 minutes. Summed over runs, it cost 411
+times its own `typ` run (386.8 against 0.94 minutes), where the budget is 75 times. That stays listed as
+`ci_cost` in `signoff/pending`. The same circuit and testbenches in the run of commit 46ed904 took 81
+minutes and 614 CPU-minutes on a slower day, 489 times its `typ`. Most of the rise from the run of commit
+84687ea (276 CPU-minutes) is the project row `iq_error_mismatch_corners`, whose 90 samples at three more
+corners summed 214.3 minutes here. Each bench's runs, summed from their folders by `tools/ci_times.py`
+(session runs from their first command to their last, deck runs by ngspice's analysis time), are below.
+These are wall times of runs that shared the cores, so they add up to a little more than the CPU time.
 
 | Bench | Runs | Minutes, summed over runs |
 |---|---|---|
-| `cal_flow` | 1 | 4.2 |
-| `cal_tb` | 1 | 1.4 |
-| `corners` | 8 | 39.8 |
-| `dac` | 4 | 44.2 |
-| `lockrange` | 1 (7 sessions) | 25.0 |
-| `mismatch` | 121 | 468.0 |
-| `model` | 1 (9 sessions) | 29.9 |
-| `model_fit` | 1 | 4.0 |
+| `cal_flow` | 1 | 2.8 |
+| `cal_tb` | 1 | 0.9 |
+| `corners` | 8 | 29.3 |
+| `dac` | 4 | 28.0 |
+| `lockrange` | 1 (7 sessions) | 14.8 |
+| `mismatch` | 121 | 278.7 |
+| `model` | 1 (9 sessions) | 17.1 |
+| `model_fit` | 1 | 2.2 |
 | `stability` | 8 | 0.1 |
-| `stability_crossed` | 4 | 0.8 |
-| `startup` | 8 | 7.0 |
-| `tune` | 8 | 9.6 |
-| `typ` | 1 | 1.3 |
-| all | | 635.3 |
+| `stability_crossed` | 4 | 0.6 |
+| `startup` | 8 | 5.2 |
+| `tune` | 8 | 6.2 |
+| `typ` | 1 | 0.9 |
+| all | | 386.8 |
 
-The planted faults took 8.8 minutes more, summed over their runs, most of it two `model_fit` runs at
+The planted faults took 6.3 minutes more, summed over their runs, most of it two `model_fit` runs at
 ss_hot and the halved switch's drawing and extraction.
 
-The host's speed moves by a third or more from one hour to the next, so the cost is judged as a ratio to
+The host's speed moves a great deal from one day to the next (the runs of commits 46ed904 and 48a809e,
+with the same circuit and testbenches, took 614 and 376 CPU-minutes), so the cost is judged as a ratio to
 the run's own `typ`. The whole run of commit c7d8b40 cost 298 CPU-minutes, about 150 times its `typ`, and
 a start of the whole run pinned to two cores (`taskset`, commit 037f9fd) was stopped after `corners`,
 whose eight runs took 54.7 minutes summed against 47.7 in an 8-core run, so two cores did not make the
