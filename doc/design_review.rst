@@ -317,8 +317,8 @@ Measurement code
      - ``make headroom`` and ``make crossed`` read the amplifier: its tail is 81 mV into triode
        there. Pending ``replica_amp_headroom``.
    * - D4
-     - The injection works largely by the switch's gate charge, and the reference spur reads -32
-       dBc.
+     - The injection works largely by the switch's gate charge, and the review read the reference
+       spur at -32 dBc.
      - serious
      - A charge-neutral switch drive, the kick and the spur measured in the ring.
      - Nothing yet. In ``typ`` at tt the kick still takes n1n 130 mV above the ring's band, and the LO
@@ -328,8 +328,8 @@ Measurement code
        pins from ideal sources.
      - moderate
      - Estimated wire on those nets, and the fixtures' 1 kohm and 50 fF on every pin.
-     - The wire is in ``qlo_top`` (B2), and ``dac`` and the session fixture drive the pins through 1
-       kohm and 50 fF. ``typ``, ``tune`` and ``startup`` do not yet (pending
+     - The wire is in ``qlo_top`` (B2), and ``dac`` and the session fixture drive the pins through
+       1 kohm and 50 fF. ``typ``, ``tune`` and ``startup`` do not yet (pending
        ``pin_fixture_typ_tune_startup``).
    * - D6
      - ``cal_tb`` barely exercises tracking, and a copy of the logic that never moves back passes.
