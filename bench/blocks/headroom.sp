@@ -29,7 +29,7 @@ let latch_margin_v = latch_vds - latch_vdsat
 let level_v = v(n2p)
 let vbp_v = v(vbp)
 
-* replica amplifier tail and pair
+* replica amplifier tail, pairs and mirror
 let amp_tail_vds = @m.xrep.xamp.xat.msky130_fd_pr__nfet_01v8[vds]
 let amp_tail_margin_v = amp_tail_vds - @m.xrep.xamp.xat.msky130_fd_pr__nfet_01v8[vdsat]
 let amp_tail_ua = @m.xrep.xamp.xat.msky130_fd_pr__nfet_01v8[id] * 1e6
